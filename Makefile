@@ -1,0 +1,51 @@
+# kapa build and checks
+
+PYTHON ?= python3
+CONFIG := signoff/kapa.toml
+BENCHES := $(shell awk '/^\[\[/ {section = $$0} section == "[[bench]]" && $$1 == "name" {gsub(/"/, "", $$3); print $$3}' $(CONFIG))
+CORNERS := tt slow_hot slow_cold fast_cold
+BENCH ?= top
+CORNER ?= tt
+
+.PHONY: setup sar main sim test pytest signoff pending clean
+
+setup: build/.setup
+
+build/.setup: requirements.txt
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	mkdir -p build && touch $@
+
+sar: build/sar/sar_cal.vvp
+
+build/sar/sar_cal.vvp: rtl/sar_cal.sv
+	mkdir -p build/sar
+	iverilog -g2012 -o $@ rtl/sar_cal.sv
+
+# whole macro at tt: start-up calibration, then 28 GHz drive
+main: setup sar
+	signoff sim $(CONFIG) top --corner tt
+
+# one bench at one corner
+sim:
+	@case " $(BENCHES) " in *" $(BENCH) "*) ;; *) echo "unknown bench '$(BENCH)'; benches: $(BENCHES)"; exit 2;; esac
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown corner '$(CORNER)'; corners: $(CORNERS)"; exit 2;; esac
+	$(MAKE) --no-print-directory setup sar
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+test: pytest signoff pending
+
+pytest: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup sar
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+clean:
+	rm -rf build

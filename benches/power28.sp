@@ -1,0 +1,199 @@
+kapa 28 GHz drive sweep, high range, at the trimmed code
+
+.include passives/tline.sp
+.include passives/coil.sp
+.include blocks/pa_driver.sp
+.include blocks/pa_out.sp
+.include blocks/cas_bias.sp
+.include blocks/bias_dac.sp
+.include blocks/bias_mirror.sp
+.include blocks/cal_comp.sp
+.include top/pa_chain.sp
+.include top/kapa_core.sp
+
+.param code=32 rsel=1
+
+* supplies
+vcc_src vcc_pin 0 {vdd}
+rcc_src vcc_pin vcc 0.1
+ccc_dec vcc 0 1n
+vbias_src vbias_pin 0 {vbias}
+rbias_src vbias_pin vbias 0.1
+cbias_dec vbias 0 1n
+vdig_src vdig_pin 0 {vdig}
+rdig_src vdig_pin vdig 0.1
+cdig_dec vdig 0 1n
+
+* bias: code and range through kit buffers, reference sink, comparator clock held low
+vc0 c0 0 {vdig*(floor(code/1)-2*floor(code/2))}
+vc1 c1 0 {vdig*(floor(code/2)-2*floor(code/4))}
+vc2 c2 0 {vdig*(floor(code/4)-2*floor(code/8))}
+vc3 c3 0 {vdig*(floor(code/8)-2*floor(code/16))}
+vc4 c4 0 {vdig*(floor(code/16)-2*floor(code/32))}
+vc5 c5 0 {vdig*(floor(code/32)-2*floor(code/64))}
+vrs rs 0 {vdig*rsel}
+xb0 b0 c0 vdig 0 sg13g2_buf_1
+xb1 b1 c1 vdig 0 sg13g2_buf_1
+xb2 b2 c2 vdig 0 sg13g2_buf_1
+xb3 b3 c3 vdig 0 sg13g2_buf_1
+xb4 b4 c4 vdig 0 sg13g2_buf_1
+xb5 b5 c5 vdig 0 sg13g2_buf_1
+xbrs range_sel rs vdig 0 sg13g2_buf_1
+iref_src iref 0 dc 100u
+vclk clk_src 0 0
+rclk clk_src clk_cmp 50
+
+* drive: 28 GHz carrier through 50 ohm, stepped every 2 ns with 20 ps edges
+* Available power per step (dBm): -36 -30 -24 -19 -16 -13.5 -11.5 -9.5 -7.5 -6
+vcarrier carrier 0 sin(0 1 28e9)
+venvelope envelope 0 pwl(0 0.01002 2n 0.01002 2.02n 0.02 4n 0.02 4.02n 0.03991 6n 0.03991 6.02n 0.07096 8n 0.07096 8.02n 0.1002 10n 0.1002 10.02n 0.1337 12n 0.1337 12.02n 0.1683 14n 0.1683 14.02n 0.2119 16n 0.2119 16.02n 0.2667 18n 0.2667 18.02n 0.317 20n 0.317)
+bsource source 0 v = v(carrier)*v(envelope)
+rsource source rf_in 50
+
+* macro core into 50 ohm
+xcore rf_in rf_out vcc vbias vdig iref clk_cmp b0 b1 b2 b3 b4 b5 range_sel dec valid 0 kapa_core
+rload rf_out 0 50
+
+.control
+set num_threads=1
+
+* trim the code by successive approximation on the operating point
+* A bit stays set while the replica side of the sense pair sits above the reference
+* side, that is while the replica current is still below its target.
+set codev = 0
+foreach weight 32 16 8 4 2 1
+  let trial = $codev + $weight
+  set trialv = "$&trial"
+  alterparam code = $trialv
+  reset
+  op
+  if v(xcore.xcomp.ins) > v(iref)
+    set codev = $trialv
+  end
+end
+alterparam code = $codev
+reset
+echo "code_hi = $codev"
+
+* nodes for power, PAE, AM-PM, driver current and every HBT's collector-base voltage
+save v(rf_out) v(source) v(envelope) i(vcc_src)
+save v(xcore.xchain.coll) v(xcore.vcas) v(xcore.xchain.ndrv) v(xcore.xchain.nbase)
+save @q.xcore.xchain.xdrv.xq.qnpn13g2[ic]
+save v(xcore.xchain.xout.e1) v(xcore.xchain.xout.b1)
+save v(xcore.xchain.xout.e2) v(xcore.xchain.xout.b2)
+save v(xcore.xchain.xout.e3) v(xcore.xchain.xout.b3)
+save v(xcore.xchain.xout.e4) v(xcore.xchain.xout.b4)
+save v(xcore.xchain.xout.e5) v(xcore.xchain.xout.b5)
+save v(xcore.xchain.xout.e6) v(xcore.xchain.xout.b6)
+save v(xcore.xchain.xout.e7) v(xcore.xchain.xout.b7)
+save v(xcore.xchain.xout.e8) v(xcore.xchain.xout.b8)
+save v(xcore.xchain.xout.e9) v(xcore.xchain.xout.b9)
+save v(xcore.xchain.xout.e10) v(xcore.xchain.xout.b10)
+save v(xcore.xchain.xout.e11) v(xcore.xchain.xout.b11)
+save v(xcore.xchain.xout.e12) v(xcore.xchain.xout.b12)
+save v(xcore.xchain.xout.e13) v(xcore.xchain.xout.b13)
+save v(xcore.xchain.xout.e14) v(xcore.xchain.xout.b14)
+save v(xcore.xchain.xout.e15) v(xcore.xchain.xout.b15)
+save v(xcore.xchain.xout.e16) v(xcore.xchain.xout.b16)
+save v(xcore.xchain.xout.e17) v(xcore.xchain.xout.b17)
+save v(xcore.xchain.xout.e18) v(xcore.xchain.xout.b18)
+save v(xcore.xchain.xout.e19) v(xcore.xchain.xout.b19)
+save v(xcore.xchain.xout.e20) v(xcore.xchain.xout.b20)
+save v(xcore.xchain.xout.e21) v(xcore.xchain.xout.b21)
+save v(xcore.xchain.xout.e22) v(xcore.xchain.xout.b22)
+save v(xcore.xchain.xout.e23) v(xcore.xchain.xout.b23)
+save v(xcore.xchain.xout.e24) v(xcore.xchain.xout.b24)
+save v(xcore.xchain.xout.e25) v(xcore.xchain.xout.b25)
+save v(xcore.xchain.xout.e26) v(xcore.xchain.xout.b26)
+save v(xcore.xchain.xout.e27) v(xcore.xchain.xout.b27)
+save v(xcore.xchain.xout.e28) v(xcore.xchain.xout.b28)
+save v(xcore.xchain.xout.e29) v(xcore.xchain.xout.b29)
+save v(xcore.xchain.xout.e30) v(xcore.xchain.xout.b30)
+save v(xcore.xchain.xout.e31) v(xcore.xchain.xout.b31)
+save v(xcore.xchain.xout.e32) v(xcore.xchain.xout.b32)
+save @q.xcore.xchain.xout.xqrc1.qnpn13g2[ic]
+save @q.xcore.xchain.xout.xqrc2.qnpn13g2[ic]
+save @q.xcore.xchain.xout.xqrc3.qnpn13g2[ic]
+save @q.xcore.xchain.xout.xqrc4.qnpn13g2[ic]
+save @q.xcore.xchain.xout.xqrc5.qnpn13g2[ic]
+save @q.xcore.xchain.xout.xqrc6.qnpn13g2[ic]
+save @q.xcore.xchain.xout.xqrc7.qnpn13g2[ic]
+save @q.xcore.xchain.xout.xqrc8.qnpn13g2[ic]
+
+tran 0.5p 20n 0 0.5p
+
+* replica current, drawn from vcc through the sense pair
+let irep = @q.xcore.xchain.xout.xqrc1.qnpn13g2[ic] + @q.xcore.xchain.xout.xqrc2.qnpn13g2[ic] + @q.xcore.xchain.xout.xqrc3.qnpn13g2[ic] + @q.xcore.xchain.xout.xqrc4.qnpn13g2[ic] + @q.xcore.xchain.xout.xqrc5.qnpn13g2[ic] + @q.xcore.xchain.xout.xqrc6.qnpn13g2[ic] + @q.xcore.xchain.xout.xqrc7.qnpn13g2[ic] + @q.xcore.xchain.xout.xqrc8.qnpn13g2[ic]
+
+* largest collector-base voltage over the CE units at each instant
+let vcb_ce = v(xcore.xchain.xout.e1) - v(xcore.xchain.xout.b1)
+let vcb_unit = v(xcore.xchain.xout.e2) - v(xcore.xchain.xout.b2)
+let vcb_ce = vcb_ce + (vcb_unit - vcb_ce)*(vcb_unit gt vcb_ce)
+let vcb_unit = v(xcore.xchain.xout.e3) - v(xcore.xchain.xout.b3)
+let vcb_ce = vcb_ce + (vcb_unit - vcb_ce)*(vcb_unit gt vcb_ce)
+let vcb_unit = v(xcore.xchain.xout.e4) - v(xcore.xchain.xout.b4)
+let vcb_ce = vcb_ce + (vcb_unit - vcb_ce)*(vcb_unit gt vcb_ce)
+let vcb_unit = v(xcore.xchain.xout.e5) - v(xcore.xchain.xout.b5)
+let vcb_ce = vcb_ce + (vcb_unit - vcb_ce)*(vcb_unit gt vcb_ce)
+let vcb_unit = v(xcore.xchain.xout.e6) - v(xcore.xchain.xout.b6)
+let vcb_ce = vcb_ce + (vcb_unit - vcb_ce)*(vcb_unit gt vcb_ce)
+let vcb_unit = v(xcore.xchain.xout.e7) - v(xcore.xchain.xout.b7)
+let vcb_ce = vcb_ce + (vcb_unit - vcb_ce)*(vcb_unit gt vcb_ce)
+let vcb_unit = v(xcore.xchain.xout.e8) - v(xcore.xchain.xout.b8)
+let vcb_ce = vcb_ce + (vcb_unit - vcb_ce)*(vcb_unit gt vcb_ce)
+let vcb_unit = v(xcore.xchain.xout.e9) - v(xcore.xchain.xout.b9)
+let vcb_ce = vcb_ce + (vcb_unit - vcb_ce)*(vcb_unit gt vcb_ce)
+let vcb_unit = v(xcore.xchain.xout.e10) - v(xcore.xchain.xout.b10)
+let vcb_ce = vcb_ce + (vcb_unit - vcb_ce)*(vcb_unit gt vcb_ce)
+let vcb_unit = v(xcore.xchain.xout.e11) - v(xcore.xchain.xout.b11)
+let vcb_ce = vcb_ce + (vcb_unit - vcb_ce)*(vcb_unit gt vcb_ce)
+let vcb_unit = v(xcore.xchain.xout.e12) - v(xcore.xchain.xout.b12)
+let vcb_ce = vcb_ce + (vcb_unit - vcb_ce)*(vcb_unit gt vcb_ce)
+let vcb_unit = v(xcore.xchain.xout.e13) - v(xcore.xchain.xout.b13)
+let vcb_ce = vcb_ce + (vcb_unit - vcb_ce)*(vcb_unit gt vcb_ce)
+let vcb_unit = v(xcore.xchain.xout.e14) - v(xcore.xchain.xout.b14)
+let vcb_ce = vcb_ce + (vcb_unit - vcb_ce)*(vcb_unit gt vcb_ce)
+let vcb_unit = v(xcore.xchain.xout.e15) - v(xcore.xchain.xout.b15)
+let vcb_ce = vcb_ce + (vcb_unit - vcb_ce)*(vcb_unit gt vcb_ce)
+let vcb_unit = v(xcore.xchain.xout.e16) - v(xcore.xchain.xout.b16)
+let vcb_ce = vcb_ce + (vcb_unit - vcb_ce)*(vcb_unit gt vcb_ce)
+let vcb_unit = v(xcore.xchain.xout.e17) - v(xcore.xchain.xout.b17)
+let vcb_ce = vcb_ce + (vcb_unit - vcb_ce)*(vcb_unit gt vcb_ce)
+let vcb_unit = v(xcore.xchain.xout.e18) - v(xcore.xchain.xout.b18)
+let vcb_ce = vcb_ce + (vcb_unit - vcb_ce)*(vcb_unit gt vcb_ce)
+let vcb_unit = v(xcore.xchain.xout.e19) - v(xcore.xchain.xout.b19)
+let vcb_ce = vcb_ce + (vcb_unit - vcb_ce)*(vcb_unit gt vcb_ce)
+let vcb_unit = v(xcore.xchain.xout.e20) - v(xcore.xchain.xout.b20)
+let vcb_ce = vcb_ce + (vcb_unit - vcb_ce)*(vcb_unit gt vcb_ce)
+let vcb_unit = v(xcore.xchain.xout.e21) - v(xcore.xchain.xout.b21)
+let vcb_ce = vcb_ce + (vcb_unit - vcb_ce)*(vcb_unit gt vcb_ce)
+let vcb_unit = v(xcore.xchain.xout.e22) - v(xcore.xchain.xout.b22)
+let vcb_ce = vcb_ce + (vcb_unit - vcb_ce)*(vcb_unit gt vcb_ce)
+let vcb_unit = v(xcore.xchain.xout.e23) - v(xcore.xchain.xout.b23)
+let vcb_ce = vcb_ce + (vcb_unit - vcb_ce)*(vcb_unit gt vcb_ce)
+let vcb_unit = v(xcore.xchain.xout.e24) - v(xcore.xchain.xout.b24)
+let vcb_ce = vcb_ce + (vcb_unit - vcb_ce)*(vcb_unit gt vcb_ce)
+let vcb_unit = v(xcore.xchain.xout.e25) - v(xcore.xchain.xout.b25)
+let vcb_ce = vcb_ce + (vcb_unit - vcb_ce)*(vcb_unit gt vcb_ce)
+let vcb_unit = v(xcore.xchain.xout.e26) - v(xcore.xchain.xout.b26)
+let vcb_ce = vcb_ce + (vcb_unit - vcb_ce)*(vcb_unit gt vcb_ce)
+let vcb_unit = v(xcore.xchain.xout.e27) - v(xcore.xchain.xout.b27)
+let vcb_ce = vcb_ce + (vcb_unit - vcb_ce)*(vcb_unit gt vcb_ce)
+let vcb_unit = v(xcore.xchain.xout.e28) - v(xcore.xchain.xout.b28)
+let vcb_ce = vcb_ce + (vcb_unit - vcb_ce)*(vcb_unit gt vcb_ce)
+let vcb_unit = v(xcore.xchain.xout.e29) - v(xcore.xchain.xout.b29)
+let vcb_ce = vcb_ce + (vcb_unit - vcb_ce)*(vcb_unit gt vcb_ce)
+let vcb_unit = v(xcore.xchain.xout.e30) - v(xcore.xchain.xout.b30)
+let vcb_ce = vcb_ce + (vcb_unit - vcb_ce)*(vcb_unit gt vcb_ce)
+let vcb_unit = v(xcore.xchain.xout.e31) - v(xcore.xchain.xout.b31)
+let vcb_ce = vcb_ce + (vcb_unit - vcb_ce)*(vcb_unit gt vcb_ce)
+let vcb_unit = v(xcore.xchain.xout.e32) - v(xcore.xchain.xout.b32)
+let vcb_ce = vcb_ce + (vcb_unit - vcb_ce)*(vcb_unit gt vcb_ce)
+let vcb_cb = v(xcore.xchain.coll) - v(xcore.vcas)
+let vcb_drv = v(xcore.xchain.ndrv) - v(xcore.xchain.nbase)
+let idrv = @q.xcore.xchain.xdrv.xq.qnpn13g2[ic]
+let ivcc = -i(vcc_src)
+
+wrdata power28.txt v(rf_out) v(source) v(envelope) ivcc irep idrv vcb_ce vcb_cb vcb_drv
+.endc
+.end

@@ -1,0 +1,98 @@
+"""Figures of the 28 GHz drive sweep from the vectors that power28.sp writes."""
+
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import rfmeasure as rf  # noqa: E402
+
+F0 = 28e9
+PERIODS = 20
+IREF = 100e-6
+COLUMNS = ["rf_out", "source", "envelope", "ivcc", "irep", "idrv", "vcb_ce", "vcb_cb", "vcb_drv"]
+
+
+def load(path):
+    try:
+        data = np.loadtxt(path)
+    except (OSError, ValueError) as error:
+        raise rf.MeasureError("cannot read %s: %s" % (path, error))
+    if data.ndim != 2 or data.shape[1] != 2 * len(COLUMNS):
+        raise rf.MeasureError("%s has %s columns, expected %d" % (path, data.shape[1:] or "no", 2 * len(COLUMNS)))
+    t = data[:, 0]
+    return t, {name: data[:, 2 * i + 1] for i, name in enumerate(COLUMNS)}
+
+
+def plateaus(t, envelope):
+    """End time of each drive step, from the stepped envelope."""
+    moving = np.nonzero(np.abs(np.diff(envelope)) > 1e-6 * np.max(np.abs(envelope)))[0]
+    ends = []
+    for index in moving:
+        if not ends or t[index] - ends[-1] > 50e-12:
+            ends.append(t[index])
+    ends.append(t[-1])
+    ends = np.array(ends)
+    if np.any(np.diff(np.concatenate([[t[0]], ends])) < (PERIODS + 2) / F0):
+        raise rf.MeasureError("a drive step is shorter than the measuring window")
+    return ends
+
+
+def measure(path, vdd):
+    t, v = load(path)
+    ends = plateaus(t, v["envelope"])
+    if ends.size < 8:
+        raise rf.MeasureError("only %d drive levels in the record" % ends.size)
+    rows = []
+    for end in ends:
+        window_end = end - 10e-12
+        start = window_end - PERIODS / F0
+        out = rf.harmonic(t, v["rf_out"], F0, window_end, PERIODS)
+        source = rf.harmonic(t, v["source"], F0, window_end, PERIODS)
+        pin = rf.available_dbm(source)
+        pout = rf.power_dbm(out)
+        supply = rf.average(t, v["ivcc"] - v["irep"], start, window_end) - IREF
+        rows.append(dict(
+            pin=pin, pout=pout,
+            phase=np.degrees(np.angle(out / source)),
+            pae=rf.pae_pct(pout, pin, vdd * supply),
+            idrv=rf.average(t, v["idrv"], start, window_end),
+            start=start, end=window_end))
+    return t, v, rows
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.5"))
+    print("power28_post: reading %s at vdd %.3f V" % (folder, vdd), file=sys.stderr)
+    t, v, rows = measure(os.path.join(folder, "power28.txt"), vdd)
+    pin = np.array([row["pin"] for row in rows])
+    pout = np.array([row["pout"] for row in rows])
+    for row in rows:
+        print("power28_post: pin %6.1f dBm  pout %6.2f dBm  pae %5.1f %%  phase %7.2f deg  idrv %.3f mA"
+              % (row["pin"], row["pout"], row["pae"], row["phase"], 1e3 * row["idrv"]), file=sys.stderr)
+
+    p1db_in, p1db_out = rf.compression(pin, pout, 1.0)
+    rf.compression(pin, pout, 5.0)
+    at_p1db = next(row for row in rows if row["pin"] >= p1db_in)
+    window = (t >= at_p1db["start"]) & (t <= at_p1db["end"])
+    vcb = max(np.max(v[name][window]) for name in ("vcb_ce", "vcb_cb", "vcb_drv"))
+    idrv_q = rows[0]["idrv"]
+    idrv_p1db = np.interp(p1db_in, pin, [row["idrv"] for row in rows])
+
+    print("gain_ss_db = %.4g" % (pout[0] - pin[0]))
+    print("psat_dbm = %.4g" % pout.max())
+    print("pae_max_pct = %.4g" % max(row["pae"] for row in rows))
+    print("p1db_dbm = %.4g" % p1db_out)
+    print("vcb_max_v = %.4g" % vcb)
+    print("ampm_max_deg = %.4g" % rf.ampm_deg([row["phase"] for row in rows], pin, p1db_in))
+    print("idrv_p1db_pct = %.4g" % (100 * (idrv_p1db - idrv_q) / idrv_q))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (rf.MeasureError, StopIteration) as error:
+        print("power28_post: %s" % error, file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,83 @@
+kapa whole macro: supply ramp, start-up calibration, then 28 GHz drive
+
+.include top/kapa.sp
+
+.param pin_dbm = 6
+.param rf_amp = {2*sqrt(2*50*1e-3*pwr(10, pin_dbm/10))}
+.param rf_start = 11u
+
+* supplies, vbias first and vcc last
+vbias_src vbias_pin 0 pwl(0 0 1u {vbias})
+rbias_src vbias_pin vbias 0.1
+vdig_src vdig_pin 0 pwl(0 0 0.3u 0 1.3u {vdig})
+rdig_src vdig_pin vdig 0.1
+vcc_src vcc_pin 0 pwl(0 0 1u 0 2u {vdd})
+rcc_src vcc_pin vcc 0.1
+
+* supply decoupling
+cbias_dec vbias 0 1n
+cdig_dec vdig 0 1n
+ccc_dec vcc 0 1n
+
+* reference current sink
+iref_src iref 0 dc 100u
+riref_src iref 0 100meg
+
+* reset released once vcc is within 5 % of its final value
+vclk_src clk_src 0 pulse(0 {vdig} 25n 100p 100p 49.9n 100n)
+rclk_src clk_src clk 50
+vrst_src rst_src 0 pwl(0 0 1.95u 0 1.9501u {vdig})
+rrst_src rst_src rst_n 50
+vrange_src range_src 0 dc {vdig}
+rrange_src range_src range_hi 50
+
+* 28 GHz drive from 50 ohm, switched on after calibration
+vrf_src rf_src 0 sin(0 {rf_amp} 28g {rf_start})
+rrf_src rf_src rf_in 50
+
+xkapa rf_in rf_out vcc vbias vdig iref clk rst_n range_hi cal_done cal_err 0 kapa
+rload rf_out 0 50
+
+.control
+* output-stage feed line and the cascode follower
+save l.xkapa.xcore.xchain.xnet.xtl0.l1#branch
+save @q.xkapa.xcore.xcascode.xqf.qnpn13g2[ic]
+save v(rf_out) v(rf_src) v(cal_done) v(cal_err)
+save v(xkapa.b0) v(xkapa.b1) v(xkapa.b2) v(xkapa.b3) v(xkapa.b4) v(xkapa.b5)
+tran 1n 11.0015u 0 1n
+
+* quiescent current after calibration
+* TL0 carries the whole collector current of the output units, from the QWT to the collector.
+let iq = -i(l.xkapa.xcore.xchain.xnet.xtl0.l1)
+meas tran iq_cal avg iq from=10.5u to=10.95u
+let iq_err_pct = 100*(iq_cal/12m - 1)
+
+* follower current over the supply ramp
+let ifollow = @q.xkapa.xcore.xcascode.xqf.qnpn13g2[ic]
+meas tran ifollow_ramp max ifollow from=0 to=2.5u
+let ifollow_max_ma = 1000*ifollow_ramp
+
+* calibration state and code
+meas tran done_end find v(cal_done) at=10.95u
+meas tran err_end find v(cal_err) at=10.95u
+let cal_done_end = done_end gt 0.6
+let cal_err_end = err_end gt 0.6
+let code = 0
+let weight = 1
+foreach bit 0 1 2 3 4 5
+  meas tran level find v(xkapa.b$bit) at=10.95u
+  let code = code + weight*(level gt 0.6)
+  let weight = 2*weight
+end
+
+echo "iq_err_pct = $&iq_err_pct"
+echo "ifollow_max_ma = $&ifollow_max_ma"
+echo "code = $&code"
+echo "cal_done = $&cal_done_end"
+echo "cal_err = $&cal_err_end"
+
+* rf record for the post script
+wrdata top_rf.txt v(rf_out) v(rf_src)
+.endc
+
+.end

@@ -1,0 +1,49 @@
+"""Output power of the whole macro from the record that top.sp writes."""
+
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import rfmeasure as rf  # noqa: E402
+
+F0 = 28e9
+PERIODS = 10
+
+
+def load(path):
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise rf.MeasureError("cannot read %s: %s" % (path, error))
+    if data.shape[1] != 4:
+        raise rf.MeasureError("%s has %d columns, expected 4" % (path, data.shape[1]))
+    return data[:, 0], data[:, 1], data[:, 3]
+
+
+def measure(path):
+    """Output power and available input power over the last whole periods of the record."""
+    t, out, source = load(path)
+    end = t[-1]
+    pout = rf.power_dbm(rf.harmonic(t, out, F0, end, PERIODS))
+    pin = rf.available_dbm(rf.harmonic(t, source, F0, end, PERIODS))
+    return pout, pin
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    print("top_post: reading %s" % folder, file=sys.stderr)
+    try:
+        pout, pin = measure(os.path.join(folder, "top_rf.txt"))
+    except rf.MeasureError as error:
+        print("top_post: %s" % error, file=sys.stderr)
+        return 1
+    print("pout_dbm = %.3f" % pout)
+    print("pin_dbm = %.3f" % pin)
+    print("gain_large_db = %.3f" % (pout - pin))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

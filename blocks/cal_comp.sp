@@ -1,0 +1,130 @@
+* kapa calibration comparator
+
+.subckt cal_comp vcc vdig clk rep iref range_sel dec valid gnd
+
+* sense pair unit: rppd w=6u l=6.65u, about 300 ohm, 40 um2
+* Every segment of both sides is built from this unit, so the ratio holds
+* over the rppd spread, vcc and temperature.
+
+* replica side, upper 100 ohm (3 units in parallel)
+xrh0 vcc taph gnd rppd w=6u l=6.65u b=0
+xrh1 vcc taph gnd rppd w=6u l=6.65u b=0
+xrh2 vcc taph gnd rppd w=6u l=6.65u b=0
+
+* replica side, lower 150 ohm (2 units in parallel)
+xrl0 taph rep gnd rppd w=6u l=6.65u b=0
+xrl1 taph rep gnd rppd w=6u l=6.65u b=0
+
+* reference side, 3 kohm (10 units in series)
+xrr0 vcc nr1 gnd rppd w=6u l=6.65u b=0
+xrr1 nr1 nr2 gnd rppd w=6u l=6.65u b=0
+xrr2 nr2 nr3 gnd rppd w=6u l=6.65u b=0
+xrr3 nr3 nr4 gnd rppd w=6u l=6.65u b=0
+xrr4 nr4 nr5 gnd rppd w=6u l=6.65u b=0
+xrr5 nr5 nr6 gnd rppd w=6u l=6.65u b=0
+xrr6 nr6 nr7 gnd rppd w=6u l=6.65u b=0
+xrr7 nr7 nr8 gnd rppd w=6u l=6.65u b=0
+xrr8 nr8 nr9 gnd rppd w=6u l=6.65u b=0
+xrr9 nr9 nroff gnd rppd w=6u l=6.65u b=0
+
+* half-LSB offset, 27 ohm (11 units in parallel)
+* It lifts the trip point by 0.9 %, which centres the SAR's truncation.
+xro0 nroff iref gnd rppd w=6u l=6.65u b=0
+xro1 nroff iref gnd rppd w=6u l=6.65u b=0
+xro2 nroff iref gnd rppd w=6u l=6.65u b=0
+xro3 nroff iref gnd rppd w=6u l=6.65u b=0
+xro4 nroff iref gnd rppd w=6u l=6.65u b=0
+xro5 nroff iref gnd rppd w=6u l=6.65u b=0
+xro6 nroff iref gnd rppd w=6u l=6.65u b=0
+xro7 nroff iref gnd rppd w=6u l=6.65u b=0
+xro8 nroff iref gnd rppd w=6u l=6.65u b=0
+xro9 nroff iref gnd rppd w=6u l=6.65u b=0
+xro10 nroff iref gnd rppd w=6u l=6.65u b=0
+
+* range switch: shorts the lower 150 ohm in the high range
+* A PMOS is used because the segment sits near vcc, above the 1.2 V logic level.
+* Its drop (about 10 ohm at 3 mA) lies below the sensed tap.
+xmsw taph rsn rep vcc sg13_lv_pmos w=150u l=0.13u ng=30 as=30p ad=28.5p ps=172u pd=161.4u
+
+* tap select, carries only comparator gate current
+xmth ins rsn taph vcc sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xmtl ins range_sel rep vcc sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+
+* match the reference side's 3 kohm source impedance
+* The pair's kickback is then common to both inputs and recovers at the same rate.
+xrin ins inr gnd rppd w=1u l=10.6u b=0
+
+* range_sel inverter
+xnrs rsn range_sel gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xprs rsn range_sel vdig vdig sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* input hold, equal on both sides
+* 1.35 pF, about ten times the pair's gate capacitance, keeps the kickback
+* of a decision small and alike on both inputs.
+xcinr vcc inr cap_cmim w=30u l=30u
+xcinf vcc iref cap_cmim w=30u l=30u
+
+* StrongARM: NMOS input pair, 16 um2 each
+* The inputs sit at vcc - 0.3 V (1.13 to 1.28 V), so an NMOS pair under a
+* clocked tail keeps its headroom from vdig at every corner.
+xmtail tail clk gnd gnd sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xmin1 p iref tail gnd sg13_lv_nmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xmin2 q inr tail gnd sg13_lv_nmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+
+* regeneration
+xmn3 outn outp p gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmn4 outp outn q gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmp5 outn outp vdig vdig sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmp6 outp outn vdig vdig sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* reset to vdig while clk is low
+xmr1 outn clk vdig vdig sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmr2 outp clk vdig vdig sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmr3 p clk vdig vdig sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmr4 q clk vdig vdig sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* output buffers, one equal load on each StrongARM output
+* A gate stack hung directly on the outputs loads them unequally and skews the
+* decision by tens of millivolts.
+xnon an outn gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpon an outn vdig vdig sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnop ap outp gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpop ap outp vdig vdig sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnbn bn an gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpbn bn an vdig vdig sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnbp bp ap gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpbp bp ap vdig vdig sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* NAND latch: bn falls when the replica tap is below the reference tap
+xnq1 q1 bn nq1 gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnq2 nq1 qb gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpq1 q1 bn vdig vdig sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpq2 q1 qb vdig vdig sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnb1 qb bp nb1 gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnb2 nb1 q1 gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpb1 qb bp vdig vdig sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpb2 qb q1 vdig vdig sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* valid: one output has fallen
+xnv1 vn bn nv1 gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnv2 nv1 bp gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpv1 vn bn vdig vdig sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpv2 vn bp vdig vdig sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* drivers for dec and valid
+xnd1 decn q1 gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpd1 decn q1 vdig vdig sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnd2 dec decn gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpd2 dec decn vdig vdig sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xnv3 vp vn gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpv3 vp vn vdig vdig sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnv4 valid vp gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpv4 valid vp vdig vdig sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* estimated wire load
+cwrep rep gnd 8f
+cwiref iref gnd 8f
+cwinr inr gnd 4f
+cwclk clk gnd 3f
+
+.ends cal_comp

@@ -1,0 +1,141 @@
+"""Known-answer tests of the RF measurements and the power28 post script."""
+
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import rfmeasure as rf  # noqa: E402
+import power28_post  # noqa: E402
+
+F0 = 28e9
+
+
+def record(periods=30, points=64):
+    return np.linspace(0, periods / F0, periods * points + 1)
+
+
+def test_harmonic_amplitude_and_phase():
+    print("harmonic: 0.7 V at f0 with 30 degrees lag, 0.2 V at 2f0")
+    t = record()
+    v = 0.5 + 0.7 * np.cos(2 * np.pi * F0 * t - np.radians(30)) + 0.2 * np.sin(2 * np.pi * 2 * F0 * t)
+    first = rf.harmonic(t, v, F0, t[-1], 20)
+    second = rf.harmonic(t, v, F0, t[-1], 20, n=2)
+    assert abs(first) == pytest.approx(0.7, rel=1e-3)
+    assert np.degrees(np.angle(first)) == pytest.approx(-30, abs=0.1)
+    assert abs(second) == pytest.approx(0.2, rel=1e-3)
+
+
+def test_power_and_available_power():
+    print("power: 1 V peak into 50 ohm is 10 dBm; 2 V open circuit behind 50 ohm is available 10 dBm")
+    assert rf.power_dbm(1.0) == pytest.approx(10.0, abs=1e-6)
+    assert rf.available_dbm(2.0) == pytest.approx(10.0, abs=1e-6)
+    with pytest.raises(rf.MeasureError):
+        rf.power_dbm(0.0)
+
+
+def test_pae():
+    print("PAE: 10 mW out, 1 mW in, 30 mW DC is 30 %")
+    assert rf.pae_pct(10.0, 0.0, 30e-3) == pytest.approx(30.0, rel=1e-6)
+    with pytest.raises(rf.MeasureError):
+        rf.pae_pct(10.0, 0.0, 0.0)
+
+
+def test_rollett_known_answers():
+    print("Rollett K and mu: attenuator, unstable amplifier, complex S11 that needs the conjugate")
+    k, mu = rf.rollett(0, 0.5, 0.5, 0)
+    assert k[0] == pytest.approx(2.125) and mu[0] == pytest.approx(4.0)
+    k, mu = rf.rollett(0.9, 0.1, 5.0, 0.9)
+    assert k[0] == pytest.approx(-0.5239, abs=1e-4)
+    assert mu[0] == pytest.approx(0.19 / 1.121, rel=1e-4)
+    k, mu = rf.rollett(0.5j, 0.1, 0.1, 0.5j)
+    assert k[0] == pytest.approx(28.38, rel=1e-4)
+    assert mu[0] == pytest.approx(0.75 / 0.38, rel=1e-4)
+
+
+def test_rollett_rejects_bad_input():
+    with pytest.raises(rf.MeasureError):
+        rf.rollett([0.1, 0.2], [0.1], [1.0], [0.1])
+    with pytest.raises(rf.MeasureError):
+        rf.rollett(0.1, 0.0, 1.0, 0.1)
+
+
+def test_compression_interpolates():
+    print("compression: gain 20 dB falling 0, 0, 0.5, 1.5, 3 dB")
+    pin = np.array([-30.0, -20.0, -15.0, -10.0, -5.0])
+    pout = pin + 20 - np.array([0, 0, 0.5, 1.5, 3.0])
+    p_in, p_out = rf.compression(pin, pout, 1.0)
+    assert p_in == pytest.approx(-12.5)
+    assert p_out == pytest.approx(-12.5 + 19.0)
+    with pytest.raises(rf.MeasureError):
+        rf.compression(pin, pout, 5.0)
+    with pytest.raises(rf.MeasureError):
+        rf.compression(pin[::-1], pout[::-1], 1.0)
+
+
+def test_ampm_picks_largest_change_either_sign():
+    print("AM-PM: the largest change wins in both orders, levels past the limit are left out")
+    pin = [-30, -20, -15, -10]
+    assert rf.ampm_deg([10, 12, 4, 40], pin, -15) == pytest.approx(6)
+    assert rf.ampm_deg([10, 4, 12, 40], pin, -15) == pytest.approx(6)
+    assert rf.ampm_deg([179, -178, 178, 0], pin, -15) == pytest.approx(3)
+
+
+def write_sweep(path, levels, gain_db=20.0, step=1.2e-9):
+    """A synthetic power28.txt: each drive compresses by 0.1 dB per dB over -20 dBm."""
+    t = np.arange(0, len(levels) * step, 1 / (F0 * 64))
+    index = np.minimum((t // step).astype(int), len(levels) - 1)
+    pin = np.array(levels)[index]
+    source = 2 * np.sqrt(2 * 50 * 1e-3 * 10 ** (pin / 10))
+    pout = pin + gain_db - 0.5 * np.maximum(pin + 20, 0)
+    out = np.sqrt(2 * 50 * 1e-3 * 10 ** (pout / 10))
+    carrier = 2 * np.pi * F0 * t
+    columns = [out * np.cos(carrier - 1.0), source * np.cos(carrier), source,
+               0.02 + 0.0 * t, 0.003 + 0.0 * t, 0.005 + 0.0 * t,
+               0.5 + 0.0 * t, 2.0 + 0.5 * (pin > -16), 1.6 + 0.0 * t]
+    data = np.column_stack([x for column in columns for x in (t, column)])
+    np.savetxt(path, data)
+
+
+def run_post(folder):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD="1.5")
+    return subprocess.run([sys.executable, os.path.join(ROOT, "benches", "power28_post.py")],
+                          env=env, capture_output=True, text=True)
+
+
+def test_post_script_on_synthetic_sweep(tmp_path):
+    print("power28_post: synthetic sweep, 20 dB gain compressing 0.5 dB per dB above -20 dBm")
+    levels = [-30, -26, -22, -20, -18, -16, -14, -12, -10]
+    write_sweep(tmp_path / "power28.txt", levels)
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    figures = {name: float(value) for name, value in figures.items()}
+    assert figures["gain_ss_db"] == pytest.approx(20.0, abs=0.05)
+    assert figures["p1db_dbm"] == pytest.approx(-18 + 20 - 1, abs=0.05)
+    assert figures["psat_dbm"] == pytest.approx(-10 + 20 - 5, abs=0.05)
+    pout_w = 1e-3 * 10 ** ((-10 + 20 - 5) / 10)
+    pin_w = 1e-3 * 10 ** (-10 / 10)
+    assert figures["pae_max_pct"] == pytest.approx(100 * (pout_w - pin_w) / (1.5 * (0.017 - 100e-6)), rel=1e-3)
+    assert figures["vcb_max_v"] == pytest.approx(2.0, abs=1e-6)
+    assert figures["ampm_max_deg"] == pytest.approx(0.0, abs=0.05)
+    assert figures["idrv_p1db_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_post_script_fails_on_missing_or_garbled_input(tmp_path):
+    print("power28_post: a missing, garbled or too short record exits non-zero")
+    assert run_post(tmp_path).returncode != 0
+    garbled = tmp_path / "garbled"
+    garbled.mkdir()
+    with open(os.path.join(HERE, "cases", "power28_garbled.txt")) as source:
+        (garbled / "power28.txt").write_text(source.read())
+    assert run_post(garbled).returncode != 0
+    short = tmp_path / "short"
+    short.mkdir()
+    write_sweep(short / "power28.txt", [-30, -20, -10])
+    assert run_post(short).returncode != 0

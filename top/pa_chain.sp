@@ -1,0 +1,63 @@
+* kapa RF chain
+
+* class-E output network
+.subckt class_e_net coll out vcc gnd
+
+* TL0: class-E series inductance
+* R = 0.5768*(Vcc - Vknee)^2/P = 35 ohm; theta0 = arctan(1.371*35/80) = 31 deg, so
+* Z0*tan(theta0) = 48 ohm = w0*L (L = 273 pH) and Cpar = 1/(q*w0^2*L) = 72 fF at q = 1.64.
+* At 3f0 the line is 93 deg long and inverts: node A shorted there shows the collector an open.
+xtl0 coll na gnd tline z0=80 deg=31
+
+* QWT to the vcc bypass: DC feed, short at 2f0 and 4f0 behind TL0
+xqwt na vcc gnd tline z0=60 deg=90
+xcvcc vcc gnd cap_cmim w=75u l=75u
+
+* low-pass: TL1, shunt cmim, TL2 (lambda/4 at 3f0)
+* TL1 (36 pH) with the 100 fF shunt cmim is series resonant at 84 GHz (w3^2*L1*C = 1), which
+* shorts node A at 3f0. At f0 the section with TL2 and Cout matches 50 ohm to about 24 - j12 ohm
+* at node A, underdamped, and peaks the gain near 28 GHz.
+xtl1 na nb gnd tline z0=70 deg=5
+xcsh nb gnd cap_cmim w=8.2u l=8.2u
+xtl2 nb nc gnd tline z0=100 deg=30
+xcout nc out cap_cmim w=8.6u l=8.6u
+
+* estimated wire load
+cwcoll coll gnd 4f
+cwna na gnd 3f
+cwnb nb gnd 2f
+cwout out gnd 4f
+
+.ends class_e_net
+
+.subckt pa_chain rf_in rf_out vcc vcas vb_drv vb_out rep gnd
+
+* input DC block and match
+xcin rf_in n1 cap_cmim w=20u l=20u
+xlin n1 nbase coil l=100p
+
+* driver with its vcc coil
+xdrv nbase ndrv vb_drv gnd pa_driver
+xld vcc ndrv coil l=150p
+
+* driver load damping, about 100 ohm across the coil
+* Without it the chain has K < 0 near 22 GHz (S11 above 0 dB); it costs about 1.5 dB of gain.
+xrdl vcc ndrv gnd rppd w=2u l=0.5u b=0
+
+* interstage
+xcis ndrv nin cap_cmim w=20u l=20u
+xlsh nin gnd coil l=200p
+
+* output stage and network
+xout nin coll vcas vb_out rep gnd pa_out
+xnet coll rf_out vcc gnd class_e_net
+
+* local vcc bypass
+xcbyp vcc gnd cap_cmim w=75u l=75u
+
+* estimated wire load
+cwn1 n1 gnd 3f
+cwdrv ndrv gnd 5f
+cwnin nin gnd 5f
+
+.ends pa_chain
