@@ -33,10 +33,8 @@ rf_in_term rf_in 0 50
 rf_out_load rf_out 0 50
 
 .control
-* collector currents of the 32 output CE units
-foreach unit 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32
-  save @q.xkapa.xcore.xchain.xout.xqe$unit.qnpn13g2[ic]
-end
+* output-stage feed line
+save l.xkapa.xcore.xchain.xnet.xtl0.l1#branch
 save v(xkapa.b0) v(xkapa.b1) v(xkapa.b2) v(xkapa.b3) v(xkapa.b4) v(xkapa.b5)
 + v(xkapa.range_sel) v(cal_done) v(cal_err)
 + i(vcc_src) i(vbias_src) i(vdig_src) v(vcc_pin) v(vbias_pin) v(vdig_pin)
@@ -44,10 +42,8 @@ save v(xkapa.b0) v(xkapa.b1) v(xkapa.b2) v(xkapa.b3) v(xkapa.b4) v(xkapa.b5)
 tran 1n 13u 0 1n
 
 * output-stage quiescent current and CE voltage
-let iq = @q.xkapa.xcore.xchain.xout.xqe1.qnpn13g2[ic]
-foreach unit 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32
-  let iq = iq + @q.xkapa.xcore.xchain.xout.xqe$unit.qnpn13g2[ic]
-end
+* TL0 carries the whole collector current of the output units, from the QWT to the collector.
+let iq = -i(l.xkapa.xcore.xchain.xnet.xtl0.l1)
 let vce = v(xkapa.xcore.xchain.xout.e1)
 
 * before calibration, reset code in each range

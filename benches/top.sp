@@ -2,7 +2,7 @@ kapa whole macro: supply ramp, start-up calibration, then 28 GHz drive
 
 .include top/kapa.sp
 
-.param pin_dbm = 6
+.param pin_dbm = -3
 .param rf_amp = {2*sqrt(2*50*1e-3*pwr(10, pin_dbm/10))}
 .param rf_start = 11u
 
