@@ -1,45 +1,60 @@
 kapa cascode base bias: follower step response
 
+.include passives/tline.sp
+.include passives/coil.sp
+.include blocks/pa_driver.sp
+.include blocks/pa_out.sp
 .include blocks/cas_bias.sp
+.include blocks/bias_dac.sp
+.include blocks/bias_mirror.sp
+.include blocks/cal_comp.sp
+.include top/pa_chain.sp
+
+.param code=20
 
 * supplies
-vbias_src vbias 0 {vbias}
-vcc_src vcc 0 {vdd}
+vbias_src vbias_pin 0 {vbias}
+rbias_src vbias_pin vbias 0.1
+vcc_src vcc_pin 0 {vdd}
+rcc_src vcc_pin vcc 0.1
+vdig_src vdig_pin 0 {vdig}
+rdig_src vdig_pin vdig 0.1
+cbias_dec vbias 0 1n
+ccc_dec vcc 0 1n
+cdig_dec vdig 0 1n
+
+* code near the calibrated one, high range, through kit buffers
+vc0 c0 0 {vdig*(floor(code/1)-2*floor(code/2))}
+vc1 c1 0 {vdig*(floor(code/2)-2*floor(code/4))}
+vc2 c2 0 {vdig*(floor(code/4)-2*floor(code/8))}
+vc3 c3 0 {vdig*(floor(code/8)-2*floor(code/16))}
+vc4 c4 0 {vdig*(floor(code/16)-2*floor(code/32))}
+vc5 c5 0 {vdig*(floor(code/32)-2*floor(code/64))}
+vrs rs 0 {vdig}
+xb0 b0 c0 vdig 0 sg13g2_buf_1
+xb1 b1 c1 vdig 0 sg13g2_buf_1
+xb2 b2 c2 vdig 0 sg13g2_buf_1
+xb3 b3 c3 vdig 0 sg13g2_buf_1
+xb4 b4 c4 vdig 0 sg13g2_buf_1
+xb5 b5 c5 vdig 0 sg13g2_buf_1
+xbrs range_sel rs vdig 0 sg13g2_buf_1
 
 * device under test
 xdut vbias vcas 0 cas_bias
 
-* cascode load: 20 CB units (16 output, 4 replica) over CE units
-* The CE bases share one diode reference at 0.75 mA, the high-range unit current.
-iref_ce 0 bce dc 0.75m
-xqref bce bce 0 0 npn13G2 Nx=2
-.subckt cascode_unit vcc vcas bce e
-xqcb vcc vcas e 0 npn13G2 Nx=2
-xqce e bce 0 0 npn13G2 Nx=2
-.ends cascode_unit
-xu1 vcc vcas bce e1 cascode_unit
-xu2 vcc vcas bce e2 cascode_unit
-xu3 vcc vcas bce e3 cascode_unit
-xu4 vcc vcas bce e4 cascode_unit
-xu5 vcc vcas bce e5 cascode_unit
-xu6 vcc vcas bce e6 cascode_unit
-xu7 vcc vcas bce e7 cascode_unit
-xu8 vcc vcas bce e8 cascode_unit
-xu9 vcc vcas bce e9 cascode_unit
-xu10 vcc vcas bce e10 cascode_unit
-xu11 vcc vcas bce e11 cascode_unit
-xu12 vcc vcas bce e12 cascode_unit
-xu13 vcc vcas bce e13 cascode_unit
-xu14 vcc vcas bce e14 cascode_unit
-xu15 vcc vcas bce e15 cascode_unit
-xu16 vcc vcas bce e16 cascode_unit
-xu17 vcc vcas bce e17 cascode_unit
-xu18 vcc vcas bce e18 cascode_unit
-xu19 vcc vcas bce e19 cascode_unit
-xu20 vcc vcas bce e20 cascode_unit
-
-* CB base bypass as placed in the output stage
-xcbyp vcas 0 cap_cmim w=40u l=40u
+* cascode load: the output stage with its bias, network and sense pair
+xdac vdig b0 b1 b2 b3 b4 b5 idac 0 bias_dac
+xmirror idac range_sel vb_out vb_drv vdig 0 bias_mirror
+xdrv drv_in drv_out vb_drv 0 pa_driver
+xld vcc drv_out coil l=150p
+xout nin coll vcas vb_out rep 0 pa_out
+rnin nin 0 50
+xnet coll rf_out vcc 0 class_e_net
+rload rf_out 0 50
+xcomp vcc vdig clk rep iref range_sel dec valid 0 cal_comp
+rclk clk 0 50
+iref_src iref 0 dc 100u
+riref_src iref 0 100meg
 
 * estimated wire load
 cwire_vcas vcas 0 20f
@@ -49,13 +64,13 @@ istep 0 vcas pulse(0 0.8m 100n 1n 1n 1 2)
 rstep vcas 0 20k
 
 .control
-save v(vcas) v(e1) v(vbias) v(xdut.ne) v(xdut.nc) i(vbias_src) @q.xdut.xqf.qnpn13g2[ic]
+save v(vcas) v(xout.e1) v(vbias) v(xdut.ne) v(xdut.nc) i(vbias_src) @q.xdut.xqf.qnpn13g2[ic]
 tran 0.05n 400n
 
 * DC figures before the step
 meas tran vcas_dc find v(vcas) at=95n
 echo "vcas = $&vcas_dc"
-meas tran vce_ce find v(e1) at=95n
+meas tran vce_ce find v(xout.e1) at=95n
 let vbe_cb = vcas_dc - vce_ce
 echo "vbe_cb = $&vbe_cb"
 meas tran vne find v(xdut.ne) at=95n

@@ -4,7 +4,7 @@ kapa whole macro: supply ramp, start-up calibration, then 28 GHz drive
 
 .param pin_dbm = -3
 .param rf_amp = {2*sqrt(2*50*1e-3*pwr(10, pin_dbm/10))}
-.param rf_start = 11u
+.param rf_start = 12u
 
 * supplies, vbias first and vcc last
 vbias_src vbias_pin 0 pwl(0 0 1u {vbias})
@@ -24,7 +24,9 @@ iref_src iref 0 dc 100u
 riref_src iref 0 100meg
 
 * reset released once vcc is within 5 % of its final value
-vclk_src clk_src 0 pulse(0 {vdig} 25n 100p 100p 49.9n 100n)
+* Clock edges sit 60 ns off the whole microseconds, because an edge on the start of the vcc
+* ramp stopped the fast_cold run with the follower at its largest fault current.
+vclk_src clk_src 0 pulse(0 {vdig} 60n 100p 100p 49.9n 100n)
 rclk_src clk_src clk 50
 vrst_src rst_src 0 pwl(0 0 1.95u 0 1.9501u {vdig})
 rrst_src rst_src rst_n 50
@@ -44,12 +46,12 @@ save l.xkapa.xcore.xchain.xnet.xtl0.l1#branch
 save @q.xkapa.xcore.xcascode.xqf.qnpn13g2[ic]
 save v(rf_out) v(rf_src) v(cal_done) v(cal_err)
 save v(xkapa.b0) v(xkapa.b1) v(xkapa.b2) v(xkapa.b3) v(xkapa.b4) v(xkapa.b5)
-tran 1n 11.0015u 0 1n
+tran 1n 12.0015u 0 1n
 
 * quiescent current after calibration
 * TL0 carries the whole collector current of the output units, from the QWT to the collector.
 let iq = -i(l.xkapa.xcore.xchain.xnet.xtl0.l1)
-meas tran iq_cal avg iq from=10.5u to=10.95u
+meas tran iq_cal avg iq from=11.4u to=11.95u
 let iq_err_pct = 100*(iq_cal/12m - 1)
 
 * follower current over the supply ramp
@@ -58,14 +60,15 @@ meas tran ifollow_ramp max ifollow from=0 to=2.5u
 let ifollow_max_ma = 1000*ifollow_ramp
 
 * calibration state and code
-meas tran done_end find v(cal_done) at=10.95u
-meas tran err_end find v(cal_err) at=10.95u
+meas tran t_done when v(cal_done)=0.6 rise=1
+meas tran done_end find v(cal_done) at=11.95u
+meas tran err_end find v(cal_err) at=11.95u
 let cal_done_end = done_end gt 0.6
 let cal_err_end = err_end gt 0.6
 let code = 0
 let weight = 1
 foreach bit 0 1 2 3 4 5
-  meas tran level find v(xkapa.b$bit) at=10.95u
+  meas tran level find v(xkapa.b$bit) at=11.95u
   let code = code + weight*(level gt 0.6)
   let weight = 2*weight
 end

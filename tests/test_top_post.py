@@ -1,0 +1,64 @@
+"""Known-answer tests of the top bench's output-power measurement."""
+
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import rfmeasure as rf  # noqa: E402
+import top_post  # noqa: E402
+
+F0 = 28e9
+
+
+def write_record(path, out_peak, source_peak, periods=30, points=50):
+    # Uneven steps, as ngspice writes them, with a dc offset and a second harmonic on the output
+    base = np.linspace(0, periods / F0, periods * points + 1)
+    t = base + 0.2 * (base[1] - base[0]) * np.sin(np.arange(base.size)) * (np.arange(base.size) % (base.size - 1) != 0)
+    out = 0.3 + out_peak * np.sin(2 * np.pi * F0 * t) + 0.1 * out_peak * np.cos(4 * np.pi * F0 * t)
+    source = source_peak * np.sin(2 * np.pi * F0 * t)
+    np.savetxt(path, np.column_stack([t, out, t, source]))
+
+
+def test_known_power(tmp_path):
+    print("top_post: 1 V peak into 50 ohm is 10 dBm; 0.4 V open circuit behind 50 ohm is -3.98 dBm")
+    path = tmp_path / "top_rf.txt"
+    write_record(path, 1.0, 0.4)
+    pout, pin = top_post.measure(str(path))
+    assert pout == pytest.approx(10.0, abs=0.02)
+    assert pin == pytest.approx(10 * np.log10(0.2 ** 2 / 100 / 1e-3), abs=0.02)
+
+
+def test_twice_the_amplitude_is_6_db(tmp_path):
+    print("top_post: doubling the output amplitude adds 6.02 dB")
+    first, second = tmp_path / "a.txt", tmp_path / "b.txt"
+    write_record(first, 0.5, 0.4)
+    write_record(second, 1.0, 0.4)
+    assert top_post.measure(str(second))[0] - top_post.measure(str(first))[0] == pytest.approx(6.02, abs=0.02)
+
+
+def test_missing_and_garbled_records_fail(tmp_path):
+    print("top_post: a missing file, a garbled file and a short record raise")
+    with pytest.raises(rf.MeasureError):
+        top_post.measure(str(tmp_path / "absent.txt"))
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("0 1 0 2\n1e-12 nan-ish 1e-12 2\n")
+    with pytest.raises(rf.MeasureError):
+        top_post.measure(str(garbled))
+    short = tmp_path / "short.txt"
+    write_record(short, 1.0, 0.4, periods=5)
+    with pytest.raises(rf.MeasureError):
+        top_post.measure(str(short))
+
+
+def test_script_exits_non_zero_without_record(tmp_path):
+    print("top_post: the script fails when the run folder holds no record")
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "top_post.py")],
+                            env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)), capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "pout_dbm" not in result.stdout

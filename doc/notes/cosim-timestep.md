@@ -21,3 +21,10 @@ mechanism inside ngspice was not traced.
 The bench runs `tran 1n 17u 0 1n`. The clock also starts 25 ns after time zero, so its edges never
 coincide with the supply-ramp and reset breakpoints, which lie on whole microseconds. If the
 failure comes back, reduce the maximum step first, and keep clock edges off other breakpoints.
+
+## A clock edge on the start of the vcc ramp
+
+The top bench at fast_cold stopped with "Timestep too small" at 1.025 us on the cascode-bias
+follower, where a rising clock edge fell 25 ns after the start of the vcc ramp, with the follower
+at its largest fault current (4.6 mA). Moving the clock's first edge to 60 ns, so that no edge
+lies near a ramp corner, let the run through with the same supply sequence.
