@@ -34,6 +34,8 @@ vrange_src range_src 0 dc {vdig}
 rrange_src range_src range_hi 50
 
 * 28 GHz drive from 50 ohm, switched on after calibration
+* The output is read over the last 10 periods of 12 ns of drive, because the stage's bias
+* shifts under drive and took about 8 ns to settle at slow_hot.
 vrf_src rf_src 0 sin(0 {rf_amp} 28g {rf_start})
 rrf_src rf_src rf_in 50
 
@@ -46,7 +48,7 @@ save l.xkapa.xcore.xchain.xnet.xtl0.l1#branch
 save @q.xkapa.xcore.xcascode.xqf.qnpn13g2[ic]
 save v(rf_out) v(rf_src) v(cal_done) v(cal_err)
 save v(xkapa.b0) v(xkapa.b1) v(xkapa.b2) v(xkapa.b3) v(xkapa.b4) v(xkapa.b5)
-tran 1n 12.0015u 0 1n
+tran 1n 12.012u 0 1n
 
 * quiescent current after calibration
 * TL0 carries the whole collector current of the output units, from the QWT to the collector.

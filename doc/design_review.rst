@@ -86,3 +86,57 @@ First review
      - minor
      - One transient per drive sweep, fine steps only in the RF window, only measured nodes saved.
      - Bench run times in the sign-off log; the README gives the whole run time.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix and state
+     - Covered by
+   * - 1
+     - One diode in the cascode-bias divider cancels only the follower's Vbe, so vcas falls as
+       Vbe rises. The CE device's Vce would reach about 0.20 V at slow_cold and about 0.62 V at
+       85 °C with vbias at 2.625 V, which the locked corners, moving all supplies together,
+       never show.
+     - serious
+     - Fixed. The lower leg is a Vbe multiplier (m = 2.58) under a divider ratio of 0.12, and
+       CE Vce stays within 0.36 to 0.44 V with vbias and temperature crossed.
+     - casbias_vce_cross (vbias 2.375 and 2.625 V, −20 and 85 °C, at every corner);
+       psat_vbias_hi (slow_hot with vbias at 2.625 V).
+   * - 2
+     - In the low range each output unit runs at 40 % of its high-range current, so its base
+       ballast drops only about a third of a thermal voltage and a 10 % area draw moves the
+       unit current by about 4 %, against the replica-ratio budget of 1 %.
+     - serious
+     - Open. The output stage has K = 32 and M = 8 units with 160 kΩ base ballast, which gives
+       an estimated low-range ratio sigma near 1.8 %. The mismatch rows decide whether the
+       suggested fix (biasing 40 % of the units at their high-range current) is needed.
+     - cal_lo_mc, precal_lo_mc (30 fixed-seed samples).
+   * - 3
+     - The binding rows are judged on the schematic, so a drawn core whose parasitics cost
+       gain or power would pass unseen.
+     - serious
+     - Not built yet. Once the core is drawn, sparams, power28, cal and top run with the
+       extracted netlists of pa_driver, pa_out, bias_mirror and bias_dac.
+     - On the list of open items until the layout exists.
+   * - 4
+     - TL0 is about 93° long at 3f0, so it turns a high impedance at the TL0/low-pass node into
+       a near short at the collector, where class-E needs an open.
+     - serious
+     - Fixed. TL1 (5°, 70 Ω) and the 100 fF shunt capacitor are series resonant at 84 GHz, so
+       the node is shorted there and the collector sees about 68 − j344 Ω at 3f0 (tt).
+     - sparams prints the collector's load impedance at f0 to 4f0.
+   * - 5
+     - A range switch below a fixed read tap leaves the replica side 120 mV under vcc in the low
+       range against 300 mV on the reference side, so every compare reads low.
+     - serious
+     - Fixed. The comparator reads the upper tap (100 Ω) in the high range and the bottom of
+       the full 250 Ω string in the low range, through PMOS switches that carry only gate
+       current, so both sides sit about 300 mV under vcc in both ranges.
+     - cal_lo at every corner, cal_lo_mc.
