@@ -20,7 +20,9 @@ iref_src iref 0 dc 100u
 riref_src iref 0 100meg
 
 * clock, reset and range request through 50 ohm
-vclk_src clk_src 0 pulse(0 {vdig} 25n 100p 100p 49.9n 100n)
+* Clock edges sit 60 ns off the whole microseconds: an edge 25 ns into the vcc ramp stopped
+* one mismatch sample with a time step too small.
+vclk_src clk_src 0 pulse(0 {vdig} 60n 100p 100p 49.9n 100n)
 rclk_src clk_src clk 50
 vrst_src rst_src 0 pwl(0 0 2u 0 2.0001u {vdig})
 rrst_src rst_src rst_n 50
