@@ -43,10 +43,12 @@ iref_src iref 0 dc 100u
 vclk clk_src 0 0
 rclk clk_src clk_cmp 50
 
-* drive: 28 GHz carrier through 50 ohm, stepped every 2 ns with 20 ps edges
+* drive: 28 GHz carrier through 50 ohm, stepped every 8 ns with 20 ps edges
+* Each step is held 8 ns, because the output stage's bias shifts under drive and settles in
+* about that time; a reading after 2 ns overstated the saturated power.
 * Available power per step (dBm): -36 -30 -24 -19 -16 -13.5 -11.5 -9.5 -7.5 -6
 vcarrier carrier 0 sin(0 1 28e9)
-venvelope envelope 0 pwl(0 0.01002 2n 0.01002 2.02n 0.02 4n 0.02 4.02n 0.03991 6n 0.03991 6.02n 0.07096 8n 0.07096 8.02n 0.1002 10n 0.1002 10.02n 0.1337 12n 0.1337 12.02n 0.1683 14n 0.1683 14.02n 0.2119 16n 0.2119 16.02n 0.2667 18n 0.2667 18.02n 0.317 20n 0.317)
+venvelope envelope 0 pwl(0 0.01002 8n 0.01002 8.02n 0.02 16n 0.02 16.02n 0.03991 24n 0.03991 24.02n 0.07096 32n 0.07096 32.02n 0.1002 40n 0.1002 40.02n 0.1337 48n 0.1337 48.02n 0.1683 56n 0.1683 56.02n 0.2119 64n 0.2119 64.02n 0.2667 72n 0.2667 72.02n 0.317 80n 0.317)
 bsource source 0 v = v(carrier)*v(envelope)
 rsource source rf_in 50
 
@@ -120,7 +122,7 @@ save @q.xcore.xchain.xout.xqrc6.qnpn13g2[ic]
 save @q.xcore.xchain.xout.xqrc7.qnpn13g2[ic]
 save @q.xcore.xchain.xout.xqrc8.qnpn13g2[ic]
 
-tran 0.5p 20n 0 0.5p
+tran 1p 80n 0 1p
 
 * replica current, drawn from vcc through the sense pair
 let irep = @q.xcore.xchain.xout.xqrc1.qnpn13g2[ic] + @q.xcore.xchain.xout.xqrc2.qnpn13g2[ic] + @q.xcore.xchain.xout.xqrc3.qnpn13g2[ic] + @q.xcore.xchain.xout.xqrc4.qnpn13g2[ic] + @q.xcore.xchain.xout.xqrc5.qnpn13g2[ic] + @q.xcore.xchain.xout.xqrc6.qnpn13g2[ic] + @q.xcore.xchain.xout.xqrc7.qnpn13g2[ic] + @q.xcore.xchain.xout.xqrc8.qnpn13g2[ic]

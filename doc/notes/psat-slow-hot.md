@@ -2,10 +2,9 @@
 
 ## Symptom
 
-At slow_hot (ss, wcs, 1.425 V, 85 C) the 28 GHz sweep saturates at 7.6 dBm with a peak PAE of
-20.7 %, against 10.0 dBm and 29.5 % at tt and 11.9 dBm and 36 % at fast_cold. The small-signal
-gain is 22.9 dB, so the drive is not the limit: output power is flat from -9.5 to -6 dBm of
-available input power.
+In the first cut, the 28 GHz sweep at slow_hot (ss, wcs, 1.425 V, 85 C) saturated at 7.6 dBm
+with a peak PAE of 20.7 %, against 10.0 dBm and 29.5 % at tt and 11.9 dBm and 36.1 % at
+fast_cold.
 
 | corner | code | gain (dB) | P1dB (dBm) | Psat (dBm) | peak PAE (%) |
 |---|---|---|---|---|---|
@@ -15,13 +14,111 @@ available input power.
 
 ## Cause
 
-Not yet confirmed. At 85 C the npn13G2 current gain falls to about 250, so each output unit's
-160k base ballast already drops about 0.2 V at the quiescent point. The ballast also limits the
-average base current that the stage can draw under drive, and with it the collector current at
-full swing. The lower supply (1.425 V) and the knee of the cascode take the rest.
+The power28 sweep was rerun at slow_hot and tt with the collector voltage, the current in the
+first section of TL0, and the base, emitter and currents of output unit 1 saved. Each figure
+below is taken over the last 20 periods of a drive step.
 
-## Fix
+| quantity at Psat | slow_hot | tt |
+|---|---|---|
+| average output-stage current, quiescent to Psat (mA) | 12.1 to 13.4 | 12.2 to 17.0 |
+| unit 1 base, DC level (V) | 0.797 to 0.73 | 0.835 to 0.80 |
+| unit 1 base, 28 GHz amplitude (V) | 0.17 | 0.13 |
+| collector swing (V) | 0.46 to 2.31 | 0.41 to 2.75 |
+| CE Vce at the current peak (V) | 0.25 | 0.25 |
+| fundamental collector current (mA) | 23.4 | 30.8 |
 
-Open. The candidates are a smaller ballast with more output and replica units (which keeps the
-replica ratio sigma under 1 %), a lower class-E load resistance, or an RF-bypassed path that
-lets the average base current rise under drive. None of them has been simulated yet.
+Three effects add up at slow_hot:
+
+1. The 307 um rppd of each unit's base ballast holds about 15 fF to the substrate at each end.
+   Thirty-two of them put about 0.5 pF on the bases, which divided the drive and cost about
+   6 dB of gain (found in attempt 3 below). The driver was not compressed, but the bases saw
+   only 0.17 V of swing.
+2. With so little swing, the base pumps down under drive while the average base current
+   stays near the ballast current, so the stage runs in class C and its average current
+   rises by only 10 %. At tt, with a current gain near 760 against 300 at 85 C, the same
+   160k drops 80 mV instead of 220 mV and the current rises by 40 %.
+3. Once the drive is restored, each Nx=1 unit peaks near 1.3 mA, close to the model's
+   high-injection knee (ikf of 2.25 mA a unit). The CB's Vbe rises at the peak, e1 falls to
+   about 0.25 V and the CE saturates, so the fundamental current stops growing while the
+   collector still has swing to spare.
+
+The class-E load itself was not the limit. With a lower load resistance, the fundamental
+current stayed at 23 mA and only the swing fell (attempt 2).
+
+## Attempts
+
+Each attempt was simulated with the power28 drive sweep at the trimmed code. Psat and PAE are
+in dBm and %. An entry of "not run" means that the corner was not simulated for it.
+
+| # | change | slow_hot Psat / PAE | tt Psat / PAE | outcome |
+|---|---|---|---|---|
+| 0 | first cut | 7.64 / 20.7 | 10.0 / 29.6 | reference |
+| 1 | base ballast 80k in pa_out and in the mirror's output leg | 7.85 / 22.9 | 10.2 / 31.1 | little gain, and the tt transient stopped at 18 ns (timestep too small in unit 1); tt figures are from the steps before |
+| 2 | class-E R scaled by 0.7 (TL0 56 ohm, low-pass retuned) | 6.04 / 13.4 | not run | worse, because the stage is current-limited |
+| 2b | same R, low-pass retuned for less loss (0.95 dB against 1.07 dB) | 7.73 / 20.9 | not run | +0.1 dB, not kept |
+| 3 | base ballast 20k in pa_out and in the mirror's output leg | 8.43 / 24.9 | 10.6 / 32.6 | small-signal gain rose from 22.9 to 28.9 dB, which exposed the ballast capacitance |
+| 4 | ballast split into 150k and a 10k section at the base, 7 um cmim | 7.83 / 22.2 | not run | gain restored, but the base pumps down further under drive |
+| 4b | as 4 with 10 um cmim | 8.38 / 23.6 | 10.6 / 32.0 | short of 8.5 dBm, limited by high injection in the Nx=1 units |
+| 5 | as 4b with Nx=2 CB | 7.38 / 16.4 | not run | the CB's collector capacitance detunes the network |
+| 5b | as 4b with Nx=2 CE and CB | 9.16 / 19.3 | 11.3 / 25.9 | power rises but the detuned network wastes current |
+| 5c | as 4b with Nx=2 CE, mirror references Nx=2 | 9.50 / 26.0 | 11.35 / 33.7 | kept |
+
+Attempt 5c raised the gain at 28 GHz to 35.9 dB at fast_cold, where Rollett K fell to 1.05,
+and moved the low-range gain at 28 GHz to -6.08 dB of the high range's. The chain was then
+adjusted in S-parameter runs at fast_cold, the worst corner for both. The last four rows also
+have the 14 um cmim and the 300 pH coil.
+
+| change on top of 5c | K, fast_cold | low-range gain (dB) | outcome |
+|---|---|---|---|
+| none | 1.05 | -6.08 | fails the gain_lo row |
+| 20 ohm rppd in every CE emitter | 1.00 (at 24.5 GHz) | -6.06 | the stage compresses, but the driver then sees a lighter load and the two cancel |
+| cmim 14 um | 1.12 | -6.00 | kept |
+| cmim 14 um, interstage coil 300 pH | 1.33 | -5.90 | kept |
+| driver damping 133 ohm | 0.19 | -5.77 | unstable |
+| driver damping 200 ohm | -0.76 | -5.61 | unstable |
+| driver damping 200 ohm, 33 ohm input pad | 3.59 | -5.72 | kept |
+| driver damping 290 ohm, 50 ohm input pad | 4.33 | -5.68 | not kept, the extra gain loss buys little |
+
+These runs point to the output stage's current gain at 28 GHz, which falls with current
+density, as the main term in the low-range gain. The Nx=2 CE runs at half the density of the
+first cut, so the gain_lo margin stays about where it was (0.3 dB at tt, slow_hot and
+fast_cold) rather than nearer the 4.7 dB budget.
+
+## State
+
+Attempt 5c is not in the committed design, which keeps the first-cut output stage. With
+5c, the whole-macro top bench at slow_hot (calibration, then 40 ns of drive) had not finished
+after 30 minutes, against about 8 minutes for the first cut, so the main rows could not be
+shown with it within the run-time budget. The cause of the slower run was not found. The
+figures of 5c below come from drive steps of 2 ns, which read the stage before its bias settles
+(see the note on drive settling), so they overstate its saturated power.
+
+Attempt 5c contains:
+
+* In pa_out, each of the 32 output and 8 replica units has an Nx=2 CE under an Nx=1 CB, its
+  160k ballast split as 150k plus 10k at the base, and a 14 um input cmim (294 fF). K and the
+  replica ratio M/K = 1/4 are unchanged.
+* In bias_mirror, the five output-leg references are Nx=2 copies of the CE, and the PMOS diode
+  is 174 um wide (see the note Trim codes centred between the rails).
+* In pa_chain, a 33 ohm rppd pad sits in series at the driver input, the driver damping is
+  200 ohm and the interstage coil is 300 pH. The class-E network is unchanged.
+
+A 30-sample mismatch run of the operating point at tt, with the stage near 12 mA, gives a sigma
+of 1.44 % for the replica current against a quarter of the output current, and 1.29 % for the
+first cut's units. A sigma taken from 30 samples is itself uncertain by about 13 %, so the
+two are not told apart by this run. Both lie above the 1.0 % that the calibration budget
+assumes for the replica ratio.
+
+| corner | code hi / lo | gain_ss (dB) | Psat (dBm) | peak PAE (%) | P1dB (dBm) | K hi / lo | gain_min 22-30 GHz (dB) | gain28 lo rel (dB) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 25 / 22 | 27.3 | 11.59 | 34.2 | 8.99 | 5.90 / 15.7 | 25.8 | -5.73 |
+| slow_hot | 55 / 43 | 21.8 | 9.85 | 26.8 | 7.39 | 8.70 / 24.0 | 20.3 | -5.68 |
+| fast_cold | 7 / 6 | 32.6 | 13.18 | 38.8 | 9.96 | 3.64 / 9.61 | 31.1 | -5.69 |
+| slow_cold | 58 / 52 | 26.1 | 10.76 | 31.6 | 8.01 | 5.42 / 13.4 | 24.6 | -5.28 |
+
+The peak collector-base voltage at P1dB with a 1.575 V supply is 1.92 V at fast_cold, 1.59 V
+at slow_cold, 1.57 V at tt and 1.43 V at slow_hot. AM-PM up to P1dB stays below 1.4 degrees
+at the four corners.
+
+At slow_hot the output power reaches 9.78 dBm at -7.5 dBm of available input and 9.85 dBm at
+the last step (-6 dBm), so the sweep ends on the flat part of the curve.
