@@ -122,3 +122,14 @@ at the four corners.
 
 At slow_hot the output power reaches 9.78 dBm at -7.5 dBm of available input and 9.85 dBm at
 the last step (-6 dBm), so the sweep ends on the flat part of the curve.
+
+With the power28 bench that holds each step for 8 ns, attempt 5c gives the figures below. The
+run at tt with the 1.575 V supply stopped at 80 ns with "timestep too small" in the CE of unit
+1, so its collector-base voltage is missing there. Under the hardest drive the Nx=2 CE saturates
+deeply (its Vce fell to about 0.16 V in a 2 ns sweep of the Nx=2 CE at slow_hot), which is a
+likely cause of both this stop and the slow top-bench run, but it was not traced.
+
+| corner | Psat (dBm) | peak PAE (%) | P1dB (dBm) | gain_ss (dB) | vcb at 1.575 V (V) |
+|---|---|---|---|---|---|
+| tt | 10.87 | 32.6 | 7.83 | 27.1 | not measured |
+| slow_hot | 8.96 | 24.4 | 4.92 | 21.6 | 1.18 |
