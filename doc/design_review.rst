@@ -114,9 +114,10 @@ Second review
        ballast drops only about a third of a thermal voltage and a 10 % area draw moves the
        unit current by about 4 %, against the replica-ratio budget of 1 %.
      - serious
-     - Open. The output stage has K = 32 and M = 8 units with 160 kΩ base ballast, which gives
-       an estimated low-range ratio sigma near 1.8 %. The mismatch rows decide whether the
-       suggested fix (biasing 40 % of the units at their high-range current) is needed.
+     - Open and listed. The output stage has K = 32 and M = 8 units with 160 kΩ base ballast,
+       and a mismatch run of the operating point gave a replica-ratio sigma near 1.3 %. The
+       30-sample cal run lands far wider than that (−14 to +24 % in the low range), so a larger
+       cause lies elsewhere in the loop and must be found before this case can be judged.
      - cal_lo_mc, precal_lo_mc (30 fixed-seed samples).
    * - 3
      - The binding rows are judged on the schematic, so a drawn core whose parasitics cost
