@@ -6,8 +6,9 @@ Over the 30 fixed-seed mismatch samples of the cal bench at tt, the quiescent cu
 calibration landed from −12.7 to +22.5 % of the high-range target in 27 samples, with one at
 −51.8 %, and from −14.0 to +23.6 % of the low-range target. The low-range error follows the
 high-range error closely in most samples. Samples 20 and 30 stopped with a time step too small,
-at 9.96 µs in the mirror's driver reference (sample 20) and at 1.03 µs (sample 30). Without
-mismatch the loop lands within 0.7 % at every corner.
+at 9.96 µs in the mirror's driver reference (sample 20) and at 1.06 µs, on a clock edge during
+the vcc ramp, in a replica CE unit (sample 30). Without mismatch the loop lands within 0.7 % at
+every corner.
 
 ## Cause
 
