@@ -32,7 +32,9 @@ sim:
 	$(MAKE) --no-print-directory setup sar
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-test: pytest signoff pending
+test: pytest
+	@status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
