@@ -32,9 +32,9 @@ Every figure below is from the schematic (no block is drawn yet), made by the wh
 run, `signoff run signoff/kapa.toml` under `make test`, on the four locked corners (tt 1.5/2.5/1.2 V
 at 27 °C; slow_hot ss, wcs, −5 %, 85 °C; slow_cold ss, wcs, −5 %, −20 °C; fast_cold ff, bcs,
 +5 %, −20 °C). The bench that makes each figure is named with it. The worst column gives the
-corner that sets it. That run took 37 minutes on 8 cores, with other simulations sharing the
-machine. Every row that it failed stands, with its figure, in the list of open items
-(signoff/pending), which is what makes the verdict SIGNOFF OPEN rather than SIGNOFF PASS.
+corner that sets it. The whole CI run (.ci/run, in a fresh clone with an empty home) took
+30 minutes on 8 cores and ended in SIGNOFF OPEN. Every row that it failed stands, with its figure, in the list of open items
+(signoff/pending), which is why the verdict is SIGNOFF OPEN and not SIGNOFF PASS.
 
 | row | bench.figure | limit | tt | worst (corner) | state |
 |---|---|---|---|---|---|
