@@ -17,9 +17,8 @@ build/.setup: requirements.txt
 
 sar: build/sar/sar_cal.vvp
 
-build/sar/sar_cal.vvp: rtl/sar_cal.sv
-	mkdir -p build/sar
-	iverilog -g2012 -o $@ rtl/sar_cal.sv
+build/sar/sar_cal.vvp: rtl/sar_cal.sv scripts/build_sar.sh
+	scripts/build_sar.sh
 
 # whole macro at tt: start-up calibration, then 28 GHz drive
 main: setup sar
