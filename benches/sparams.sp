@@ -120,18 +120,31 @@ foreach range 1 0
   let at28 = 1000*(abs(freq - 28e9) gt 0.1e9)
   let gain28 = vecmin(s21_db + at28)
 
+  * gain shape: peak, in-band ripple, largest gain outside 15 to 40 GHz
+  let gain_peak = vecmax(s21_db)
+  let at_peak = freq*(s21_db ge gain_peak)
+  let f_peak_ghz = vecmax(at_peak)/1e9
+  let ripple = vecmax(s21_db - 1000*outside) - gain_band
+  let away = (freq lt 15e9) + (freq gt 40e9)
+  let gain_away = vecmax(s21_db - 1000*(1 - away))
+
   if $range = 1
     echo "code_hi = $codev"
     echo "gain_min_hi_db = $&gain_band"
     echo "gain28_hi_db = $&gain28"
     echo "k_min_hi = $&k_min"
     echo "mu_min_hi = $&mu_min"
+    echo "f_peak_hi_ghz = $&f_peak_ghz"
+    echo "ripple_hi_db = $&ripple"
+    echo "gain_out_hi_db = $&gain_away"
     set gain28_hi = "$&gain28"
   else
     echo "code_lo = $codev"
     echo "gain28_lo_db = $&gain28"
     echo "k_min_lo = $&k_min"
     echo "mu_min_lo = $&mu_min"
+    echo "f_peak_lo_ghz = $&f_peak_ghz"
+    echo "ripple_lo_db = $&ripple"
     let gain_rel = gain28 - $gain28_hi
     echo "gain28_lo_rel_db = $&gain_rel"
   end

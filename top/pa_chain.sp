@@ -6,8 +6,12 @@
 * TL0: class-E series inductance
 * R = 0.5768*(Vcc - Vknee)^2/P = 35 ohm; theta0 = arctan(1.371*35/80) = 31 deg, so
 * Z0*tan(theta0) = 48 ohm = w0*L (L = 273 pH) and Cpar = 1/(q*w0^2*L) = 72 fF at q = 1.64.
-* At 3f0 the line is 93 deg long and inverts: node A shorted there shows the collector an open.
-xtl0 coll na gnd tline z0=80 deg=31
+* The line is 40 deg long, because the low-pass shows node A about 24 - j12 ohm rather than R:
+* with 31 deg the collector saw 28 + j27 ohm, with 40 deg it sees 34 + j40 ohm, nearer the
+* class-E load. Node A is shorted at 2f0 to 4f0, so the collector sees the line's input there:
+* about 650 + j610 ohm at 2f0, and small capacitive loads at 3f0 and 4f0 (-j106 and -j25 ohm),
+* which add to Cpar as the class-E shunt capacitance does.
+xtl0 coll na gnd tline z0=80 deg=40
 
 * QWT to the vcc bypass: DC feed, short at 2f0 and 4f0 behind TL0
 xqwt na vcc gnd tline z0=60 deg=90
@@ -36,17 +40,22 @@ cwout out gnd 4f
 xcin rf_in n1 cap_cmim w=20u l=20u
 xlin n1 nbase coil l=100p
 
-* driver with its vcc coil
+* driver with its vcc coil, resonant near 28 GHz with the interstage
 xdrv nbase ndrv vb_drv gnd pa_driver
-xld vcc ndrv coil l=150p
+xld vcc ndrv coil l=115p
 
 * driver load damping, about 100 ohm across the coil
 * Without it the chain has K < 0 near 22 GHz (S11 above 0 dB); it costs about 1.5 dB of gain.
 xrdl vcc ndrv gnd rppd w=2u l=0.5u b=0
 
-* interstage
-xcis ndrv nin cap_cmim w=20u l=20u
-xlsh nin gnd coil l=200p
+* interstage: high-pass with a series damping resistor
+* The shunt coil with the output stage's input capacitance (about 1.2 pF) peaked the gain at
+* 10 GHz with 200 pH; 100 pH and a 216 fF series cmim move the peak near 28 GHz. The 12 ohm
+* series rppd lowers the section's Q, so the output stage's input capacitance, which falls
+* with its current in the low range, detunes it less.
+xcis ndrv nis cap_cmim w=12u l=12u
+xrser nis nin gnd rppd w=10.8u l=0.5u b=0
+xlsh nin gnd coil l=100p
 
 * output stage and network
 xout nin coll vcas vb_out rep gnd pa_out
@@ -59,5 +68,6 @@ xcbyp vcc gnd cap_cmim w=75u l=75u
 cwn1 n1 gnd 3f
 cwdrv ndrv gnd 5f
 cwnin nin gnd 5f
+cwnis nis gnd 3f
 
 .ends pa_chain
