@@ -77,125 +77,46 @@ alterparam code = $codev
 reset
 echo "code_hi = $codev"
 
-* nodes for power, PAE, AM-PM, driver current and every HBT's collector-base voltage
-save v(rf_out) v(source) v(envelope) i(vcc_src)
+* supply currents, output, collector, feed line and drive
+save v(rf_out) v(source) v(envelope) i(vcc_src) i(vbias_src) i(vdig_src)
 save v(xcore.xchain.coll) v(xcore.vcas) v(xcore.xchain.ndrv) v(xcore.xchain.nbase)
-save @q.xcore.xchain.xdrv.xq.qnpn13g2[ic]
-save v(xcore.xchain.xout.e1) v(xcore.xchain.xout.b1)
-save v(xcore.xchain.xout.e2) v(xcore.xchain.xout.b2)
-save v(xcore.xchain.xout.e3) v(xcore.xchain.xout.b3)
-save v(xcore.xchain.xout.e4) v(xcore.xchain.xout.b4)
-save v(xcore.xchain.xout.e5) v(xcore.xchain.xout.b5)
-save v(xcore.xchain.xout.e6) v(xcore.xchain.xout.b6)
-save v(xcore.xchain.xout.e7) v(xcore.xchain.xout.b7)
-save v(xcore.xchain.xout.e8) v(xcore.xchain.xout.b8)
-save v(xcore.xchain.xout.e9) v(xcore.xchain.xout.b9)
-save v(xcore.xchain.xout.e10) v(xcore.xchain.xout.b10)
-save v(xcore.xchain.xout.e11) v(xcore.xchain.xout.b11)
-save v(xcore.xchain.xout.e12) v(xcore.xchain.xout.b12)
-save v(xcore.xchain.xout.e13) v(xcore.xchain.xout.b13)
-save v(xcore.xchain.xout.e14) v(xcore.xchain.xout.b14)
-save v(xcore.xchain.xout.e15) v(xcore.xchain.xout.b15)
-save v(xcore.xchain.xout.e16) v(xcore.xchain.xout.b16)
-save v(xcore.xchain.xout.e17) v(xcore.xchain.xout.b17)
-save v(xcore.xchain.xout.e18) v(xcore.xchain.xout.b18)
-save v(xcore.xchain.xout.e19) v(xcore.xchain.xout.b19)
-save v(xcore.xchain.xout.e20) v(xcore.xchain.xout.b20)
-save v(xcore.xchain.xout.e21) v(xcore.xchain.xout.b21)
-save v(xcore.xchain.xout.e22) v(xcore.xchain.xout.b22)
-save v(xcore.xchain.xout.e23) v(xcore.xchain.xout.b23)
-save v(xcore.xchain.xout.e24) v(xcore.xchain.xout.b24)
-save v(xcore.xchain.xout.e25) v(xcore.xchain.xout.b25)
-save v(xcore.xchain.xout.e26) v(xcore.xchain.xout.b26)
-save v(xcore.xchain.xout.e27) v(xcore.xchain.xout.b27)
-save v(xcore.xchain.xout.e28) v(xcore.xchain.xout.b28)
-save v(xcore.xchain.xout.e29) v(xcore.xchain.xout.b29)
-save v(xcore.xchain.xout.e30) v(xcore.xchain.xout.b30)
-save v(xcore.xchain.xout.e31) v(xcore.xchain.xout.b31)
-save v(xcore.xchain.xout.e32) v(xcore.xchain.xout.b32)
-save @q.xcore.xchain.xout.xqrc1.qnpn13g2[ic]
-save @q.xcore.xchain.xout.xqrc2.qnpn13g2[ic]
-save @q.xcore.xchain.xout.xqrc3.qnpn13g2[ic]
-save @q.xcore.xchain.xout.xqrc4.qnpn13g2[ic]
-save @q.xcore.xchain.xout.xqrc5.qnpn13g2[ic]
-save @q.xcore.xchain.xout.xqrc6.qnpn13g2[ic]
-save @q.xcore.xchain.xout.xqrc7.qnpn13g2[ic]
-save @q.xcore.xchain.xout.xqrc8.qnpn13g2[ic]
+save l.xcore.xchain.xnet.xtl0.l1#branch
+save @q.xcore.xchain.xdrv.xq.qnpn13g2[ic] @q.xcore.xchain.xout.xu1.xqe.qnpn13g2[ic]
+
+* every output unit's CE base and collector, every replica unit's current
+foreach unit 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32
+  save v(xcore.xchain.xout.xu{$unit}.e) v(xcore.xchain.xout.xu{$unit}.b)
+end
+foreach unit 1 2 3 4 5 6 7 8
+  save @q.xcore.xchain.xout.xr{$unit}.xqc.qnpn13g2[ic]
+end
 
 tran 1p 80n 0 1p
 
 * replica current, drawn from vcc through the sense pair
-let irep = @q.xcore.xchain.xout.xqrc1.qnpn13g2[ic] + @q.xcore.xchain.xout.xqrc2.qnpn13g2[ic] + @q.xcore.xchain.xout.xqrc3.qnpn13g2[ic] + @q.xcore.xchain.xout.xqrc4.qnpn13g2[ic] + @q.xcore.xchain.xout.xqrc5.qnpn13g2[ic] + @q.xcore.xchain.xout.xqrc6.qnpn13g2[ic] + @q.xcore.xchain.xout.xqrc7.qnpn13g2[ic] + @q.xcore.xchain.xout.xqrc8.qnpn13g2[ic]
+let irep = 0
+foreach unit 1 2 3 4 5 6 7 8
+  let irep = irep + @q.xcore.xchain.xout.xr{$unit}.xqc.qnpn13g2[ic]
+end
 
 * largest collector-base voltage over the CE units at each instant
-let vcb_ce = v(xcore.xchain.xout.e1) - v(xcore.xchain.xout.b1)
-let vcb_unit = v(xcore.xchain.xout.e2) - v(xcore.xchain.xout.b2)
-let vcb_ce = vcb_ce + (vcb_unit - vcb_ce)*(vcb_unit gt vcb_ce)
-let vcb_unit = v(xcore.xchain.xout.e3) - v(xcore.xchain.xout.b3)
-let vcb_ce = vcb_ce + (vcb_unit - vcb_ce)*(vcb_unit gt vcb_ce)
-let vcb_unit = v(xcore.xchain.xout.e4) - v(xcore.xchain.xout.b4)
-let vcb_ce = vcb_ce + (vcb_unit - vcb_ce)*(vcb_unit gt vcb_ce)
-let vcb_unit = v(xcore.xchain.xout.e5) - v(xcore.xchain.xout.b5)
-let vcb_ce = vcb_ce + (vcb_unit - vcb_ce)*(vcb_unit gt vcb_ce)
-let vcb_unit = v(xcore.xchain.xout.e6) - v(xcore.xchain.xout.b6)
-let vcb_ce = vcb_ce + (vcb_unit - vcb_ce)*(vcb_unit gt vcb_ce)
-let vcb_unit = v(xcore.xchain.xout.e7) - v(xcore.xchain.xout.b7)
-let vcb_ce = vcb_ce + (vcb_unit - vcb_ce)*(vcb_unit gt vcb_ce)
-let vcb_unit = v(xcore.xchain.xout.e8) - v(xcore.xchain.xout.b8)
-let vcb_ce = vcb_ce + (vcb_unit - vcb_ce)*(vcb_unit gt vcb_ce)
-let vcb_unit = v(xcore.xchain.xout.e9) - v(xcore.xchain.xout.b9)
-let vcb_ce = vcb_ce + (vcb_unit - vcb_ce)*(vcb_unit gt vcb_ce)
-let vcb_unit = v(xcore.xchain.xout.e10) - v(xcore.xchain.xout.b10)
-let vcb_ce = vcb_ce + (vcb_unit - vcb_ce)*(vcb_unit gt vcb_ce)
-let vcb_unit = v(xcore.xchain.xout.e11) - v(xcore.xchain.xout.b11)
-let vcb_ce = vcb_ce + (vcb_unit - vcb_ce)*(vcb_unit gt vcb_ce)
-let vcb_unit = v(xcore.xchain.xout.e12) - v(xcore.xchain.xout.b12)
-let vcb_ce = vcb_ce + (vcb_unit - vcb_ce)*(vcb_unit gt vcb_ce)
-let vcb_unit = v(xcore.xchain.xout.e13) - v(xcore.xchain.xout.b13)
-let vcb_ce = vcb_ce + (vcb_unit - vcb_ce)*(vcb_unit gt vcb_ce)
-let vcb_unit = v(xcore.xchain.xout.e14) - v(xcore.xchain.xout.b14)
-let vcb_ce = vcb_ce + (vcb_unit - vcb_ce)*(vcb_unit gt vcb_ce)
-let vcb_unit = v(xcore.xchain.xout.e15) - v(xcore.xchain.xout.b15)
-let vcb_ce = vcb_ce + (vcb_unit - vcb_ce)*(vcb_unit gt vcb_ce)
-let vcb_unit = v(xcore.xchain.xout.e16) - v(xcore.xchain.xout.b16)
-let vcb_ce = vcb_ce + (vcb_unit - vcb_ce)*(vcb_unit gt vcb_ce)
-let vcb_unit = v(xcore.xchain.xout.e17) - v(xcore.xchain.xout.b17)
-let vcb_ce = vcb_ce + (vcb_unit - vcb_ce)*(vcb_unit gt vcb_ce)
-let vcb_unit = v(xcore.xchain.xout.e18) - v(xcore.xchain.xout.b18)
-let vcb_ce = vcb_ce + (vcb_unit - vcb_ce)*(vcb_unit gt vcb_ce)
-let vcb_unit = v(xcore.xchain.xout.e19) - v(xcore.xchain.xout.b19)
-let vcb_ce = vcb_ce + (vcb_unit - vcb_ce)*(vcb_unit gt vcb_ce)
-let vcb_unit = v(xcore.xchain.xout.e20) - v(xcore.xchain.xout.b20)
-let vcb_ce = vcb_ce + (vcb_unit - vcb_ce)*(vcb_unit gt vcb_ce)
-let vcb_unit = v(xcore.xchain.xout.e21) - v(xcore.xchain.xout.b21)
-let vcb_ce = vcb_ce + (vcb_unit - vcb_ce)*(vcb_unit gt vcb_ce)
-let vcb_unit = v(xcore.xchain.xout.e22) - v(xcore.xchain.xout.b22)
-let vcb_ce = vcb_ce + (vcb_unit - vcb_ce)*(vcb_unit gt vcb_ce)
-let vcb_unit = v(xcore.xchain.xout.e23) - v(xcore.xchain.xout.b23)
-let vcb_ce = vcb_ce + (vcb_unit - vcb_ce)*(vcb_unit gt vcb_ce)
-let vcb_unit = v(xcore.xchain.xout.e24) - v(xcore.xchain.xout.b24)
-let vcb_ce = vcb_ce + (vcb_unit - vcb_ce)*(vcb_unit gt vcb_ce)
-let vcb_unit = v(xcore.xchain.xout.e25) - v(xcore.xchain.xout.b25)
-let vcb_ce = vcb_ce + (vcb_unit - vcb_ce)*(vcb_unit gt vcb_ce)
-let vcb_unit = v(xcore.xchain.xout.e26) - v(xcore.xchain.xout.b26)
-let vcb_ce = vcb_ce + (vcb_unit - vcb_ce)*(vcb_unit gt vcb_ce)
-let vcb_unit = v(xcore.xchain.xout.e27) - v(xcore.xchain.xout.b27)
-let vcb_ce = vcb_ce + (vcb_unit - vcb_ce)*(vcb_unit gt vcb_ce)
-let vcb_unit = v(xcore.xchain.xout.e28) - v(xcore.xchain.xout.b28)
-let vcb_ce = vcb_ce + (vcb_unit - vcb_ce)*(vcb_unit gt vcb_ce)
-let vcb_unit = v(xcore.xchain.xout.e29) - v(xcore.xchain.xout.b29)
-let vcb_ce = vcb_ce + (vcb_unit - vcb_ce)*(vcb_unit gt vcb_ce)
-let vcb_unit = v(xcore.xchain.xout.e30) - v(xcore.xchain.xout.b30)
-let vcb_ce = vcb_ce + (vcb_unit - vcb_ce)*(vcb_unit gt vcb_ce)
-let vcb_unit = v(xcore.xchain.xout.e31) - v(xcore.xchain.xout.b31)
-let vcb_ce = vcb_ce + (vcb_unit - vcb_ce)*(vcb_unit gt vcb_ce)
-let vcb_unit = v(xcore.xchain.xout.e32) - v(xcore.xchain.xout.b32)
-let vcb_ce = vcb_ce + (vcb_unit - vcb_ce)*(vcb_unit gt vcb_ce)
+let vcb_ce = v(xcore.xchain.xout.xu1.e) - v(xcore.xchain.xout.xu1.b)
+foreach unit 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32
+  let vcb_unit = v(xcore.xchain.xout.xu{$unit}.e) - v(xcore.xchain.xout.xu{$unit}.b)
+  let vcb_ce = vcb_ce + (vcb_unit - vcb_ce)*(vcb_unit gt vcb_ce)
+end
 let vcb_cb = v(xcore.xchain.coll) - v(xcore.vcas)
 let vcb_drv = v(xcore.xchain.ndrv) - v(xcore.xchain.nbase)
-let idrv = @q.xcore.xchain.xdrv.xq.qnpn13g2[ic]
-let ivcc = -i(vcc_src)
 
-wrdata power28.txt v(rf_out) v(source) v(envelope) ivcc irep idrv vcb_ce vcb_cb vcb_drv
+* currents: driver, one CE unit, collector into the network, supplies
+let idrv = @q.xcore.xchain.xdrv.xq.qnpn13g2[ic]
+let ice = @q.xcore.xchain.xout.xu1.xqe.qnpn13g2[ic]
+let icoll = -l.xcore.xchain.xnet.xtl0.l1#branch
+let ivcc = -i(vcc_src)
+let ivbias = -i(vbias_src)
+let ivdig = -i(vdig_src)
+let vcoll = v(xcore.xchain.coll)
+
+wrdata power28.txt v(rf_out) v(source) v(envelope) ivcc irep idrv vcb_ce vcb_cb vcb_drv vcoll icoll ice ivbias ivdig
 .endc
 .end

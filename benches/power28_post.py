@@ -11,7 +11,8 @@ import rfmeasure as rf  # noqa: E402
 F0 = 28e9
 PERIODS = 20
 IREF = 100e-6
-COLUMNS = ["rf_out", "source", "envelope", "ivcc", "irep", "idrv", "vcb_ce", "vcb_cb", "vcb_drv"]
+COLUMNS = ["rf_out", "source", "envelope", "ivcc", "irep", "idrv", "vcb_ce", "vcb_cb", "vcb_drv",
+           "vcoll", "icoll", "ice", "ivbias", "ivdig"]
 
 
 def load(path):
@@ -39,7 +40,12 @@ def plateaus(t, envelope):
     return ends
 
 
-def measure(path, vdd):
+def measure(path, vdd, vbias, vdig):
+    """One row a drive step: powers, efficiencies, phase and the collector's waveform figures.
+
+    PAE counts the vcc current of the RF chain (driver and output stage), that is vcc less the
+    replica and the reference current; the all-supply efficiency counts vcc, vbias and vdig whole.
+    """
     t, v = load(path)
     ends = plateaus(t, v["envelope"])
     if ends.size < 8:
@@ -50,42 +56,66 @@ def measure(path, vdd):
         start = window_end - PERIODS / F0
         out = rf.harmonic(t, v["rf_out"], F0, window_end, PERIODS)
         source = rf.harmonic(t, v["source"], F0, window_end, PERIODS)
+        vcoll = rf.harmonic(t, v["vcoll"], F0, window_end, PERIODS)
+        inet = -rf.harmonic(t, v["icoll"], F0, window_end, PERIODS)
         pin = rf.available_dbm(source)
         pout = rf.power_dbm(out)
-        supply = rf.average(t, v["ivcc"] - v["irep"], start, window_end) - IREF
+        chain = rf.average(t, v["ivcc"] - v["irep"], start, window_end) - IREF
+        every = (vdd * rf.average(t, v["ivcc"], start, window_end)
+                 + vbias * rf.average(t, v["ivbias"], start, window_end)
+                 + vdig * rf.average(t, v["ivdig"], start, window_end))
+        window = (t >= start) & (t <= window_end)
         rows.append(dict(
             pin=pin, pout=pout,
             phase=np.degrees(np.angle(out / source)),
-            pae=rf.pae_pct(pout, pin, vdd * supply),
+            pae=rf.pae_pct(pout, pin, vdd * chain),
+            pae_all=rf.pae_pct(pout, pin, every),
             idrv=rf.average(t, v["idrv"], start, window_end),
+            zload=rf.load_impedance(vcoll, inet),
+            pcoll=rf.delivered_w(vcoll, inet),
+            vpeak=np.max(v["vcoll"][window]),
+            von=rf.turn_on_voltage(t, v["vcoll"], v["ice"], F0, window_end, PERIODS),
+            vcb=max(np.max(v[name][window]) for name in ("vcb_ce", "vcb_cb", "vcb_drv")),
             start=start, end=window_end))
-    return t, v, rows
+    return rows
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.5"))
-    print("power28_post: reading %s at vdd %.3f V" % (folder, vdd), file=sys.stderr)
-    t, v, rows = measure(os.path.join(folder, "power28.txt"), vdd)
+    try:
+        vdd, vbias, vdig = (float(os.environ[name]) for name in ("SIGNOFF_VDD", "SIGNOFF_VBIAS", "SIGNOFF_VDIG"))
+    except (KeyError, ValueError) as error:
+        raise rf.MeasureError("supply voltages not given: %s" % error)
+    print("power28_post: reading %s at vdd %.3f V, vbias %.3f V, vdig %.3f V" % (folder, vdd, vbias, vdig),
+          file=sys.stderr)
+    rows = measure(os.path.join(folder, "power28.txt"), vdd, vbias, vdig)
     pin = np.array([row["pin"] for row in rows])
     pout = np.array([row["pout"] for row in rows])
     for row in rows:
-        print("power28_post: pin %6.1f dBm  pout %6.2f dBm  pae %5.1f %%  phase %7.2f deg  idrv %.3f mA"
-              % (row["pin"], row["pout"], row["pae"], row["phase"], 1e3 * row["idrv"]), file=sys.stderr)
+        print("power28_post: pin %6.1f dBm  pout %6.2f dBm  pae %5.1f %%  all supplies %5.1f %%  phase %7.2f deg"
+              "  idrv %.3f mA  vcb %.3f V  zload %5.1f%+5.1fj ohm"
+              % (row["pin"], row["pout"], row["pae"], row["pae_all"], row["phase"], 1e3 * row["idrv"],
+                 row["vcb"], row["zload"].real, row["zload"].imag), file=sys.stderr)
 
     p1db_in, p1db_out = rf.compression(pin, pout, 1.0)
     rf.compression(pin, pout, 5.0)
     at_p1db = next(row for row in rows if row["pin"] >= p1db_in)
-    window = (t >= at_p1db["start"]) & (t <= at_p1db["end"])
-    vcb = max(np.max(v[name][window]) for name in ("vcb_ce", "vcb_cb", "vcb_drv"))
+    at_psat = rows[int(np.argmax(pout))]
     idrv_q = rows[0]["idrv"]
     idrv_p1db = np.interp(p1db_in, pin, [row["idrv"] for row in rows])
 
     print("gain_ss_db = %.4g" % (pout[0] - pin[0]))
     print("psat_dbm = %.4g" % pout.max())
     print("pae_max_pct = %.4g" % max(row["pae"] for row in rows))
+    print("pae_all_max_pct = %.4g" % max(row["pae_all"] for row in rows))
     print("p1db_dbm = %.4g" % p1db_out)
-    print("vcb_max_v = %.4g" % vcb)
+    print("vcb_max_v = %.4g" % at_p1db["vcb"])
+    print("vcb_sweep_max_v = %.4g" % max(row["vcb"] for row in rows))
+    print("vcoll_peak_rel = %.4g" % (at_psat["vpeak"] / vdd))
+    print("vcoll_on_v = %.4g" % at_psat["von"])
+    print("zload_re_ohm = %.4g" % at_psat["zload"].real)
+    print("zload_im_ohm = %.4g" % at_psat["zload"].imag)
+    print("net_eff_pct = %.4g" % (100 * 1e-3 * 10 ** (at_psat["pout"] / 10) / at_psat["pcoll"]))
     print("ampm_max_deg = %.4g" % rf.ampm_deg([row["phase"] for row in rows], pin, p1db_in))
     print("idrv_p1db_pct = %.4g" % (100 * (idrv_p1db - idrv_q) / idrv_q))
 

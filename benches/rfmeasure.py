@@ -111,3 +111,35 @@ def ampm_deg(phase_deg, pin_dbm, limit_dbm):
         raise MeasureError("phase and drive levels differ in length")
     inside = pin <= limit_dbm + 1e-9
     return float(np.max(np.abs(np.degrees(phase[inside] - phase[0]))))
+
+
+def load_impedance(v_amplitude, i_amplitude):
+    """Impedance that a node sees from complex amplitudes of its voltage and the current into the load."""
+    if abs(i_amplitude) == 0:
+        raise MeasureError("no current at this harmonic")
+    return v_amplitude / i_amplitude
+
+
+def delivered_w(v_amplitude, i_amplitude):
+    """Power that complex peak amplitudes of voltage and current carry into a load."""
+    return 0.5 * float(np.real(v_amplitude * np.conj(i_amplitude)))
+
+
+def turn_on_voltage(t, v, i, f0, t_end, periods, share=0.1):
+    """Mean of v at the instants where i rises through share of its swing, one per period."""
+    t, (v, i) = _check(t, v, i)
+    t_start = t_end - periods / f0
+    if periods < 1 or t_start < t[0] or t_end > t[-1] * (1 + 1e-12):
+        raise MeasureError("window lies outside the record")
+    grid = np.linspace(t_start, t_end, int(periods * 256) + 1)
+    current = np.interp(grid, t, i)
+    voltage = np.interp(grid, t, v)
+    low, high = current.min(), current.max()
+    if high - low <= 0:
+        raise MeasureError("the current does not switch")
+    level = low + share * (high - low)
+    rising = np.nonzero((current[:-1] < level) & (current[1:] >= level))[0]
+    if rising.size < periods - 1:
+        raise MeasureError("the current turns on %d times in %d periods" % (rising.size, periods))
+    share_step = (level - current[rising]) / (current[rising + 1] - current[rising])
+    return float(np.mean(voltage[rising] + share_step * (voltage[rising + 1] - voltage[rising])))

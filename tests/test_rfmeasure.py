@@ -86,6 +86,9 @@ def test_ampm_picks_largest_change_either_sign():
     assert rf.ampm_deg([179, -178, 178, 0], pin, -15) == pytest.approx(3)
 
 
+ZLOAD = 30 + 20j
+
+
 def write_sweep(path, levels, gain_db=20.0, step=1.2e-9):
     """A synthetic power28.txt: each drive compresses by 0.1 dB per dB over -20 dBm."""
     t = np.arange(0, len(levels) * step, 1 / (F0 * 64))
@@ -95,15 +98,18 @@ def write_sweep(path, levels, gain_db=20.0, step=1.2e-9):
     pout = pin + gain_db - 0.5 * np.maximum(pin + 20, 0)
     out = np.sqrt(2 * 50 * 1e-3 * 10 ** (pout / 10))
     carrier = 2 * np.pi * F0 * t
+    zload = ZLOAD
     columns = [out * np.cos(carrier - 1.0), source * np.cos(carrier), source,
                0.02 + 0.0 * t, 0.003 + 0.0 * t, 0.005 + 0.0 * t,
-               0.5 + 0.0 * t, 2.0 + 0.5 * (pin > -16), 1.6 + 0.0 * t]
+               0.5 + 0.0 * t, 2.0 + 0.5 * (pin > -16), 1.6 + 0.0 * t,
+               1.5 + np.cos(carrier), -np.cos(carrier - np.angle(zload)) / abs(zload),
+               1e-3 * np.maximum(0, np.cos(carrier - np.pi / 2)), 1.6e-3 + 0.0 * t, 2.1e-3 + 0.0 * t]
     data = np.column_stack([x for column in columns for x in (t, column)])
     np.savetxt(path, data)
 
 
 def run_post(folder):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD="1.5")
+    env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD="1.5", SIGNOFF_VBIAS="2.5", SIGNOFF_VDIG="1.2")
     return subprocess.run([sys.executable, os.path.join(ROOT, "benches", "power28_post.py")],
                           env=env, capture_output=True, text=True)
 
@@ -122,9 +128,42 @@ def test_post_script_on_synthetic_sweep(tmp_path):
     pout_w = 1e-3 * 10 ** ((-10 + 20 - 5) / 10)
     pin_w = 1e-3 * 10 ** (-10 / 10)
     assert figures["pae_max_pct"] == pytest.approx(100 * (pout_w - pin_w) / (1.5 * (0.017 - 100e-6)), rel=1e-3)
+    assert figures["pae_all_max_pct"] == pytest.approx(
+        100 * (pout_w - pin_w) / (1.5 * 0.02 + 2.5 * 1.6e-3 + 1.2 * 2.1e-3), rel=1e-3)
     assert figures["vcb_max_v"] == pytest.approx(2.0, abs=1e-6)
+    assert figures["vcb_sweep_max_v"] == pytest.approx(2.5, abs=1e-6)
+    assert figures["vcoll_peak_rel"] == pytest.approx(2.5 / 1.5, rel=1e-3)
+    # the current rises through 10 % a period where the collector is still near its top
+    assert figures["vcoll_on_v"] == pytest.approx(1.5 + np.cos(np.pi / 2 - np.arccos(0.1)), abs=0.01)
+    assert figures["zload_re_ohm"] == pytest.approx(ZLOAD.real, rel=1e-3)
+    assert figures["zload_im_ohm"] == pytest.approx(ZLOAD.imag, rel=1e-3)
+    pcoll_w = 0.5 * ZLOAD.real / abs(ZLOAD) ** 2
+    assert figures["net_eff_pct"] == pytest.approx(100 * pout_w / pcoll_w, rel=1e-3)
     assert figures["ampm_max_deg"] == pytest.approx(0.0, abs=0.05)
     assert figures["idrv_p1db_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_turn_on_voltage_takes_the_rising_edge():
+    print("rfmeasure: collector voltage where the current turns on, rising edge only")
+    t = np.arange(0, 10 / F0, 1 / (F0 * 200))
+    carrier = 2 * np.pi * F0 * t
+    v = 1.5 + np.cos(carrier)
+    i = np.maximum(0, np.cos(carrier - np.pi / 2))
+    assert rf.turn_on_voltage(t, v, i, F0, t[-1], 8) == pytest.approx(2.495, abs=0.01)
+    # the same current reversed in time turns on where the collector is near its bottom
+    assert rf.turn_on_voltage(t, v, i[::-1], F0, t[-1], 8) == pytest.approx(0.505, abs=0.05)
+    with pytest.raises(rf.MeasureError):
+        rf.turn_on_voltage(t, v, 0 * t, F0, t[-1], 8)
+
+
+def test_load_impedance_and_power_sign():
+    print("rfmeasure: load impedance and delivered power from complex amplitudes")
+    assert rf.load_impedance(2 + 0j, 0.1 + 0j) == pytest.approx(20)
+    assert rf.load_impedance(1j, 0.1) == pytest.approx(10j)
+    assert rf.delivered_w(1.0, 0.1) == pytest.approx(0.05)
+    assert rf.delivered_w(1.0, -0.1) == pytest.approx(-0.05)
+    with pytest.raises(rf.MeasureError):
+        rf.load_impedance(1.0, 0)
 
 
 def test_post_script_fails_on_missing_or_garbled_input(tmp_path):
