@@ -4,7 +4,7 @@ kapa whole macro: supply ramp, start-up calibration, then 28 GHz drive
 
 .param pin_dbm = -3
 .param rf_amp = {2*sqrt(2*50*1e-3*pwr(10, pin_dbm/10))}
-.param rf_start = 12u
+.param rf_start = 23u
 
 * supplies, vbias first and vcc last
 vbias_src vbias_pin 0 pwl(0 0 1u {vbias})
@@ -33,7 +33,8 @@ rrst_src rst_src rst_n 50
 vrange_src range_src 0 dc {vdig}
 rrange_src range_src range_hi 50
 
-* 28 GHz drive from 50 ohm, switched on after calibration
+* 28 GHz drive from 50 ohm, switched on after the longest calibration
+* A search that ends at a rail runs once more, so both ranges searching twice end near 22 us.
 * The output is read over the last 10 periods of 12 ns of drive, because the stage's bias
 * shifts under drive and took about 8 ns to settle at slow_hot.
 vrf_src rf_src 0 sin(0 {rf_amp} 28g {rf_start})
@@ -48,12 +49,23 @@ save l.xkapa.xcore.xchain.xnet.xtl0.l1#branch
 save @q.xkapa.xcore.xcascode.xqf.qnpn13g2[ic]
 save v(rf_out) v(rf_src) v(cal_done) v(cal_err)
 save v(xkapa.b0) v(xkapa.b1) v(xkapa.b2) v(xkapa.b3) v(xkapa.b4) v(xkapa.b5)
-tran 1n 12.012u 0 1n
+tran 1n 23.012u 0 1n
+
+* end of calibration, which must come before the drive
+let t_done = 1
+meas tran t_done when v(cal_done)=0.6 rise=1
+let t_last = 23u - 0.5u
+if t_done > t_last
+  echo "top: calibration did not finish before the drive"
+  quit 1
+end
 
 * quiescent current after calibration
 * TL0 carries the whole collector current of the output units, from the QWT to the collector.
 let iq = -i(l.xkapa.xcore.xchain.xnet.xtl0.l1)
-meas tran iq_cal avg iq from=11.4u to=11.95u
+let iq_from = t_done + 0.3u
+let iq_to = 23u - 50n
+meas tran iq_cal avg iq from=$&iq_from to=$&iq_to
 let iq_err_pct = 100*(iq_cal/12m - 1)
 
 * follower current over the supply ramp
@@ -61,24 +73,22 @@ let ifollow = @q.xkapa.xcore.xcascode.xqf.qnpn13g2[ic]
 meas tran ifollow_ramp max ifollow from=0 to=2.5u
 let ifollow_max_ma = 1000*ifollow_ramp
 
-* calibration state and code
-meas tran t_done when v(cal_done)=0.6 rise=1
-meas tran done_end find v(cal_done) at=11.95u
-meas tran err_end find v(cal_err) at=11.95u
-let cal_done_end = done_end gt 0.6
+* calibration state and code, just before the drive
+meas tran err_end find v(cal_err) at=$&iq_to
 let cal_err_end = err_end gt 0.6
 let code = 0
 let weight = 1
 foreach bit 0 1 2 3 4 5
-  meas tran level find v(xkapa.b$bit) at=11.95u
+  meas tran level find v(xkapa.b$bit) at=$&iq_to
   let code = code + weight*(level gt 0.6)
   let weight = 2*weight
 end
+let t_done_us = 1e6*t_done
 
 echo "iq_err_pct = $&iq_err_pct"
 echo "ifollow_max_ma = $&ifollow_max_ma"
 echo "code = $&code"
-echo "cal_done = $&cal_done_end"
+echo "t_done_us = $&t_done_us"
 echo "cal_err = $&cal_err_end"
 
 * rf record for the post script

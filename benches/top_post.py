@@ -10,6 +10,7 @@ import rfmeasure as rf  # noqa: E402
 
 F0 = 28e9
 PERIODS = 10
+DRIVE_NS = 12
 
 
 def load(path):
@@ -23,9 +24,18 @@ def load(path):
 
 
 def measure(path):
-    """Output power and available input power over the last whole periods of the record."""
+    """Output power and available input power over the last whole periods of the record.
+
+    The drive must have lasted DRIVE_NS before the reading, because the output stage's bias
+    settles under drive.
+    """
     t, out, source = load(path)
     end = t[-1]
+    on = np.nonzero(np.abs(source) > 0.1 * np.max(np.abs(source)))[0]
+    if on.size == 0:
+        raise rf.MeasureError("the record holds no drive")
+    if end - t[on[0]] < DRIVE_NS * 1e-9 - 2 / F0:
+        raise rf.MeasureError("the drive lasted %.2f ns, less than %d ns" % (1e9 * (end - t[on[0]]), DRIVE_NS))
     pout = rf.power_dbm(rf.harmonic(t, out, F0, end, PERIODS))
     pin = rf.available_dbm(rf.harmonic(t, source, F0, end, PERIODS))
     return pout, pin

@@ -16,12 +16,15 @@ import top_post  # noqa: E402
 F0 = 28e9
 
 
-def write_record(path, out_peak, source_peak, periods=30, points=50):
-    # Uneven steps, as ngspice writes them, with a dc offset and a second harmonic on the output
+def write_record(path, out_peak, source_peak, drive_ns=14.0, lead_ns=2.0, points=50):
+    # Uneven steps, as ngspice writes them, with a dc offset and a second harmonic on the output;
+    # the drive starts after a quiet lead-in
+    periods = int(round((drive_ns + lead_ns) * 1e-9 * F0))
     base = np.linspace(0, periods / F0, periods * points + 1)
     t = base + 0.2 * (base[1] - base[0]) * np.sin(np.arange(base.size)) * (np.arange(base.size) % (base.size - 1) != 0)
-    out = 0.3 + out_peak * np.sin(2 * np.pi * F0 * t) + 0.1 * out_peak * np.cos(4 * np.pi * F0 * t)
-    source = source_peak * np.sin(2 * np.pi * F0 * t)
+    drive = t >= t[-1] - drive_ns * 1e-9
+    out = 0.3 + drive * (out_peak * np.sin(2 * np.pi * F0 * t) + 0.1 * out_peak * np.cos(4 * np.pi * F0 * t))
+    source = drive * source_peak * np.sin(2 * np.pi * F0 * t)
     np.savetxt(path, np.column_stack([t, out, t, source]))
 
 
@@ -51,9 +54,20 @@ def test_missing_and_garbled_records_fail(tmp_path):
     with pytest.raises(rf.MeasureError):
         top_post.measure(str(garbled))
     short = tmp_path / "short.txt"
-    write_record(short, 1.0, 0.4, periods=5)
+    write_record(short, 1.0, 0.4, drive_ns=0.15, lead_ns=0.0)
     with pytest.raises(rf.MeasureError):
         top_post.measure(str(short))
+
+
+def test_drive_shorter_than_settling_fails(tmp_path):
+    print("top_post: a drive of 5 ns, read before the bias settles, raises; 12.5 ns passes")
+    early = tmp_path / "early.txt"
+    write_record(early, 1.0, 0.4, drive_ns=5.0)
+    with pytest.raises(rf.MeasureError, match="drive lasted"):
+        top_post.measure(str(early))
+    settled = tmp_path / "settled.txt"
+    write_record(settled, 1.0, 0.4, drive_ns=12.5)
+    assert top_post.measure(str(settled))[0] == pytest.approx(10.0, abs=0.02)
 
 
 def test_script_exits_non_zero_without_record(tmp_path):
