@@ -7,7 +7,11 @@ CORNERS := tt slow_hot slow_cold fast_cold
 BENCH ?= top
 CORNER ?= tt
 
-.PHONY: setup sar main sim test pytest signoff pending clean
+LAYOUT_CELLS := pa_driver
+PDK_TECH = $(PDK_ROOT)/ihp-sg13g2/libs.tech
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_TECH)/magic/ihp-sg13g2.magicrc
+
+.PHONY: setup sar layout plots-layout main sim test pytest signoff pending clean
 
 setup: build/.setup
 
@@ -20,15 +24,34 @@ sar: build/sar/sar_cal.vvp
 build/sar/sar_cal.vvp: rtl/sar_cal.sv scripts/build_sar.sh
 	scripts/build_sar.sh
 
+# drawn blocks
+layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p build/gds
+	rm -f $@
+	$(MAGIC) $< </dev/null
+	@test -s $@ || { echo "layout: magic wrote no $@"; exit 1; }
+
+build/gds/pa_driver.gds: build/gds/npn13G2_nx10.gds
+
+# Magic's own npn13G2 fails the kit's DRC deck, so the driver takes the kit's PCell.
+build/gds/npn13G2_nx10.gds: scripts/npn_pcell.py
+	@mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_TECH)/klayout klayout -zz -r scripts/npn_pcell.py -rd nx=10 -rd out=$@
+
+plots-layout: layout
+	for cell in $(LAYOUT_CELLS); do $${PYTHON_EXE:-python3} scripts/layout_png.py $$cell || exit 1; done
+
 # whole macro at tt: start-up calibration, then 28 GHz drive
-main: setup sar
+main: setup sar layout
 	signoff sim $(CONFIG) top --corner tt
 
 # one bench at one corner
 sim:
 	@case " $(BENCHES) " in *" $(BENCH) "*) ;; *) echo "unknown bench '$(BENCH)'; benches: $(BENCHES)"; exit 2;; esac
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown corner '$(CORNER)'; corners: $(CORNERS)"; exit 2;; esac
-	$(MAKE) --no-print-directory setup sar
+	$(MAKE) --no-print-directory setup sar layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 test: pytest
@@ -38,7 +61,7 @@ test: pytest
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup sar
+signoff: setup sar layout
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; \

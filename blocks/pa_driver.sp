@@ -15,9 +15,4 @@ xce e gnd cap_cmim w=50u l=50u
 * Vce = vcc, above BVCEO: avalanche reverses its base current under drive.
 xrf vb in gnd rppd w=5u l=1.7u b=0
 
-* estimated wire load
-cwin in gnd 4f
-cwout out gnd 6f
-cwe e gnd 3f
-
 .ends pa_driver
