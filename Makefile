@@ -38,7 +38,9 @@ build/gds/pa_driver.gds: build/gds/npn13G2_nx10.gds
 # Magic's own npn13G2 fails the kit's DRC deck, so the driver takes the kit's PCell.
 build/gds/npn13G2_nx10.gds: scripts/npn_pcell.py
 	@mkdir -p build/gds
+	rm -f $@
 	KLAYOUT_PATH=$(PDK_TECH)/klayout klayout -zz -r scripts/npn_pcell.py -rd nx=10 -rd out=$@
+	@test -s $@ || { echo "layout: klayout wrote no $@"; exit 1; }
 
 plots-layout: layout
 	for cell in $(LAYOUT_CELLS); do $${PYTHON_EXE:-python3} scripts/layout_png.py $$cell || exit 1; done

@@ -1,7 +1,6 @@
 # npn13G2 from the kit's PCell
-#
-# Run as: klayout -zz -r scripts/npn_pcell.py -rd nx=10 -rd out=build/gds/npn13G2_nx10.gds
-# with KLAYOUT_PATH set to the kit's klayout folder, so that SG13_dev is loaded.
+
+import sys
 
 import pya
 
@@ -13,7 +12,8 @@ layout = pya.Layout()
 layout.technology_name = "sg13g2"
 pcell = layout.create_cell("npn13G2", "SG13_dev", {"Nx": emitters, "le": "0.9u", "we": "0.07u"})
 if pcell is None:
-    raise SystemExit("npn_pcell: SG13_dev has no npn13G2; is KLAYOUT_PATH the kit's?")
+    print("npn_pcell: SG13_dev has no npn13G2; is KLAYOUT_PATH the kit's?", file=sys.stderr)
+    sys.exit(1)
 
 # freeze it under a name of its own
 device = layout.cell(layout.convert_cell_to_static(pcell.cell_index()))
