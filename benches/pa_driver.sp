@@ -29,15 +29,16 @@ xlin n1 nbase coil l=100p
 xdut nbase ndrv vb_drv 0 pa_driver
 
 * load: vcc coil, damping and the interstage into the output stage's input
-* At tt the output stage's input is 1.11 - j9.55 ohm at 28 GHz (sparams deck, trimmed code,
-* schematic), which is 83 ohm across 588 fF. It stands here as an rppd across a cmim, the same
+* At tt the output stage's input is 1.35 - j9.41 ohm at 28 GHz (sparams deck, trimmed code,
+* schematic), which is 67 ohm across 592 fF. It stands here as an rppd across a cmim, the same
 * at every corner.
-xld vcc ndrv coil l=150p
+xld vcc ndrv coil l=115p
 xrdl vcc ndrv 0 rppd w=2u l=0.5u b=0
-xcis ndrv nin cap_cmim w=20u l=20u
-xlsh nin 0 coil l=200p
+xcis ndrv nis cap_cmim w=12u l=12u
+xrser nis nin 0 rppd w=10.8u l=0.5u b=0
+xlsh nin 0 coil l=100p
 vload nin nload 0
-xrin nload 0 0 rppd w=2.8u l=0.69u b=0
+xrin nload 0 0 rppd w=2.8u l=0.52u b=0
 xcinp nin 0 cap_cmim w=19.7u l=19.7u
 xcbyp vcc 0 cap_cmim w=75u l=75u
 
