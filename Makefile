@@ -11,7 +11,7 @@ LAYOUT_CELLS := pa_driver
 PDK_TECH = $(PDK_ROOT)/ihp-sg13g2/libs.tech
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_TECH)/magic/ihp-sg13g2.magicrc
 
-.PHONY: setup sar layout plots-layout main sim test pytest signoff pending clean
+.PHONY: setup sar layout plots-layout main sim crossings test pytest signoff pending clean
 
 setup: build/.setup
 
@@ -55,6 +55,10 @@ sim:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown corner '$(CORNER)'; corners: $(CORNERS)"; exit 2;; esac
 	$(MAKE) --no-print-directory setup sar layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+crossings: setup sar layout
+	$(PYTHON) scripts/crossings.py
 
 test: pytest
 	@status=0; $(MAKE) --no-print-directory signoff || status=$$?; \

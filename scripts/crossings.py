@@ -1,0 +1,56 @@
+"""Run each block's shortest bench at the crossing corners and record what signoff printed."""
+
+import os
+import subprocess
+import sys
+import time
+
+CORNERS = ["x_slow_cold_high", "x_fast_hot_low", "x_ff_wcs", "x_ss_bcs", "x_low_vcc_high_vbias"]
+RUNS = [
+    ("crossings/kapa.toml", "sparams", "pa_out and the RF chain"),
+    ("crossings/kapa.toml", "casbias", "cas_bias"),
+    ("crossings/kapa.toml", "comp", "cal_comp"),
+    ("crossings/kapa.toml", "cal", "bias_dac, bias_mirror, cal_comp and the search together"),
+    ("crossings/pa_driver.toml", "pa_driver", "pa_driver"),
+    ("crossings/bias_dac.toml", "bias_dac", "bias_dac"),
+    ("crossings/bias_mirror.toml", "bias_mirror", "bias_mirror"),
+    ("crossings/pa_out.toml", "pa_out", "pa_out"),
+]
+OUT = "doc/crossings.md"
+
+
+def run(config, bench, cores):
+    folder = os.path.join("build", "crossings", "%s_%s" % (os.path.basename(config)[:-5], bench))
+    command = ["signoff", "sim", config, bench, "--corner", ",".join(CORNERS), "--samples", "0",
+               "-j", str(cores), "--out", folder]
+    print("crossings: %s" % " ".join(command), flush=True)
+    start = time.time()
+    done = subprocess.run(command, capture_output=True, text=True)
+    lines = [line for line in done.stdout.splitlines() if line.startswith((bench + " ", "row "))]
+    if done.returncode != 0 and not lines:
+        lines = ["signoff exited with %d: %s" % (done.returncode, done.stderr.strip()[-300:])]
+    return lines, time.time() - start
+
+
+def main():
+    cores = int(sys.argv[1]) if len(sys.argv) > 1 else 4
+    text = ["# Crossings", "",
+            "This page is written by scripts/crossings.py (`make crossings`), which runs each block's",
+            "shortest bench once at the corners of crossings/corners.toml on the netlists that",
+            "signoff/kapa.toml and the blocks' own configurations name (extracted where a block is",
+            "drawn), and copies what signoff printed. These runs are not part of CI.", ""]
+    for config, bench, blocks in RUNS:
+        if not os.path.exists(config):
+            print("crossings: %s is missing" % config, file=sys.stderr)
+            return 1
+        lines, seconds = run(config, bench, cores)
+        text += ["## %s" % bench, "", "Blocks: %s. Run: `signoff sim %s %s`, %.0f s." % (blocks, config, bench, seconds), "",
+                 "```"] + lines + ["```", ""]
+    with open(OUT, "w") as page:
+        page.write("\n".join(text))
+    print("crossings: wrote %s" % OUT)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
