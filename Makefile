@@ -7,7 +7,7 @@ CORNERS := tt slow_hot slow_cold fast_cold
 BENCH ?= top
 CORNER ?= tt
 
-LAYOUT_CELLS := pa_driver
+LAYOUT_CELLS := pa_driver bias_mirror
 PDK_TECH = $(PDK_ROOT)/ihp-sg13g2/libs.tech
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_TECH)/magic/ihp-sg13g2.magicrc
 
@@ -34,12 +34,13 @@ build/gds/%.gds: layout/%.tcl
 	@test -s $@ || { echo "layout: magic wrote no $@"; exit 1; }
 
 build/gds/pa_driver.gds: build/gds/npn13G2_nx10.gds
+build/gds/bias_mirror.gds: build/gds/npn13G2_nx1.gds build/gds/npn13G2_nx2.gds
 
-# Magic's own npn13G2 fails the kit's DRC deck, so the driver takes the kit's PCell.
-build/gds/npn13G2_nx10.gds: scripts/npn_pcell.py
+# Magic's own npn13G2 fails the kit's DRC deck, so the drawn blocks take the kit's PCell.
+build/gds/npn13G2_nx%.gds: scripts/npn_pcell.py
 	@mkdir -p build/gds
 	rm -f $@
-	KLAYOUT_PATH=$(PDK_TECH)/klayout klayout -zz -r scripts/npn_pcell.py -rd nx=10 -rd out=$@
+	KLAYOUT_PATH=$(PDK_TECH)/klayout klayout -zz -r scripts/npn_pcell.py -rd nx=$* -rd out=$@
 	@test -s $@ || { echo "layout: klayout wrote no $@"; exit 1; }
 
 plots-layout: layout

@@ -57,10 +57,4 @@ xmoff5 bout5 range_sel gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p 
 xcbout vb_out gnd cap_cmim w=20u l=20u
 xcbdrv vb_drv gnd cap_cmim w=40u l=40u
 
-* estimated wire load
-cwidac idac gnd 5f
-cwvgp vgp gnd 5f
-cwvbout vb_out gnd 10f
-cwvbdrv vb_drv gnd 10f
-
 .ends bias_mirror
