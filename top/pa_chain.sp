@@ -3,15 +3,15 @@
 * class-E output network
 .subckt class_e_net coll out vcc gnd
 
-* TL0: class-E series inductance
-* R = 0.5768*(Vcc - Vknee)^2/P = 35 ohm; theta0 = arctan(1.371*35/80) = 31 deg, so
-* Z0*tan(theta0) = 48 ohm = w0*L (L = 273 pH) and Cpar = 1/(q*w0^2*L) = 72 fF at q = 1.64.
-* The line is 40 deg long, because the low-pass shows node A about 24 - j12 ohm rather than R:
-* with 31 deg the collector saw 28 + j27 ohm, with 40 deg it sees 34 + j40 ohm, nearer the
-* class-E load. Node A is shorted at 2f0 to 4f0, so the collector sees the line's input there:
-* about 650 + j610 ohm at 2f0, and small capacitive loads at 3f0 and 4f0 (-j106 and -j25 ohm),
-* which add to Cpar as the class-E shunt capacitance does.
-xtl0 coll na gnd tline z0=80 deg=40
+* TL0: collector tuning
+* Class-E sizing gives R = 0.5768*(Vcc - Vknee)^2/P = 35 ohm and theta0 = arctan(1.371*35/80)
+* = 31 deg for a shunt capacitance of 72 fF. The CB collectors and wiring hold about 107 fF
+* (sparams bench, tt), three times the 33 fF that class-E allows at 35 ohm, so TL0 instead
+* resonates that capacitance out: at 26 deg the network shows 26 + j20 ohm and the devices
+* see about 41 ohm, nearly real, which the knee (about 1 V of swing) and the stage's
+* fundamental current (about 23 mA at slow_hot) both reach. Node A is shorted at 2f0 to 4f0,
+* so the collector sees TL0's own input there.
+xtl0 coll na gnd tline z0=80 deg=26
 
 * QWT to the vcc bypass: DC feed, short at 2f0 and 4f0 behind TL0
 xqwt na vcc gnd tline z0=60 deg=90
