@@ -1,8 +1,7 @@
 # Trim codes centred between the rails
 
-This centring belongs to attempt 5c of the note on saturated power at slow_hot and is not in the
-committed design. The committed mirror keeps the first cut's 160 um diode, and its codes are
-the first-cut column below, with fast_cold 3 codes from the bottom rail.
+This centring came with attempt 5c of the note on saturated power at slow_hot and is now in the
+design, with the Nx=2 output units and mirror references and the 174 um PMOS diode.
 
 ## Design
 
@@ -20,12 +19,15 @@ output leg fixes I_dac/2 divided by the diode width.
 
 Codes are from the trim search of the sparams bench.
 
-| corner | first cut, high / low | attempt 5c, high / low |
-|---|---|---|
-| fast_cold | 3 / not recorded | 7 / 6 |
-| tt | 20 / not recorded | 25 / 22 |
-| slow_hot | 53 / not recorded | 55 / 43 |
-| slow_cold | 51 / 45 | 58 / 52 |
+| corner | first cut, high / low | attempt 5c, high / low | design now, high / low |
+|---|---|---|---|
+| fast_cold | 3 / not recorded | 7 / 6 | 7 / 7 |
+| tt | 20 / not recorded | 25 / 22 | 25 / 24 |
+| slow_hot | 53 / not recorded | 55 / 43 | 54 / 46 |
+| slow_cold | 51 / 45 | 58 / 52 | 58 / 55 |
+
+The last column is from the sparams bench on the schematic, after the low range was raised to
+45.5 % of the high range with a half reference in the mirror's low-range leg (ratio 32/4.5).
 
 With attempt 5c the extremes are the low range at fast_cold and the high range at slow_cold, 6 and 5 codes
 from the rails. The corners need 54 to 107 LSB, which the DAC's 48 to 111 LSB covers with
