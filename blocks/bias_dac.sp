@@ -56,8 +56,4 @@ xpi4 bn4 b4 vdig vdig sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u 
 xni5 bn5 b5 gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpi5 bn5 b5 vdig vdig sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* estimated wire load
-cwidac idac gnd 5f
-cwvbp vbp gnd 4f
-
 .ends bias_dac
