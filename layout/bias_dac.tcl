@@ -1,8 +1,5 @@
 # bias_dac layout
 
-# Run from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/bias_dac.tcl
-
 set out build/gds/bias_dac.gds
 file mkdir [file dirname $out]
 
@@ -19,7 +16,8 @@ proc pin {name layer x y} {
     port make
 }
 
-# Make each device cell once, in a scratch cell
+# Make every device cell once, in a scratch cell, before the top cell exists
+# The generator leaves its own cell loaded, so cells made later would land in the scratch cell.
 cellname create scratch
 load scratch
 array set made {}
@@ -35,7 +33,7 @@ proc device {kind args} {
     return $made($key)
 }
 
-# The generator takes w per finger.
+# The generator takes w per finger, where the schematic gives the total.
 proc mos {kind w l nf} {
     set finger [format %g [expr {double($w) / $nf}]]
     return [device $kind w $finger l $l nf $nf m 1 guard 0 topc 1 botc 0 conn_gates [expr {$nf > 1}] \
@@ -64,12 +62,13 @@ proc place {cell x y} {
 
 # ---- Current-source array
 
-# Map of the active units, top row first. R reference diode, B base, 0-5 the bits, x a dummy.
-# Each unit at (row, column) has a twin of its own group at (2 - row, 42 - column), and b0 holds
-# the centre, so every group's centroid is the array's centre and a linear gradient moves every
-# bit, the base and the reference alike. The pairs are dealt out over the left half column by
-# column, each to the group furthest behind its share, which spreads every group over the array.
-# A ring of dummy units (rows 0 and 4, columns 0 and 44) surrounds the map.
+# Map of the active units, rows 3 to 1 from the top, columns 1 to 43. R is the reference diode,
+# B the base, 0 to 5 the bits and x a dummy. Each unit at (row, column) has a twin of the same
+# group at (4 - row, 44 - column), and b0 holds the centre (2, 22). Every group's centroid is then
+# the array's centre, so a linear gradient scales the reference, the base and every bit alike.
+# The pairs are dealt out over the left half column by column, each to the group furthest behind
+# its share, which spreads every group over the array. Dummy units fill rows 0 and 4 and columns
+# 0 and 44 around the map.
 set map {
     R5BBB54354xB5BRB543B5BRB5B245BRB5B15R245BBB
     543R5BBBBRB543B5BRB54045BRB5B345BRBBBB5R345
@@ -86,7 +85,7 @@ proc group {row column} {
     return [string index [lindex $map [expr {$rows - 2 - $row}]] [expr {$column - 1}]]
 }
 
-# Check the map: counts, and every unit's twin
+# Check the group sizes and every unit's twin
 array set count {}
 for {set row 1} {$row <= 3} {incr row} {
     for {set column 1} {$column <= 43} {incr column} {
@@ -102,7 +101,7 @@ foreach {g n} {R 16 B 48 5 32 4 16 3 8 2 4 1 2 0 1 x 2} {
 }
 puts "bias_dac: unit map checked"
 
-# Track of each drain in a row, in um from the row's centre
+# Set the m2 track of each drain net, in um from the row's centre
 array set track {R {-7.5 -7.2} B {-6.8 -6.5}}
 for {set bit 0} {$bit < 6} {incr bit} {
     set track($bit) [list [expr {-6.1 + 0.7 * $bit}] [expr {-5.8 + 0.7 * $bit}]]
@@ -110,7 +109,7 @@ for {set bit 0} {$bit < 6} {incr bit} {
 set vdig_tracks {{-9.9 -7.9} {-1.9 7.5}}
 set gate_track {10.045 10.365}
 
-# Bus columns at the right, in m3
+# Set the m3 bus of each net, right of the array
 array set bus {vdig {88.0 91.0} B {91.6 92.2} R {100.0 100.6}}
 for {set bit 0} {$bit < 6} {incr bit} {
     set bus($bit) [list [expr {92.8 + 1.2 * $bit}] [expr {93.4 + 1.2 * $bit}]]
@@ -122,6 +121,8 @@ set vias {}
 proc via {layer x1 y1 x2 y2} { lappend ::vias [list $layer $x1 $y1 $x2 $y2] }
 
 # Place the units and wire them to the row tracks
+# The unit cell has its contact columns at -0.69 um (drain) and +0.69 um (source) and its gate
+# contact from 10.045 to 10.205 um, measured from its centre.
 puts "bias_dac: placing [expr {$rows * $columns}] units"
 for {set row 0} {$row < $rows} {incr row} {
     set y [expr {$row * $rowpitch}]
@@ -133,7 +134,7 @@ for {set row 0} {$row < $rows} {incr row} {
         set drain [expr {$x - 0.69}]
         set source [expr {$x + 0.69}]
 
-        # sources, and dummy drains, to vdig
+        # Tie sources and dummy drains to vdig
         foreach range $vdig_tracks {
             lassign $range lo hi
             via via1 [expr {$source - 0.1}] [expr {$y + $lo + 0.05}] [expr {$source + 0.1}] [expr {$y + $hi - 0.05}]
@@ -142,17 +143,17 @@ for {set row 0} {$row < $rows} {incr row} {
             }
         }
 
-        # dummy gate tied to its source and drain
+        # Tie the dummy gate to its source and drain
         if {$g eq "x"} {
             rect metal1 [expr {$x - 0.82}] [expr {$y + 9.835}] [expr {$x + 0.82}] [expr {$y + 10.205}]
             continue
         }
 
-        # drain to its group's track
+        # Connect the drain to its group's track
         lassign $track($g) lo hi
         via via1 [expr {$drain - 0.1}] [expr {$y + $lo + 0.05}] [expr {$drain + 0.1}] [expr {$y + $hi - 0.05}]
 
-        # gate line to the next active unit, and down to the vbp gate track
+        # Join the gate to the next active unit and to the vbp gate track
         if {[group $row [expr {$column + 1}]] ne "x"} {
             lassign $gate_track lo hi
             rect metal1 [expr {$x - 0.48}] [expr {$y + $lo}] [expr {$x + $pitch + 0.48}] [expr {$y + $hi}]
@@ -161,12 +162,12 @@ for {set row 0} {$row < $rows} {incr row} {
         }
     }
 
-    # row tracks, each out to its bus
+    # Run the row tracks out to their buses
     foreach range $vdig_tracks {
         lassign $range lo hi
         rect metal2 [lindex $left_bus 0] [expr {$y + $lo}] [lindex $bus(vdig) 1] [expr {$y + $hi}]
-        foreach columns_of [list $left_bus $bus(vdig)] {
-            lassign $columns_of x1 x2
+        foreach edges [list $left_bus $bus(vdig)] {
+            lassign $edges x1 x2
             via via2 [expr {$x1 + 0.05}] [expr {$y + $lo + 0.05}] [expr {$x2 - 0.05}] [expr {$y + $hi - 0.05}]
         }
     }
@@ -183,8 +184,8 @@ for {set row 0} {$row < $rows} {incr row} {
     via via2 [expr {$x1 + 0.05}] [expr {$y + $lo + 0.06}] [expr {$x2 - 0.05}] [expr {$y + $hi - 0.06}]
 }
 
-# Well ties: a ring and a strip between every two rows
-# A strip between rows keeps every unit within 12 um of a tie (LU.a allows 20 um).
+# Tie the well in a ring and between every two rows
+# The strips between rows keep every unit within 12 um of a tie (LU.a allows 20 um).
 set tie_left -2.5
 set tie_right [expr {($columns - 1) * $pitch + 2.5}]
 set array_bottom [expr {-$rowpitch / 2}]
@@ -210,20 +211,20 @@ foreach x [list $tie_left $tie_right] {
 }
 rect nwell [expr {$tie_left - 1.0}] [expr {$array_bottom - 1.0}] [expr {$tie_right + 1.0}] [expr {$array_top + 1.0}]
 
-# ---- Channel under the array: one m2 line a net, from its bus to the bit slices
+# ---- Channel under the array, one m2 line a net from its bus to the bit slices
 
 array set line {5 {-13.6 -13.2} 4 {-14.5 -14.1} 3 {-15.4 -15.0} 2 {-16.3 -15.9}
                 1 {-17.2 -16.8} 0 {-18.1 -17.7} B {-19.0 -18.6} vdig {-20.9 -19.4}}
 
 # ---- Bit slices: output switch, dump switch, bit inverter
 
-# Every device's gate top sits on one line, so the gate contacts share a row.
+# Align every device's gate top on one line, so the gate contacts share a row
 set top -23.0
 set rail {-29.1 -28.1}
 set tap_y -28.6
 set strip_y -20.15
 
-# Column x positions of a device centred on x, and its contact span
+# Find the contact columns of a device, and its contact span
 proc mos_columns {x nf} {
     set list {}
     for {set i 0} {$i <= $nf} {incr i} { lappend list [expr {$x + ($i - $nf / 2.0) * 0.51}] }
@@ -236,9 +237,9 @@ proc place_mos {kind w nf x} {
     return [list [mos_columns $x $nf] [expr {$top - $finger + 0.07}] [expr {$top - 0.07}]]
 }
 
-# Upper strap on the even columns, lower strap on the odd ones
-proc strap_a {hi} { return [list [expr {$hi - 0.31}] [expr {$hi - 0.09}]] }
-proc strap_b {lo} { return [list [expr {$lo + 0.09}] [expr {$lo + 0.31}]] }
+# Strap the even columns at the top and the odd ones at the bottom
+proc upper_strap {hi} { return [list [expr {$hi - 0.31}] [expr {$hi - 0.09}]] }
+proc lower_strap {lo} { return [list [expr {$lo + 0.09}] [expr {$lo + 0.31}]] }
 proc column_vias {columns parity range} {
     lassign $range lo hi
     set i 0
@@ -256,23 +257,23 @@ set bn_lo [expr {$top + 0.64}]
 set bn_hi [expr {$top + 0.86}]
 
 for {set bit 0} {$bit < 6} {incr bit} {
-    puts "bias_dac: bit $bit slice at x = $slice_x"
+    puts "bias_dac: bit $bit slice at x = [format %.3f $slice_x]"
     set w [lindex $switch_w $bit]
     set nf [lindex $switch_nf $bit]
     set half [expr {$nf * 0.255 + 0.15}]
     set x_out [expr {$slice_x + $half}]
     set x_dump [expr {$x_out + 2 * $half + 1.4}]
-    set x_inv_p [expr {$x_dump + $half + 1.2 + 0.405}]
-    set x_inv_n [expr {$x_inv_p + 2.2}]
+    set x_inverter_p [expr {$x_dump + $half + 1.2 + 0.405}]
+    set x_inverter_n [expr {$x_inverter_p + 2.2}]
 
     lassign [place_mos sg13_lv_pmos $w $nf $x_out] out_cols lo hi
     lassign [place_mos sg13_lv_pmos $w $nf $x_dump] dump_cols lo hi
-    lassign [place_mos sg13_lv_pmos [lindex $inverter_p $bit] 1 $x_inv_p] p_cols p_lo p_hi
-    lassign [place_mos sg13_lv_nmos [lindex $inverter_n $bit] 1 $x_inv_n] n_cols n_lo n_hi
-    set a [strap_a $hi]
-    set b [strap_b $lo]
+    lassign [place_mos sg13_lv_pmos [lindex $inverter_p $bit] 1 $x_inverter_p] p_cols p_lo p_hi
+    lassign [place_mos sg13_lv_nmos [lindex $inverter_n $bit] 1 $x_inverter_n] n_cols n_lo n_hi
+    set a [upper_strap $hi]
+    set b [lower_strap $lo]
 
-    # d: odd columns of both switches, up to the channel
+    # Take d from both switches' odd columns up to the channel
     column_vias $out_cols 1 $b
     column_vias $dump_cols 1 $b
     set odd_first [lindex $out_cols 1]
@@ -285,7 +286,7 @@ for {set bit 0} {$bit < 6} {incr bit} {
     via via2 [expr {$gap - 0.1}] [expr {$line_lo + 0.05}] [expr {$gap + 0.1}] [expr {$line_hi - 0.05}]
     set line_start($bit) [expr {$gap - 0.15}]
 
-    # idac: even columns of the output switch, up to the channel
+    # Take idac from the output switch's even columns up to the channel
     column_vias $out_cols 0 $a
     set even_first [lindex $out_cols 0]
     set even_last [lindex $out_cols end-[expr {$nf % 2}]]
@@ -297,7 +298,7 @@ for {set bit 0} {$bit < 6} {incr bit} {
     via via2 [expr {$stub - 0.1}] [expr {$line_lo + 0.05}] [expr {$stub + 0.1}] [expr {$line_hi - 0.05}]
     if {$bit == 0} { set idac_start [expr {$stub - 0.15}] }
 
-    # gnd: even columns of the dump switch, down to the rail
+    # Take the dump switch's even columns down to the gnd rail
     column_vias $dump_cols 0 $a
     set even_first [lindex $dump_cols 0]
     set even_last [lindex $dump_cols end-[expr {$nf % 2}]]
@@ -308,47 +309,47 @@ for {set bit 0} {$bit < 6} {incr bit} {
     rect metal3 [expr {$stub - 0.15}] $rail_lo [expr {$stub + 0.15}] [expr {[lindex $a 1] + 0.04}]
     via via2 [expr {$stub - 0.1}] [expr {$rail_lo + 0.1}] [expr {$stub + 0.1}] [expr {$rail_hi - 0.1}]
 
-    # bn: output switch gate, over to the inverter drains
+    # Join the output switch gate to the inverter drains
     set x [lindex $p_cols 0]
     rect metal1 [expr {$x_out - 0.13}] $gate_lo [expr {$x_out + 0.13}] [expr {$bn_hi + 0.09}]
     via via1 [expr {$x_out - 0.1}] [expr {$bn_lo + 0.01}] [expr {$x_out + 0.1}] [expr {$bn_hi - 0.01}]
     rect metal2 [expr {$x_out - 0.15}] $bn_lo [expr {$x + 0.15}] $bn_hi
-    set pa [strap_a $p_hi]
-    rect metal2 [expr {$x - 0.15}] [lindex $pa 0] [expr {$x + 0.15}] $bn_hi
-    rect metal2 [expr {$x - 0.15}] [lindex $pa 0] [expr {[lindex $n_cols 0] + 0.15}] [lindex $pa 1]
-    column_vias $p_cols 0 $pa
-    column_vias $n_cols 0 $pa
+    set p_upper [upper_strap $p_hi]
+    rect metal2 [expr {$x - 0.15}] [lindex $p_upper 0] [expr {$x + 0.15}] $bn_hi
+    rect metal2 [expr {$x - 0.15}] [lindex $p_upper 0] [expr {[lindex $n_cols 0] + 0.15}] [lindex $p_upper 1]
+    column_vias $p_cols 0 $p_upper
+    column_vias $n_cols 0 $p_upper
 
-    # b: dump switch and inverter gates on one m1 line
+    # Join the dump switch and inverter gates on one m1 line
     set gate_first [expr {$nf == 1 ? $x_dump : [lindex $dump_cols 0]}]
-    rect metal1 [expr {$gate_first - 0.13}] $gate_lo [expr {$x_inv_n + 0.13}] $gate_hi
-    pin b$bit metal1 $x_inv_n [expr {$gate_lo + 0.1}]
+    rect metal1 [expr {$gate_first - 0.13}] $gate_lo [expr {$x_inverter_n + 0.13}] $gate_hi
+    pin b$bit metal1 $x_inverter_n [expr {$gate_lo + 0.1}]
 
-    # vdig: inverter source, up to the channel
+    # Take the inverter's PMOS source up to the vdig line
     set x [lindex $p_cols 1]
-    set pb [strap_b $p_lo]
-    column_vias $p_cols 1 $pb
-    rect metal2 [expr {$x - 0.15}] [lindex $pb 0] [expr {$x + 0.75}] [lindex $pb 1]
+    set p_lower [lower_strap $p_lo]
+    column_vias $p_cols 1 $p_lower
+    rect metal2 [expr {$x - 0.15}] [lindex $p_lower 0] [expr {$x + 0.75}] [lindex $p_lower 1]
     set stub [expr {$x + 0.55}]
-    via via2 [expr {$stub - 0.1}] [expr {[lindex $pb 0] + 0.01}] [expr {$stub + 0.1}] [expr {[lindex $pb 1] - 0.01}]
+    via via2 [expr {$stub - 0.1}] [expr {[lindex $p_lower 0] + 0.01}] [expr {$stub + 0.1}] [expr {[lindex $p_lower 1] - 0.01}]
     lassign $line(vdig) line_lo line_hi
-    rect metal3 [expr {$stub - 0.15}] [expr {[lindex $pb 0] - 0.04}] [expr {$stub + 0.15}] $line_hi
+    rect metal3 [expr {$stub - 0.15}] [expr {[lindex $p_lower 0] - 0.04}] [expr {$stub + 0.15}] $line_hi
     via via2 [expr {$stub - 0.1}] [expr {$line_lo + 0.1}] [expr {$stub + 0.1}] [expr {$line_hi - 0.1}]
 
-    # gnd: inverter source, down to the tap strip
+    # Take the inverter's NMOS source down to the tap strip
     set x [lindex $n_cols 1]
     rect metal1 [expr {$x - 0.13}] [expr {$tap_y}] [expr {$x + 0.13}] [expr {$n_lo + 0.01}]
 
-    # well and its tie under the vdig line
-    set well_right [expr {$x_inv_p + 1.1}]
+    # Draw the slice's well, tied under the vdig line
+    set well_right [expr {$x_inverter_p + 1.1}]
     rect nwell [expr {$slice_x - 0.6}] -27.6 $well_right -19.3
-    tie nsd nsc [expr {$slice_x + 0.1}] $strip_y [expr {$x_inv_p + 0.4}] $strip_y
-    via via1 [expr {$slice_x + 0.1}] [expr {$strip_y - 0.2}] [expr {$x_inv_p + 0.4}] [expr {$strip_y + 0.2}]
+    tie nsd nsc [expr {$slice_x + 0.1}] $strip_y [expr {$x_inverter_p + 0.4}] $strip_y
+    via via1 [expr {$slice_x + 0.1}] [expr {$strip_y - 0.2}] [expr {$x_inverter_p + 0.4}] [expr {$strip_y + 0.2}]
 
-    set slice_x [expr {$x_inv_n + 2.2}]
+    set slice_x [expr {$x_inverter_n + 2.2}]
 }
 
-# Channel lines, from the slices to the buses
+# Run the channel lines from the slices to the buses
 foreach bit {0 1 2 3 4 5} {
     lassign $line($bit) lo hi
     lassign $bus($bit) x1 x2
@@ -366,7 +367,7 @@ lassign $bus(vdig) x1 x2
 rect metal2 [expr {$first_slice - 0.6}] $lo $x2 $hi
 via via2 [expr {$x1 + 0.05}] [expr {$lo + 0.1}] [expr {$x2 - 0.05}] [expr {$hi - 0.1}]
 
-# Signal buses up through the active rows
+# Run the buses up through the rows
 foreach g {0 1 2 3 4 5 B} {
     lassign $bus($g) x1 x2
     rect metal3 $x1 [expr {$rowpitch + [lindex $track($g) 0]}] $x2 [expr {3 * $rowpitch + [lindex $track($g) 1]}]
@@ -379,7 +380,7 @@ rect metal3 $x1 [lindex $vdig_tracks 0 0] $x2 $vdig_top
 
 # ---- Reference resistor and gate-line capacitor
 
-# rppd beside the buses, its guard ring merged into the tap strip
+# Place the rppd beside the buses, its guard ring merged into the tap strip
 set x_res 103.0
 set y_res -9.86
 place $rref $x_res $y_res
@@ -391,7 +392,7 @@ via via1 [expr {$first_slice - 0.9}] [expr {$tap_y - 0.2}] [expr {$x_res - 1.5}]
 rect metal2 [expr {$first_slice - 1.0}] $rail_lo [expr {$x_res + 0.5}] $rail_hi
 pin gnd metal2 [expr {$first_slice}] $tap_y
 
-# top end to vbp
+# Connect the top end to vbp
 set r1_lo [expr {$y_res + 18.055}]
 set r1_hi [expr {$y_res + 18.425}]
 lassign $bus(R) x1 x2
@@ -399,7 +400,7 @@ rect metal2 [expr {$x1 - 0.05}] $r1_lo [expr {$x_res + 0.43}] $r1_hi
 via via2 [expr {$x1 + 0.05}] [expr {$r1_lo + 0.05}] [expr {$x2 - 0.05}] [expr {$r1_hi - 0.05}]
 rect metal3 $x1 $r1_lo $x2 [expr {3 * $rowpitch + [lindex $gate_track 1]}]
 
-# cmim above the resistor: bottom plate to vbp, top plate to vdig
+# Place the cmim above the resistor, bottom plate to vbp and top plate to vdig
 set x_cap 112.5
 set y_cap 24.0
 place $cbp $x_cap $y_cap
@@ -417,6 +418,7 @@ via via5 [expr {$x1 + 0.4}] [expr {$y1 + 0.4}] [expr {$x2 - 0.4}] [expr {$y2 - 0
 via via4 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
 via via3 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
 
+# Paint the vias
 foreach one $vias { rect {*}$one }
 
 # ---- Ports
