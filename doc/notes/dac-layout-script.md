@@ -9,7 +9,7 @@ avoid it in the next drawn block.
 ### Symptom
 
 Magic reported poly, contact and diffusion spacing errors in the bottom row of dummy units,
-where the switches of bits 3 to 5 reached up into the array.
+where the bit-5 switches reached up into the array.
 
 ### Cause
 
