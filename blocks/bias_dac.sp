@@ -14,8 +14,9 @@ xcbp vdig vbp cap_cmim w=20u l=20u
 * unit current source: w=20u l=1u, 5 uA at tt
 * 20 um2 a unit keeps the unit current sigma near 1 % (Avt 2.2 mV um).
 * Units of a bit share one instance, because the kit scales mismatch with w*l.
-* The layout draws every unit apart in a common-centroid array, ringed by dummy units whose
-* gate, drain and source sit on vdig. LVS drops such shorted dummies, so they have no instance here.
+* The layout draws every unit apart in a common-centroid array, with dummy units around it and
+* two inside it. A dummy has its gate, drain and source on vdig, and LVS drops such shorted
+* devices, so the dummies have no instance here.
 
 * base current, 48 units, always on
 xmbase idac vbp vdig vdig sg13_lv_pmos w=960u l=1u ng=48 as=188.4p ad=182.4p ps=1018.84u pd=978.24u
