@@ -7,7 +7,7 @@ CORNERS := tt slow_hot slow_cold fast_cold
 BENCH ?= top
 CORNER ?= tt
 
-LAYOUT_CELLS := pa_driver bias_mirror
+LAYOUT_CELLS := pa_driver bias_mirror bias_dac
 PDK_TECH = $(PDK_ROOT)/ihp-sg13g2/libs.tech
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_TECH)/magic/ihp-sg13g2.magicrc
 
@@ -42,6 +42,14 @@ build/gds/npn13G2_nx%.gds: scripts/npn_pcell.py
 	rm -f $@
 	KLAYOUT_PATH=$(PDK_TECH)/klayout klayout -zz -r scripts/npn_pcell.py -rd nx=$* -rd out=$@
 	@test -s $@ || { echo "layout: klayout wrote no $@"; exit 1; }
+
+# Magic leaves EXTBlock off the rppd, so a script adds it to the DAC's GDS.
+build/gds/bias_dac.gds: layout/bias_dac.tcl scripts/bias_dac_extblock.py
+	@mkdir -p build/gds
+	rm -f $@
+	$(MAGIC) layout/bias_dac.tcl </dev/null
+	$${PYTHON_EXE:-python3} scripts/bias_dac_extblock.py $@
+	@test -s $@ || { echo "layout: magic wrote no $@"; exit 1; }
 
 plots-layout: layout
 	for cell in $(LAYOUT_CELLS); do $${PYTHON_EXE:-python3} scripts/layout_png.py $$cell || exit 1; done

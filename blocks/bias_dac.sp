@@ -14,6 +14,9 @@ xcbp vdig vbp cap_cmim w=20u l=20u
 * unit current source: w=20u l=1u, 5 uA at tt
 * 20 um2 a unit keeps the unit current sigma near 1 % (Avt 2.2 mV um).
 * Units of a bit share one instance, because the kit scales mismatch with w*l.
+* The layout draws every unit apart in a common-centroid array, with dummy units around it and
+* two inside it. A dummy has its gate, drain and source on vdig, and LVS drops such shorted
+* devices, so the dummies have no instance here.
 
 * base current, 48 units, always on
 xmbase idac vbp vdig vdig sg13_lv_pmos w=960u l=1u ng=48 as=188.4p ad=182.4p ps=1018.84u pd=978.24u
@@ -55,9 +58,5 @@ xni4 bn4 b4 gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 xpi4 bn4 b4 vdig vdig sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xni5 bn5 b5 gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpi5 bn5 b5 vdig vdig sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-* estimated wire load
-cwidac idac gnd 5f
-cwvbp vbp gnd 4f
 
 .ends bias_dac
