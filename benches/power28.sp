@@ -43,12 +43,13 @@ iref_src iref 0 dc 100u
 vclk clk_src 0 0
 rclk clk_src clk_cmp 50
 
-* drive: 28 GHz carrier through 50 ohm, stepped every 8 ns with 20 ps edges
-* Each step is held 8 ns, because the output stage's bias shifts under drive and settles in
-* about that time; a reading after 2 ns overstated the saturated power.
-* Available power per step (dBm): -36 -30 -24 -19 -16 -13.5 -11.5 -9.5 -7.5 -6
+* drive: 28 GHz carrier through 50 ohm, stepped with 20 ps edges
+* Small-signal steps are held 2 ns, the others 6 ns. The output stage's bias shifts under drive
+* and is still settling at the end of a 6 ns step at slow_hot, so the post script prints the
+* drift of the output power at the step of saturated power.
+* Available power per step (dBm): -30 -20 -16 -13.5 -11.5 -9.5 -7.5 -6 -3
 vcarrier carrier 0 sin(0 1 28e9)
-venvelope envelope 0 pwl(0 0.01002 8n 0.01002 8.02n 0.02 16n 0.02 16.02n 0.03991 24n 0.03991 24.02n 0.07096 32n 0.07096 32.02n 0.1002 40n 0.1002 40.02n 0.1337 48n 0.1337 48.02n 0.1683 56n 0.1683 56.02n 0.2119 64n 0.2119 64.02n 0.2667 72n 0.2667 72.02n 0.317 80n 0.317)
+venvelope envelope 0 pwl(0n 0.02 2n 0.02 2.02n 0.06325 4n 0.06325 4.02n 0.1002 10n 0.1002 10.02n 0.1337 16n 0.1337 16.02n 0.1683 22n 0.1683 22.02n 0.2119 28n 0.2119 28.02n 0.2667 34n 0.2667 34.02n 0.317 40n 0.317 40.02n 0.4477 46n 0.4477)
 bsource source 0 v = v(carrier)*v(envelope)
 rsource source rf_in 50
 
@@ -91,7 +92,7 @@ foreach unit 1 2 3 4 5 6 7 8
   save @q.xcore.xchain.xout.xr{$unit}.xqc.qnpn13g2[ic]
 end
 
-tran 1p 80n 0 1p
+tran 1p 46n 0 1p
 
 * replica current, drawn from vcc through the sense pair
 let irep = 0

@@ -11,6 +11,7 @@ import rfmeasure as rf  # noqa: E402
 F0 = 28e9
 PERIODS = 20
 IREF = 100e-6
+DRIFT_NS = 1.0
 COLUMNS = ["rf_out", "source", "envelope", "ivcc", "irep", "idrv", "vcb_ce", "vcb_cb", "vcb_drv",
            "vcoll", "icoll", "ice", "ivbias", "ivdig"]
 
@@ -60,6 +61,10 @@ def measure(path, vdd, vbias, vdig):
         inet = -rf.harmonic(t, v["icoll"], F0, window_end, PERIODS)
         pin = rf.available_dbm(source)
         pout = rf.power_dbm(out)
+        earlier = window_end - DRIFT_NS * 1e-9
+        drift = None
+        if earlier - PERIODS / F0 >= (rows[-1]["end"] if rows else t[0]):
+            drift = (pout - rf.power_dbm(rf.harmonic(t, v["rf_out"], F0, earlier, PERIODS))) / DRIFT_NS
         chain = rf.average(t, v["ivcc"] - v["irep"], start, window_end) - IREF
         every = (vdd * rf.average(t, v["ivcc"], start, window_end)
                  + vbias * rf.average(t, v["ivbias"], start, window_end)
@@ -76,7 +81,7 @@ def measure(path, vdd, vbias, vdig):
             vpeak=np.max(v["vcoll"][window]),
             von=rf.turn_on_voltage(t, v["vcoll"], v["ice"], F0, window_end, PERIODS),
             vcb=max(np.max(v[name][window]) for name in ("vcb_ce", "vcb_cb", "vcb_drv")),
-            start=start, end=window_end))
+            drift=drift, start=start, end=window_end))
     return rows
 
 
@@ -92,20 +97,24 @@ def main():
     pin = np.array([row["pin"] for row in rows])
     pout = np.array([row["pout"] for row in rows])
     for row in rows:
-        print("power28_post: pin %6.1f dBm  pout %6.2f dBm  pae %5.1f %%  all supplies %5.1f %%  phase %7.2f deg"
-              "  idrv %.3f mA  vcb %.3f V  zload %5.1f%+5.1fj ohm"
-              % (row["pin"], row["pout"], row["pae"], row["pae_all"], row["phase"], 1e3 * row["idrv"],
+        drift = "%+.3f" % row["drift"] if row["drift"] is not None else "  -   "
+        print("power28_post: pin %6.1f dBm  pout %6.2f dBm (drift %s dB/ns)  pae %5.1f %%  all supplies %5.1f %%"
+              "  phase %7.2f deg  idrv %.3f mA  vcb %.3f V  zload %5.1f%+5.1fj ohm"
+              % (row["pin"], row["pout"], drift, row["pae"], row["pae_all"], row["phase"], 1e3 * row["idrv"],
                  row["vcb"], row["zload"].real, row["zload"].imag), file=sys.stderr)
 
     p1db_in, p1db_out = rf.compression(pin, pout, 1.0)
     rf.compression(pin, pout, 5.0)
     at_p1db = next(row for row in rows if row["pin"] >= p1db_in)
     at_psat = rows[int(np.argmax(pout))]
+    if at_psat["drift"] is None:
+        raise rf.MeasureError("the step of saturated power is too short to read its drift")
     idrv_q = rows[0]["idrv"]
     idrv_p1db = np.interp(p1db_in, pin, [row["idrv"] for row in rows])
 
     print("gain_ss_db = %.4g" % (pout[0] - pin[0]))
     print("psat_dbm = %.4g" % pout.max())
+    print("psat_drift_db_ns = %.4g" % at_psat["drift"])
     print("pae_max_pct = %.4g" % max(row["pae"] for row in rows))
     print("pae_all_max_pct = %.4g" % max(row["pae_all"] for row in rows))
     print("p1db_dbm = %.4g" % p1db_out)

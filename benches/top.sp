@@ -4,7 +4,7 @@ kapa whole macro: supply ramp, start-up calibration, then 28 GHz drive
 
 .param pin_dbm = -3
 .param rf_amp = {2*sqrt(2*50*1e-3*pwr(10, pin_dbm/10))}
-.param rf_start = 23u
+.param rf_start = 18u
 
 * supplies, vbias first and vcc last
 vbias_src vbias_pin 0 pwl(0 0 1u {vbias})
@@ -34,7 +34,7 @@ vrange_src range_src 0 dc {vdig}
 rrange_src range_src range_hi 50
 
 * 28 GHz drive from 50 ohm, switched on after the longest calibration
-* A search that ends at a rail runs once more, so both ranges searching twice end near 22 us.
+* A search that ends at a rail runs once more; one range searching twice ends near 17 us.
 * The output is read over the last 10 periods of 12 ns of drive, because the stage's bias
 * shifts under drive and took about 8 ns to settle at slow_hot.
 vrf_src rf_src 0 sin(0 {rf_amp} 28g {rf_start})
@@ -49,12 +49,12 @@ save l.xkapa.xcore.xchain.xnet.xtl0.l1#branch
 save @q.xkapa.xcore.xcascode.xqf.qnpn13g2[ic]
 save v(rf_out) v(rf_src) v(cal_done) v(cal_err)
 save v(xkapa.b0) v(xkapa.b1) v(xkapa.b2) v(xkapa.b3) v(xkapa.b4) v(xkapa.b5)
-tran 1n 23.012u 0 1n
+tran 1n 18.012u 0 1n
 
 * end of calibration, which must come before the drive
 let t_done = 1
 meas tran t_done when v(cal_done)=0.6 rise=1
-let t_last = 23u - 0.5u
+let t_last = 18u - 0.5u
 if t_done > t_last
   echo "top: calibration did not finish before the drive"
   quit 1
@@ -64,7 +64,7 @@ end
 * TL0 carries the whole collector current of the output units, from the QWT to the collector.
 let iq = -i(l.xkapa.xcore.xchain.xnet.xtl0.l1)
 let iq_from = t_done + 0.3u
-let iq_to = 23u - 50n
+let iq_to = 18u - 50n
 meas tran iq_cal avg iq from=$&iq_from to=$&iq_to
 let iq_err_pct = 100*(iq_cal/12m - 1)
 

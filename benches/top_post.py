@@ -41,17 +41,26 @@ def measure(path):
     return pout, pin
 
 
+def drift(path):
+    """Change of the output power over the last nanosecond of the record, in dB/ns."""
+    t, out, _ = load(path)
+    end = t[-1]
+    return rf.power_dbm(rf.harmonic(t, out, F0, end, PERIODS)) - rf.power_dbm(rf.harmonic(t, out, F0, end - 1e-9, PERIODS))
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     print("top_post: reading %s" % folder, file=sys.stderr)
     try:
         pout, pin = measure(os.path.join(folder, "top_rf.txt"))
+        moving = drift(os.path.join(folder, "top_rf.txt"))
     except rf.MeasureError as error:
         print("top_post: %s" % error, file=sys.stderr)
         return 1
     print("pout_dbm = %.3f" % pout)
     print("pin_dbm = %.3f" % pin)
     print("gain_large_db = %.3f" % (pout - pin))
+    print("pout_drift_db_ns = %.3f" % moving)
     return 0
 
 

@@ -89,13 +89,14 @@ def test_ampm_picks_largest_change_either_sign():
 ZLOAD = 30 + 20j
 
 
-def write_sweep(path, levels, gain_db=20.0, step=1.2e-9):
-    """A synthetic power28.txt: each drive compresses by 0.1 dB per dB over -20 dBm."""
+def write_sweep(path, levels, gain_db=20.0, step=2.4e-9, drift_db_ns=0.0):
+    """A synthetic power28.txt: each drive compresses by 0.5 dB per dB over -20 dBm, and the
+    output power moves by drift_db_ns within each step."""
     t = np.arange(0, len(levels) * step, 1 / (F0 * 64))
     index = np.minimum((t // step).astype(int), len(levels) - 1)
     pin = np.array(levels)[index]
     source = 2 * np.sqrt(2 * 50 * 1e-3 * 10 ** (pin / 10))
-    pout = pin + gain_db - 0.5 * np.maximum(pin + 20, 0)
+    pout = pin + gain_db - 0.5 * np.maximum(pin + 20, 0) + drift_db_ns * 1e9 * (t - index * step - step)
     out = np.sqrt(2 * 50 * 1e-3 * 10 ** (pout / 10))
     carrier = 2 * np.pi * F0 * t
     zload = ZLOAD
@@ -125,6 +126,7 @@ def test_post_script_on_synthetic_sweep(tmp_path):
     assert figures["gain_ss_db"] == pytest.approx(20.0, abs=0.05)
     assert figures["p1db_dbm"] == pytest.approx(-18 + 20 - 1, abs=0.05)
     assert figures["psat_dbm"] == pytest.approx(-10 + 20 - 5, abs=0.05)
+    assert figures["psat_drift_db_ns"] == pytest.approx(0.0, abs=0.01)
     pout_w = 1e-3 * 10 ** ((-10 + 20 - 5) / 10)
     pin_w = 1e-3 * 10 ** (-10 / 10)
     assert figures["pae_max_pct"] == pytest.approx(100 * (pout_w - pin_w) / (1.5 * (0.017 - 100e-6)), rel=1e-3)
@@ -141,6 +143,17 @@ def test_post_script_on_synthetic_sweep(tmp_path):
     assert figures["net_eff_pct"] == pytest.approx(100 * pout_w / pcoll_w, rel=1e-3)
     assert figures["ampm_max_deg"] == pytest.approx(0.0, abs=0.05)
     assert figures["idrv_p1db_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_post_script_reads_a_falling_output_as_negative_drift(tmp_path):
+    print("power28_post: an output falling 0.2 dB/ns within each step reads -0.2 dB/ns, one rising +0.1")
+    levels = [-30, -26, -22, -20, -18, -16, -14, -12, -10, -8]
+    for drift in (-0.2, 0.1):
+        write_sweep(tmp_path / "power28.txt", levels, drift_db_ns=drift)
+        result = run_post(tmp_path)
+        assert result.returncode == 0, result.stderr
+        figures = {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
+        assert figures["psat_drift_db_ns"] == pytest.approx(drift, abs=0.02)
 
 
 def test_turn_on_voltage_takes_the_rising_edge():

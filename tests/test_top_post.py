@@ -37,6 +37,23 @@ def test_known_power(tmp_path):
     assert pin == pytest.approx(10 * np.log10(0.2 ** 2 / 100 / 1e-3), abs=0.02)
 
 
+def test_steady_record_has_no_drift(tmp_path):
+    print("top_post: a steady drive reads no drift")
+    path = tmp_path / "top_rf.txt"
+    write_record(path, 1.0, 0.4)
+    assert top_post.drift(str(path)) == pytest.approx(0.0, abs=0.01)
+
+
+def test_falling_output_reads_negative_drift(tmp_path):
+    print("top_post: an output falling 0.3 dB/ns reads -0.3 dB/ns")
+    t = np.linspace(0, 14e-9, 14 * 28 * 50 + 1)
+    out = 10 ** (-0.3e9 * t / 20) * np.sin(2 * np.pi * F0 * t)
+    source = 0.4 * np.sin(2 * np.pi * F0 * t)
+    path = tmp_path / "top_rf.txt"
+    np.savetxt(path, np.column_stack([t, out, t, source]))
+    assert top_post.drift(str(path)) == pytest.approx(-0.3, abs=0.02)
+
+
 def test_twice_the_amplitude_is_6_db(tmp_path):
     print("top_post: doubling the output amplitude adds 6.02 dB")
     first, second = tmp_path / "a.txt", tmp_path / "b.txt"
