@@ -133,3 +133,33 @@ likely cause of both this stop and the slow top-bench run, but it was not traced
 |---|---|---|---|---|---|
 | tt | 10.87 | 32.6 | 7.83 | 27.1 | not measured |
 | slow_hot | 8.96 | 24.4 | 4.92 | 21.6 | 1.18 |
+
+## Attempt 6: Nx=2 units with the retuned network, read in steady state
+
+The Nx=2 output units of attempt 5c were taken into the design, written as one unit
+subcircuit, with the low range raised to 45.5 % (half reference in the mirror), the interstage
+and driver coil retuned for the gain shape (note on gain shape) and TL0 at 26 degrees, so the
+devices see about 41 ohm. A short sweep at slow_hot on the drawn driver, mirror and DAC, with
+6 ns steps, read 9.01 dBm and 22.8 % PAE at -9.5 dBm of drive. Its reading still fell by
+0.2 dB/ns at the end of every step.
+
+One drive level of -9.5 dBm held for 100 ns at slow_hot (schematic netlists, code 55) gave:
+
+| time after the drive starts (ns) | 2 | 5 | 10 | 20 | 40 | 60 | 100 |
+|---|---|---|---|---|---|---|---|
+| output power (dBm) | 10.24 | 9.42 | 8.64 | 7.85 | 7.35 | 7.26 | 7.24 |
+| RF chain vcc current (mA) | 28.3 | 25.4 | 23.3 | 21.6 | 20.6 | 20.4 | 20.4 |
+
+In steady state the stage delivers 7.24 dBm at 17.9 % PAE, short of both rows. The bias
+settles with a time constant of about 12 ns: each unit's 160k ballast charges the base node,
+which holds the 294 fF input cmim and the device's own capacitance. Under drive the average base
+current rises and the ballast drop pulls the base down, so the average collector current rises
+only from 12 to about 14.5 mA; the stage runs out of current, as in attempt 0. The drive steps
+of every earlier attempt were far shorter than this settling, so their figures overstate the
+saturated power by 1 to 2 dB.
+
+The power28 bench now prints the drift of the output power at the step of saturated power, and
+the row psat_settled holds it within 0.05 dB/ns. A cure must let the average current rise
+under drive, with a base feed whose DC impedance is far lower than 160k, and restore the
+replica's matching by other means (more unit instances, or ballast in the emitter with an RF
+bypass). That is not built yet.
