@@ -12,6 +12,7 @@ F0 = 28e9
 PERIODS = 20
 IREF = 100e-6
 DRIFT_NS = 1.0
+SETTLED_DB_NS = 0.05
 COLUMNS = ["rf_out", "source", "envelope", "ivcc", "irep", "idrv", "vcb_ce", "vcb_cb", "vcb_drv",
            "vcoll", "icoll", "ice", "ivbias", "ivdig"]
 
@@ -85,6 +86,16 @@ def measure(path, vdd, vbias, vdig):
     return rows
 
 
+def settled(row, what):
+    """Whether the output power had stopped moving at the step that a figure is read from."""
+    if row["drift"] is not None and abs(row["drift"]) <= SETTLED_DB_NS:
+        return True
+    drift = "unknown" if row["drift"] is None else "%+.3f dB/ns" % row["drift"]
+    print("power28_post: no figure for %s: at %.1f dBm of drive the output still moves (%s, more than %g)"
+          % (what, row["pin"], drift, SETTLED_DB_NS), file=sys.stderr)
+    return False
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
@@ -112,11 +123,15 @@ def main():
     idrv_q = rows[0]["idrv"]
     idrv_p1db = np.interp(p1db_in, pin, [row["idrv"] for row in rows])
 
+    at_pae = max(rows, key=lambda row: row["pae"])
     print("gain_ss_db = %.4g" % (pout[0] - pin[0]))
-    print("psat_dbm = %.4g" % pout.max())
     print("psat_drift_db_ns = %.4g" % at_psat["drift"])
-    print("pae_max_pct = %.4g" % max(row["pae"] for row in rows))
-    print("pae_all_max_pct = %.4g" % max(row["pae_all"] for row in rows))
+    print("pae_drift_db_ns = %.4g" % (at_pae["drift"] if at_pae["drift"] is not None else float("nan")))
+    if settled(at_psat, "saturated power"):
+        print("psat_dbm = %.4g" % pout.max())
+    if settled(at_pae, "peak PAE"):
+        print("pae_max_pct = %.4g" % at_pae["pae"])
+        print("pae_all_max_pct = %.4g" % max(row["pae_all"] for row in rows))
     print("p1db_dbm = %.4g" % p1db_out)
     print("vcb_max_v = %.4g" % at_p1db["vcb"])
     print("vcb_sweep_max_v = %.4g" % max(row["vcb"] for row in rows))

@@ -11,6 +11,7 @@ import rfmeasure as rf  # noqa: E402
 F0 = 28e9
 PERIODS = 10
 DRIVE_NS = 12
+SETTLED_DB_NS = 0.05
 
 
 def load(path):
@@ -57,10 +58,14 @@ def main():
     except rf.MeasureError as error:
         print("top_post: %s" % error, file=sys.stderr)
         return 1
-    print("pout_dbm = %.3f" % pout)
-    print("pin_dbm = %.3f" % pin)
-    print("gain_large_db = %.3f" % (pout - pin))
     print("pout_drift_db_ns = %.3f" % moving)
+    print("pin_dbm = %.3f" % pin)
+    if abs(moving) > SETTLED_DB_NS:
+        print("top_post: no output power: after %d ns of drive it still moves by %+.3f dB/ns, more than %g"
+              % (DRIVE_NS, moving, SETTLED_DB_NS), file=sys.stderr)
+        return 0
+    print("pout_dbm = %.3f" % pout)
+    print("gain_large_db = %.3f" % (pout - pin))
     return 0
 
 

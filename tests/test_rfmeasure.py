@@ -145,8 +145,8 @@ def test_post_script_on_synthetic_sweep(tmp_path):
     assert figures["idrv_p1db_pct"] == pytest.approx(0.0, abs=1e-6)
 
 
-def test_post_script_reads_a_falling_output_as_negative_drift(tmp_path):
-    print("power28_post: an output falling 0.2 dB/ns within each step reads -0.2 dB/ns, one rising +0.1")
+def test_post_script_withholds_power_figures_while_the_output_moves(tmp_path):
+    print("power28_post: an output falling 0.2 dB/ns reads -0.2 dB/ns and gives no psat or PAE; rising 0.1, the same")
     levels = [-30, -26, -22, -20, -18, -16, -14, -12, -10, -8]
     for drift in (-0.2, 0.1):
         write_sweep(tmp_path / "power28.txt", levels, drift_db_ns=drift)
@@ -154,6 +154,13 @@ def test_post_script_reads_a_falling_output_as_negative_drift(tmp_path):
         assert result.returncode == 0, result.stderr
         figures = {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
         assert figures["psat_drift_db_ns"] == pytest.approx(drift, abs=0.02)
+        assert "psat_dbm" not in figures and "pae_max_pct" not in figures
+        assert "still moves" in result.stderr
+        # the reading spans 20 periods, so a moving output shifts it by a small part of the drift
+        assert figures["gain_ss_db"] == pytest.approx(20.0, abs=0.15)
+    write_sweep(tmp_path / "power28.txt", levels, drift_db_ns=-0.03)
+    figures = dict(line.split(" = ") for line in run_post(tmp_path).stdout.splitlines())
+    assert float(figures["psat_dbm"]) == pytest.approx(-8 + 20 - 6, abs=0.05)
 
 
 def test_turn_on_voltage_takes_the_rising_edge():

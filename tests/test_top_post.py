@@ -54,6 +54,19 @@ def test_falling_output_reads_negative_drift(tmp_path):
     assert top_post.drift(str(path)) == pytest.approx(-0.3, abs=0.02)
 
 
+def test_script_withholds_a_moving_output(tmp_path):
+    print("top_post: the script prints the drift and no output power while the output falls 0.3 dB/ns")
+    t = np.linspace(0, 14e-9, 14 * 28 * 50 + 1)
+    out = 10 ** (-0.3e9 * t / 20) * np.sin(2 * np.pi * F0 * t)
+    source = 0.4 * np.sin(2 * np.pi * F0 * t)
+    np.savetxt(tmp_path / "top_rf.txt", np.column_stack([t, out, t, source]))
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "top_post.py")],
+                            env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)), capture_output=True, text=True)
+    assert result.returncode == 0
+    assert "pout_drift_db_ns = -0.3" in result.stdout
+    assert "pout_dbm" not in result.stdout
+
+
 def test_twice_the_amplitude_is_6_db(tmp_path):
     print("top_post: doubling the output amplitude adds 6.02 dB")
     first, second = tmp_path / "a.txt", tmp_path / "b.txt"
