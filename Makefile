@@ -11,7 +11,7 @@ LAYOUT_CELLS := pa_driver bias_mirror bias_dac
 PDK_TECH = $(PDK_ROOT)/ihp-sg13g2/libs.tech
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_TECH)/magic/ihp-sg13g2.magicrc
 
-.PHONY: setup sar layout plots-layout main sim crossings test pytest signoff pending clean
+.PHONY: setup sar layout extracted plots-layout main sim crossings test pytest signoff pending clean
 
 setup: build/.setup
 
@@ -51,22 +51,30 @@ build/gds/bias_dac.gds: layout/bias_dac.tcl scripts/bias_dac_extblock.py
 	$${PYTHON_EXE:-python3} scripts/bias_dac_extblock.py $@
 	@test -s $@ || { echo "layout: magic wrote no $@"; exit 1; }
 
+# merged extractions for the macro's benches
+MERGED_CELLS := bias_dac bias_mirror
+extracted: $(MERGED_CELLS:%=build/extracted/%.merged.spice)
+
+build/extracted/%.merged.spice: build/gds/%.gds signoff/%.toml scripts/reduce_extracted.py
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) scripts/reduce_extracted.py build/extracted/$*.spice $@
+
 plots-layout: layout
 	for cell in $(LAYOUT_CELLS); do $${PYTHON_EXE:-python3} scripts/layout_png.py $$cell || exit 1; done
 
 # whole macro at tt: start-up calibration, then 28 GHz drive
-main: setup sar layout
+main: setup sar layout extracted
 	signoff sim $(CONFIG) top --corner tt
 
 # one bench at one corner
 sim:
 	@case " $(BENCHES) " in *" $(BENCH) "*) ;; *) echo "unknown bench '$(BENCH)'; benches: $(BENCHES)"; exit 2;; esac
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown corner '$(CORNER)'; corners: $(CORNERS)"; exit 2;; esac
-	$(MAKE) --no-print-directory setup sar layout
+	$(MAKE) --no-print-directory setup sar layout extracted
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # each block's shortest bench at the crossings of the ranges, outside CI
-crossings: setup sar layout
+crossings: setup sar layout extracted
 	$(PYTHON) scripts/crossings.py
 
 test: pytest
@@ -76,7 +84,7 @@ test: pytest
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup sar layout
+signoff: setup sar layout extracted
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; \
