@@ -35,8 +35,9 @@ rrange_src range_src range_hi 50
 
 * 28 GHz drive from 50 ohm, switched on after the longest calibration
 * A search that ends at a rail runs once more; one range searching twice ends near 17 us.
-* The output is read over the last 10 periods of 12 ns of drive, because the stage's bias
-* shifts under drive and took about 8 ns to settle at slow_hot.
+* The output is read over the last 10 periods of 20 ns of drive, because the stage's bias
+* shifts under drive with a time constant of about 12 ns; the post script withholds the power
+* while it still moves by more than 0.05 dB/ns.
 vrf_src rf_src 0 sin(0 {rf_amp} 28g {rf_start})
 rrf_src rf_src rf_in 50
 
@@ -49,7 +50,7 @@ save l.xkapa.xcore.xchain.xnet.xtl0.l1#branch
 save @q.xkapa.xcore.xcascode.xqf.qnpn13g2[ic]
 save v(rf_out) v(rf_src) v(cal_done) v(cal_err)
 save v(xkapa.b0) v(xkapa.b1) v(xkapa.b2) v(xkapa.b3) v(xkapa.b4) v(xkapa.b5)
-tran 1n 18.012u 0 1n
+tran 1n 18.02u 0 1n
 
 * end of calibration, which must come before the drive
 let t_done = 1

@@ -10,7 +10,7 @@ import rfmeasure as rf  # noqa: E402
 
 F0 = 28e9
 PERIODS = 10
-DRIVE_NS = 12
+DRIVE_NS = 20
 SETTLED_DB_NS = 0.05
 
 

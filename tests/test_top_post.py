@@ -16,7 +16,7 @@ import top_post  # noqa: E402
 F0 = 28e9
 
 
-def write_record(path, out_peak, source_peak, drive_ns=14.0, lead_ns=2.0, points=50):
+def write_record(path, out_peak, source_peak, drive_ns=22.0, lead_ns=2.0, points=50):
     # Uneven steps, as ngspice writes them, with a dc offset and a second harmonic on the output;
     # the drive starts after a quiet lead-in
     periods = int(round((drive_ns + lead_ns) * 1e-9 * F0))
@@ -46,7 +46,7 @@ def test_steady_record_has_no_drift(tmp_path):
 
 def test_falling_output_reads_negative_drift(tmp_path):
     print("top_post: an output falling 0.3 dB/ns reads -0.3 dB/ns")
-    t = np.linspace(0, 14e-9, 14 * 28 * 50 + 1)
+    t = np.linspace(0, 22e-9, 22 * 28 * 50 + 1)
     out = 10 ** (-0.3e9 * t / 20) * np.sin(2 * np.pi * F0 * t)
     source = 0.4 * np.sin(2 * np.pi * F0 * t)
     path = tmp_path / "top_rf.txt"
@@ -56,7 +56,7 @@ def test_falling_output_reads_negative_drift(tmp_path):
 
 def test_script_withholds_a_moving_output(tmp_path):
     print("top_post: the script prints the drift and no output power while the output falls 0.3 dB/ns")
-    t = np.linspace(0, 14e-9, 14 * 28 * 50 + 1)
+    t = np.linspace(0, 22e-9, 22 * 28 * 50 + 1)
     out = 10 ** (-0.3e9 * t / 20) * np.sin(2 * np.pi * F0 * t)
     source = 0.4 * np.sin(2 * np.pi * F0 * t)
     np.savetxt(tmp_path / "top_rf.txt", np.column_stack([t, out, t, source]))
@@ -90,13 +90,13 @@ def test_missing_and_garbled_records_fail(tmp_path):
 
 
 def test_drive_shorter_than_settling_fails(tmp_path):
-    print("top_post: a drive of 5 ns, read before the bias settles, raises; 12.5 ns passes")
+    print("top_post: a drive of 5 ns, read before the bias settles, raises; 20.5 ns passes")
     early = tmp_path / "early.txt"
     write_record(early, 1.0, 0.4, drive_ns=5.0)
     with pytest.raises(rf.MeasureError, match="drive lasted"):
         top_post.measure(str(early))
     settled = tmp_path / "settled.txt"
-    write_record(settled, 1.0, 0.4, drive_ns=12.5)
+    write_record(settled, 1.0, 0.4, drive_ns=20.5)
     assert top_post.measure(str(settled))[0] == pytest.approx(10.0, abs=0.02)
 
 
