@@ -141,3 +141,96 @@ Second review
        the full 250 Ω string in the low range, through PMOS switches that carry only gate
        current, so both sides sit about 300 mV under vcc in both ranges.
      - cal_lo at every corner, cal_lo_mc.
+
+Review of the first landed design
+---------------------------------
+
+The whole macro was rerun from a fresh clone and its waveforms and netlists were read. Each
+case below was measured on that design. The last column names the run that covers the repair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Repair and state
+     - Covered by
+   * - 1
+     - cal_comp alone, with the kit's mismatch, trips between −62 and +33 mV over nine draws
+       (about 28 mV sigma, 9 % of current at the 300 mV sense level), almost all of it from the
+       0.26 µm² latch and reset devices, whose inputs sit in triode near vdig.
+     - serious
+     - Fixed at the cause, with ports and search sequence unchanged. A static preamplifier
+       (NMOS 64/1 µm pair, 30 kΩ rppd loads to vcc, gain about 8) stands ahead of the
+       StrongARM, whose devices are 0.5 µm long. Over 30 fixed-seed samples the input offset
+       is −1.13 to +1.62 mV (sigma 0.72 mV, 0.24 % of current), schematic.
+     - comp bench, row comp_offset (30 samples) and its nominal run at every corner;
+       cal_hi_mc, cal_lo_mc.
+   * - 2
+     - The cal bench read its windows at fixed times, so a sample whose high-range search
+       retried reported the low range's reset-code current as the high range's error.
+     - serious
+     - Fixed. Every window of the cal and top benches comes from range_sel and cal_done, the
+       runs cover a repeated search, and a calibration that does not finish prints the reason
+       and no figure, so its rows fail.
+     - cal (30 samples), top at every corner.
+   * - 3
+     - The base ballast's drop scales with 1/β, so the output stage starves under drive at
+       slow_hot.
+     - serious
+     - Open and listed. The Nx=2 CE units of attempt 5c are in the design, written as one unit
+       subcircuit. A drive level held for 100 ns at slow_hot settles at 7.24 dBm and 17.9 % PAE:
+       the bias settles with a time constant of about 12 ns, which every earlier reading (2 to
+       8 ns steps) missed by 1 to 2 dB. power28 and top now withhold the power while the output
+       still moves by more than 0.05 dB/ns. The cure (a base feed of far lower DC impedance,
+       with the replica's matching restored by other means) is not built.
+     - power28 (psat_hi, pae_hi, psat_vbias_hi), top (main, main_tt) at every corner;
+       doc/notes/psat-slow-hot.md, attempt 6.
+   * - 4
+     - S21 peaked at 22.6 to 24.4 GHz, with 2.9 to 5.1 dB of ripple from 22 to 30 GHz and a
+       second peak of 25 to 31 dB at 9 to 10 GHz.
+     - serious
+     - Fixed. The interstage's shunt coil had resonated with the output stage's input at
+       10 GHz. A 216 fF series cmim and a 100 pH shunt coil, a 145 pH driver coil and 70 Ω of
+       driver damping put the peak at 26 to 28.5 GHz with 1.3 to 2.5 dB of ripple on the
+       schematic; 10 GHz is now about 9 dB.
+     - sparams prints the peak frequency, the in-band ripple and the largest gain outside 15
+       to 40 GHz at every corner.
+   * - 5
+     - The stage runs as an overdriven class-AB stage, not class-E: collector 0.41 to 2.67 V,
+       1.57 V when the current turns on, load 27 + j27 Ω.
+     - serious
+     - Stated, and the load moved where it gains power. The CB collectors hold about 107 fF
+       (sparams bench, tt), three times the 33 fF that class-E allows at 35 Ω, and a class-E
+       peak of 3.56·vcc would put about 4.4 V across the CB's collector-base junction at
+       1.575 V, above BVCBO. TL0 (26°) resonates the capacitance out, so the devices see about
+       41 Ω. The stage runs as a harmonically tuned, saturated class-AB stage.
+     - power28 prints the collector's peak over vcc, its voltage at current turn-on and the
+       fundamental load; sparams prints the collector's load at f0 to 4f0.
+   * - 6
+     - power28's PAE counted only the vcc current less the replica and the reference.
+     - minor
+     - Fixed. PAE counts the RF chain's vcc current (driver and output stage); pae_all_max_pct
+       beside it counts vcc, vbias and vdig whole. Switching the replica off after calibration
+       was studied by estimate (doc/notes/replica-power.md) and not built.
+     - power28.
+   * - 7
+     - gain_lo held by 0.07 dB at slow_hot while iq_ratio_lo had ten points to spare.
+     - minor
+     - Fixed. The low range's target is 45.5 % of the high range's (sense string 100/220 Ω),
+       with a half reference in the mirror's low-range leg. gain_lo is −4.5 to −5.4 dB on the
+       schematic.
+     - gain_lo, iq_ratio_lo at every corner; bias_mirror's own row mirror_lo_hi.
+   * - 8
+     - vcb_peak was read at P1dB alone; the sweep's largest is 1.46 V at saturation.
+     - minor
+     - Fixed. power28 prints vcb_max_v at P1dB (the row) and vcb_sweep_max_v over the sweep.
+     - power28.
+   * - 9
+     - Codes were not kept clear of the rails.
+     - minor
+     - The trimmed codes are 7 to 58 (high) and 7 to 55 (low) over the four corners on the
+       schematic, at least five codes from each rail.
+     - sparams, cal and top print the codes at every corner and sample.
