@@ -59,29 +59,51 @@ xnrs rsn range_sel gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2
 xprs rsn range_sel vdig vdig sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * input hold, equal on both sides
-* 1.35 pF, about ten times the pair's gate capacitance, keeps the kickback
-* of a decision small and alike on both inputs.
+* 1.35 pF on each input keeps the two sense nodes at the same RC and soaks up what the
+* StrongARM's kick couples back through the preamplifier's gate-drain capacitance.
 xcinr vcc inr cap_cmim w=30u l=30u
 xcinf vcc iref cap_cmim w=30u l=30u
 
-* StrongARM: NMOS input pair, 16 um2 each
-* The inputs sit at vcc - 0.3 V (1.13 to 1.28 V), so an NMOS pair under a
-* clocked tail keeps its headroom from vdig at every corner.
-xmtail tail clk gnd gnd sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xmin1 p iref tail gnd sg13_lv_nmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-xmin2 q inr tail gnd sg13_lv_nmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+* preamplifier bias, about 11 uA from vdig
+* The loads below are 0.43 of this resistor, so their drop (0.33 to 0.43 V over the corners)
+* does not move with the rppd spread.
+xrpb vdig pbias gnd rppd w=0.5u l=135u b=0
+xmpb pbias pbias gnd gnd sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* tail, about twice the bias current
+xmpt ptail pbias gnd gnd sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+
+* preamplifier ahead of the StrongARM, gain about 8
+* The inputs sit at vcc - 0.3 V, close to vdig. A StrongARM pair driven there falls into
+* triode before its latch devices turn on, so their mismatch reached the input almost
+* unattenuated. The loads hang from vcc, so the pair below stays saturated at every corner.
+* pair: 64 um2 each for 0.49 mV of Vt sigma, W/L 64 for weak inversion
+xmpa1 pa1 iref ptail gnd sg13_lv_nmos w=64u l=1u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
+xmpa2 pa2 inr ptail gnd sg13_lv_nmos w=64u l=1u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
+* loads: 30 kohm, 115 um2 each
+xrpl1 vcc pa1 gnd rppd w=1u l=115u b=0
+xrpl2 vcc pa2 gnd rppd w=1u l=115u b=0
+
+* StrongARM, inputs crossed to keep the sense of dec
+* tail: long and narrow, to keep the evaluation current small
+xmtail tail clk gnd gnd sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* pair: 8 um2 each, divided by the preamplifier's gain
+xmin1 p pa2 tail gnd sg13_lv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xmin2 q pa1 tail gnd sg13_lv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 
 * regeneration
-xmn3 outn outp p gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmn4 outp outn q gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmp5 outn outp vdig vdig sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmp6 outp outn vdig vdig sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 2 um2 each for 2.8 mV (nmos) and 1.6 mV (pmos) of Vt sigma. At 0.5 um the kit's 2 nm
+* length draw moves the current by less than 0.5 %.
+xmn3 outn outp p gnd sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmn4 outp outn q gnd sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmp5 outn outp vdig vdig sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmp6 outp outn vdig vdig sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * reset to vdig while clk is low
-xmr1 outn clk vdig vdig sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmr2 outp clk vdig vdig sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmr3 p clk vdig vdig sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmr4 q clk vdig vdig sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 1 um2 each (2.2 mV of Vt sigma). The 50 ns low phase leaves time for the longer channel.
+xmr1 outn clk vdig vdig sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmr2 outp clk vdig vdig sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmr3 p clk vdig vdig sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmr4 q clk vdig vdig sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * output buffers, one equal load on each StrongARM output
 * A gate stack hung directly on the outputs loads them unequally and skews the
@@ -125,6 +147,8 @@ xpv4 valid vp vdig vdig sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68
 cwrep rep gnd 8f
 cwiref iref gnd 8f
 cwinr inr gnd 4f
+cwpa1 pa1 gnd 3f
+cwpa2 pa2 gnd 3f
 cwclk clk gnd 3f
 
 .ends cal_comp

@@ -11,3 +11,7 @@ The input pair is 16 um2 a device for matching, so its channel charge is large. 
 ## Fix
 
 Both inputs now hold 1.35 pF of cap_cmim to vcc, and a 2.75 kohm rppd sits between the tap switches and the replica input. The two inputs then see about the same RC, so the kick stays common-mode. The sense network settles in about 4 ns, well inside the 50 ns reset phase.
+
+The StrongARM now sits behind a static preamplifier (see comparator-offset.md), so its kick
+reaches the inputs only through the preamplifier's gate-drain capacitance. The hold capacitors
+and the matched source resistance stay as they are.
