@@ -42,19 +42,19 @@ xlin n1 nbase coil l=100p
 
 * driver with its vcc coil, resonant near 28 GHz with the interstage
 xdrv nbase ndrv vb_drv gnd pa_driver
-xld vcc ndrv coil l=115p
+xld vcc ndrv coil l=145p
 
-* driver load damping, about 100 ohm across the coil
-* Without it the chain has K < 0 near 22 GHz (S11 above 0 dB); it costs about 1.5 dB of gain.
-xrdl vcc ndrv gnd rppd w=2u l=0.5u b=0
+* driver load damping, about 70 ohm across the coil
+* It flattens the gain from 22 to 30 GHz and holds K above 1; without it the chain has K < 0
+* near 22 GHz.
+xrdl vcc ndrv gnd rppd w=3.5u l=0.5u b=0
 
-* interstage: high-pass with a series damping resistor
-* The shunt coil with the output stage's input capacitance (about 1.2 pF) peaked the gain at
-* 10 GHz with 200 pH; 100 pH and a 216 fF series cmim move the peak near 28 GHz. The 12 ohm
-* series rppd lowers the section's Q, so the output stage's input capacitance, which falls
-* with its current in the low range, detunes it less.
-xcis ndrv nis cap_cmim w=12u l=12u
-xrser nis nin gnd rppd w=10.8u l=0.5u b=0
+* interstage: high-pass into the output stage's input
+* The shunt coil with the output stage's input capacitance (about 1.2 pF through the units'
+* cmims) peaked the gain at 10 GHz with 200 pH; 100 pH and a 216 fF series cmim move the
+* peak near 28 GHz. A resistor in series here flattened the gain too, but it took most of the
+* drive, because the output stage's input is only about 1.4 ohm in series with -j9.4 ohm.
+xcis ndrv nin cap_cmim w=12u l=12u
 xlsh nin gnd coil l=100p
 
 * output stage and network
@@ -68,6 +68,5 @@ xcbyp vcc gnd cap_cmim w=75u l=75u
 cwn1 n1 gnd 3f
 cwdrv ndrv gnd 5f
 cwnin nin gnd 5f
-cwnis nis gnd 3f
 
 .ends pa_chain
