@@ -32,10 +32,9 @@ xdut nbase ndrv vb_drv 0 pa_driver
 * At tt the output stage's input is 1.35 - j9.41 ohm at 28 GHz (sparams deck, trimmed code,
 * schematic), which is 67 ohm across 592 fF. It stands here as an rppd across a cmim, the same
 * at every corner.
-xld vcc ndrv coil l=115p
-xrdl vcc ndrv 0 rppd w=2u l=0.5u b=0
-xcis ndrv nis cap_cmim w=12u l=12u
-xrser nis nin 0 rppd w=10.8u l=0.5u b=0
+xld vcc ndrv coil l=145p
+xrdl vcc ndrv 0 rppd w=3.5u l=0.5u b=0
+xcis ndrv nin cap_cmim w=12u l=12u
 xlsh nin 0 coil l=100p
 vload nin nload 0
 xrin nload 0 0 rppd w=2.8u l=0.52u b=0
