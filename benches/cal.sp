@@ -58,7 +58,7 @@ save l.xkapa.xcore.xchain.xnet.xtl0.l1#branch
 save v(xkapa.b0) v(xkapa.b1) v(xkapa.b2) v(xkapa.b3) v(xkapa.b4) v(xkapa.b5)
 + v(xkapa.range_sel) v(cal_done) v(cal_err) v(rst_n) v(range_hi) v(vdig) v(end_rc)
 + i(vcc_src) i(vbias_src) i(vdig_src) v(vcc_pin) v(vbias_pin) v(vdig_pin)
-+ v(xkapa.xcore.xchain.xout.e1)
++ v(xkapa.xcore.xchain.xout.xu1.e)
 
 * run until the host's end of run, or to the worst case
 * The worst case searches each range twice: 150 clock cycles after reset, done by 17.1 us.
@@ -68,7 +68,7 @@ tran 1n 21u 0 1n
 * output-stage quiescent current and CE voltage
 * TL0 carries the whole collector current of the output units, from the QWT to the collector.
 let iq = -i(l.xkapa.xcore.xchain.xnet.xtl0.l1)
-let vce = v(xkapa.xcore.xchain.xout.e1)
+let vce = v(xkapa.xcore.xchain.xout.xu1.e)
 let pdc = -(v(vcc_pin)*i(vcc_src) + v(vbias_pin)*i(vbias_src) + v(vdig_pin)*i(vdig_src))
 let half = vecmax(v(vdig))/2
 let t_end = time[length(time)-1]
@@ -95,7 +95,7 @@ if sel_min_lo lt half
     meas tran t_first_lo when v(xkapa.b4)=$&half rise=1 td=$&t_lo
     let t_pre_lo_from = (t_lo + t_first_lo)/2
     meas tran iq_pre_lo_a avg iq from=$&t_pre_lo_from to=$&t_first_lo
-    let iq_pre_lo_pct = 100*(iq_pre_lo_a/4.8m - 1)
+    let iq_pre_lo_pct = 100*(iq_pre_lo_a/5.4545m - 1)
     echo "iq_pre_lo_pct = $&iq_pre_lo_pct"
   end
 end
@@ -141,9 +141,9 @@ if finished
     let weight = 2*weight
   end
 
-  * figures
+  * figures, against 12 mA high and 12 mA * 100/220 low (the sense string's ratio)
   let iq_err_hi_pct = 100*(iq_hi/12m - 1)
-  let iq_err_lo_pct = 100*(iq_lo/4.8m - 1)
+  let iq_err_lo_pct = 100*(iq_lo/5.4545m - 1)
   let iq_ratio_lo_pct = 100*iq_lo/iq_hi
   let pdc_hi_mw = 1000*pdc_hi
   let t_done_us = 1e6*t_done
