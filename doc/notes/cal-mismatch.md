@@ -55,6 +55,7 @@ All figures are from the schematic, each from one run of `signoff sim signoff/ka
 | corner | cal_hi | cal_lo | code_hi | code_lo |
 |---|---|---|---|---|
 | tt | +0.68 % | +0.19 % | 20 | 17 |
+| slow_hot | +0.61 % | +0.25 % | 53 | 36 |
 | slow_cold | +0.35 % | +0.88 % | 51 | 45 |
 | fast_cold | +0.02 % | +0.42 % | 3 | 2 |
 | tt, 30 samples | −2.37 to +3.23 %, sigma 1.70 % | −4.12 to +4.29 %, sigma 2.46 % | 15 to 25 | 13 to 24 |
