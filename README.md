@@ -8,7 +8,13 @@ peaks the gain near 28 GHz, and a quarter-wave line from the TL0/low-pass node t
 that shorts the second and fourth harmonics behind TL0. The output-stage bias calibrates itself
 at start-up: a successive-approximation search sets a 6-bit current DAC until a 1/4 replica of
 the output stage draws as much current as the reference current, weighed by a StrongARM
-comparator on a matched resistor pair.
+comparator, behind a preamplifier, on a matched resistor pair.
+
+The stage runs as a harmonically tuned, saturated class-AB stage rather than in class-E. The
+CB collectors hold about 107 fF, three times the shunt capacitance that class-E allows at its
+35 ohm load, and a class-E peak of 3.56 times vcc would take the CB's collector-base junction
+above its breakdown. TL0 resonates that capacitance out, so the devices see about 41 ohm, and
+the quarter-wave line and the low-pass keep the harmonics off the load.
 
 ## Block diagram
 
@@ -17,10 +23,10 @@ comparator on a matched resistor pair.
      |                                                        |                  |
    coil                                                       |          cas_bias: divider,
      |                                                        |          Vbe multiplier, follower
-rf_in -C- L -[pa_driver]- C, L -[pa_out: CE under CB]--TL0--+--TL1--C--TL2--Cout-- rf_out
+rf_in -C- L -[pa_driver]- C, L -[pa_out: 32 CE under CB]--TL0--+--TL1--C--TL2--Cout-- rf_out
                  ^ vb_drv          ^ vb_out   ^ vcas     |  rep (8 replica units)
            [bias_mirror: driver leg | output leg x range]  v
-                 ^ idac                        [cal_comp: sense pair, StrongARM, latch] <- iref
+                 ^ idac                  [cal_comp: sense pair, preamplifier, StrongARM, latch] <- iref
            [bias_dac: 6-bit PMOS, steered]                 | dec, valid
                  ^ code[5:0] (kit buffers)                 v
            [sar_cal (SystemVerilog), 10 MHz] --> range_sel, cmp_en (kit clock gate), cal_done, cal_err
@@ -72,8 +78,8 @@ current within 0.7 % at every corner, but not yet under mismatch, whose cause is
 
 ## Getting started
 
-The project needs the `signoff` command of this machine, ngspice 45, Icarus Verilog and the IHP
-SG13G2 PDK under `$PDK_ROOT`. `signoff` is the project's sign-off: its last line is the verdict,
+The project needs the `signoff` command of this machine, ngspice 45, Icarus Verilog, Magic,
+KLayout, Netgen and the IHP SG13G2 PDK under `$PDK_ROOT`. `signoff` is the project's sign-off: its last line is the verdict,
 and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on
 the list of open items, signoff/pending, which the test command prints at its end.
 
@@ -88,8 +94,17 @@ make test
 ```
 
 While designing, run one bench at one corner, for example `make sim BENCH=cal CORNER=slow_cold`.
-The benches are sparams, power28, casbias, cal, top, sar_tb and sar_reset. The corners are tt,
-slow_hot, slow_cold and fast_cold.
+The benches are sparams, power28, casbias, comp, cal, top, sar_tb and sar_reset. The corners are
+tt, slow_hot, slow_cold and fast_cold. `make layout` builds the GDS of the drawn blocks from
+their Magic scripts into build/gds, `make plots-layout` draws their pictures into doc/, and
+`make crossings` runs each block's shortest bench at the crossing corners of crossings/ and
+records what signoff printed in doc/crossings.md. None of these runs is part of `make test`
+apart from the layout build.
+
+The macro's benches simulate the drawn blocks from their layouts. The DAC and the mirror are
+simulated there with their parallel unit transistors merged and their shorted dummies left out
+(scripts/reduce_extracted.py on the extraction that signoff makes), because every unit cost three
+times the run time in the RF transients; their own configurations simulate every unit.
 
 ## Ports
 
@@ -117,7 +132,9 @@ slow_hot, slow_cold and fast_cold.
 | top/ | pa_chain (RF chain and class-E network), kapa_core (analog core), kapa_logic (co-simulated SAR and kit cells), kapa (the macro) |
 | rtl/ | sar_cal.sv, the calibration search |
 | benches/ | ngspice decks, their Python measurements and the logic testbenches |
-| scripts/ | SAR build and logic-bench scripts |
-| signoff/ | the sign-off configuration, the locked limits and the open items |
+| layout/ | one Magic Tcl script for each drawn block |
+| scripts/ | SAR build, logic-bench, layout, extraction and crossing scripts |
+| signoff/ | the sign-off configurations (the macro and each drawn block), the locked limits and the open items |
+| crossings/ | the crossing corners and the configurations that run them |
 | tests/ | pytest tests, test cases and planted faults |
-| doc/ | design review and design notes |
+| doc/ | design review, design notes and pictures of the drawn blocks |
