@@ -194,8 +194,10 @@ case below was measured on that design. The last column names the run that cover
      - serious
      - Fixed. The interstage's shunt coil had resonated with the output stage's input at
        10 GHz. A 216 fF series cmim and a 100 pH shunt coil, a 145 pH driver coil and 70 Ω of
-       driver damping put the peak at 26 to 28.5 GHz with 1.3 to 2.5 dB of ripple on the
-       schematic; 10 GHz is now about 9 dB.
+       driver damping put the peak at 26 to 28.5 GHz with 1.3 to 1.9 dB of ripple over the four
+       corners, on the drawn driver, DAC and mirror with the schematic output stage; 10 GHz is
+       now about 9 dB at tt. The largest gain outside 15 to 40 GHz (21.4 to 27.6 dB) sits on
+       the band's shoulders, 1.3 to 3.1 dB under the least gain in the band.
      - sparams prints the peak frequency, the in-band ripple and the largest gain outside 15
        to 40 GHz at every corner.
    * - 5
@@ -220,8 +222,8 @@ case below was measured on that design. The last column names the run that cover
      - gain_lo held by 0.07 dB at slow_hot while iq_ratio_lo had ten points to spare.
      - minor
      - Fixed. The low range's target is 45.5 % of the high range's (sense string 100/220 Ω),
-       with a half reference in the mirror's low-range leg. gain_lo is −4.5 to −5.4 dB on the
-       schematic.
+       with a half reference in the mirror's low-range leg. gain_lo is −4.8 to −5.4 dB over
+       the four corners, and iq_ratio_lo 45.2 to 45.5 %.
      - gain_lo, iq_ratio_lo at every corner; bias_mirror's own row mirror_lo_hi.
    * - 8
      - vcb_peak was read at P1dB alone; the sweep's largest is 1.46 V at saturation.
@@ -231,6 +233,6 @@ case below was measured on that design. The last column names the run that cover
    * - 9
      - Codes were not kept clear of the rails.
      - minor
-     - The trimmed codes are 7 to 58 (high) and 7 to 55 (low) over the four corners on the
-       schematic, at least five codes from each rail.
+     - The trimmed codes are 7 to 58 (high) and 7 to 55 (low) over the four corners, at least
+       five codes from each rail, and 21 to 28 over the 30 mismatch samples at tt.
      - sparams, cal and top print the codes at every corner and sample.
