@@ -6,12 +6,14 @@ kapa whole macro: supply ramp, start-up calibration, then 28 GHz drive
 .param rf_amp = {2*sqrt(2*50*1e-3*pwr(10, pin_dbm/10))}
 .param rf_start = 18u
 
-* supplies, vbias first and vcc last
+* supplies, vbias and vdig first and vcc last, as in the cal bench
+* With vdig ramped from 0.3 to 1.3 us and vcc from 1 to 2 us, the first 4 us at slow_hot took
+* 3308 s against 114 s with this order (doc/notes/top-ramp-order.md).
 vbias_src vbias_pin 0 pwl(0 0 1u {vbias})
 rbias_src vbias_pin vbias 0.1
-vdig_src vdig_pin 0 pwl(0 0 0.3u 0 1.3u {vdig})
+vdig_src vdig_pin 0 pwl(0 0 1u {vdig})
 rdig_src vdig_pin vdig 0.1
-vcc_src vcc_pin 0 pwl(0 0 1u 0 2u {vdd})
+vcc_src vcc_pin 0 pwl(0 0 0.5u 0 1.5u {vdd})
 rcc_src vcc_pin vcc 0.1
 
 * supply decoupling
@@ -23,12 +25,12 @@ ccc_dec vcc 0 1n
 iref_src iref 0 dc 100u
 riref_src iref 0 100meg
 
-* reset released once vcc is within 5 % of its final value
+* reset released 0.5 us after vcc has settled
 * Clock edges sit 60 ns off the whole microseconds, because an edge on the start of the vcc
 * ramp stopped the fast_cold run with the follower at its largest fault current.
 vclk_src clk_src 0 pulse(0 {vdig} 60n 100p 100p 49.9n 100n)
 rclk_src clk_src clk 50
-vrst_src rst_src 0 pwl(0 0 1.95u 0 1.9501u {vdig})
+vrst_src rst_src 0 pwl(0 0 2u 0 2.0001u {vdig})
 rrst_src rst_src rst_n 50
 vrange_src range_src 0 dc {vdig}
 rrange_src range_src range_hi 50

@@ -34,47 +34,44 @@ rf_in -C- L -[pa_driver]- C, L -[pa_out: 32 CE under CB]--TL0--+--TL1--C--TL2--C
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), made by the whole sign-off
-run, `signoff run signoff/kapa.toml` under `make test`, on the four locked corners (tt 1.5/2.5/1.2 V
-at 27 °C; slow_hot ss, wcs, −5 %, 85 °C; slow_cold ss, wcs, −5 %, −20 °C; fast_cold ff, bcs,
-+5 %, −20 °C). The bench that makes each figure is named with it. The worst column gives the
-corner that sets it. The whole CI run (.ci/run, in a fresh clone with an empty home) took
-30 minutes on 8 cores and ended in SIGNOFF OPEN. Every row that it failed stands, with its figure, in the list of open items
-(signoff/pending), which is why the verdict is SIGNOFF OPEN and not SIGNOFF PASS.
+The figures below come from the last whole CI run (`.ci/run` in a clean clone, 91 minutes on 8
+cores, ended in SIGNOFF FAIL on main_cal alone, because the top bench at slow_hot did not finish
+in its 50 minutes). pa_out is simulated from its schematic with estimated wire loads, and
+pa_driver, bias_mirror and bias_dac from their extracted layouts. The corners are tt (1.5/2.5/1.2 V
+at 27 °C), slow_hot (ss, wcs, −5 %, 85 °C), slow_cold (ss, wcs, −5 %, −20 °C) and fast_cold (ff,
+bcs, +5 %, −20 °C). The top bench has since taken the cal bench's supply ramps
+(doc/notes/top-ramp-order.md), and the whole run has not been repeated with them.
 
 | row | bench.figure | limit | tt | worst (corner) | state |
 |---|---|---|---|---|---|
-| main_tt | top.pout_dbm | ≥ 8 dBm | 8.80 | | met |
-| main | top.pout_dbm | ≥ 8 dBm | 8.80 | 6.95 (slow_hot) | open |
-| main_cal_tt | top.iq_err_pct | ±6 % | +0.68 | | met |
-| main_cal | top.iq_err_pct | ±6 % | +0.68 | +0.68 (tt) | met |
-| psat_hi | power28.psat_dbm | ≥ 8 dBm | 9.52 | 7.14 (slow_hot) | open |
-| pae_hi | power28.pae_max_pct | ≥ 20 % | 27.7 | 18.9 (slow_hot) | open |
-| gain_hi | sparams.gain_min_hi_db | ≥ 8 dB | 25.7 | 21.4 (slow_hot) | met |
-| gain_lo | sparams.gain28_lo_rel_db | ±6 dB | −5.63 | −5.93 (slow_hot) | met |
-| iq_ratio_lo | cal.iq_ratio_lo_pct | ≤ 50 % | 39.8 | 40.2 (fast_cold) | met |
-| cal_hi | cal.iq_err_hi_pct | ±6 % | +0.68 | +0.68 (tt) | met |
-| cal_lo | cal.iq_err_lo_pct | ±6 % | +0.20 | +0.42 (fast_cold) | met |
-| cal_hi_mc, cal_lo_mc | cal.iq_err_*_pct, 30 samples | ±6 % | −51.8 to +23.6 over 28 samples | | open |
-| precal_hi, precal_lo | cal.iq_pre_*_pct, reset code | printed | +16.4, +21.0 | +53.4 (fast_cold) | printed |
-| k_hi, k_lo | sparams.k_min_hi, k_min_lo | > 1 | 7.56, 16.8 | 4.70 (slow_cold) | met |
-| pdc_hi | cal.pdc_hi_mw | ≤ 40 mW | 35.6 | | met |
-| vcb_peak | power28.vcb_max_v at vcc 1.575 V | < 3.8 V | 1.12 | 1.58 (fast_cold) | met |
-| ampm | power28.ampm_max_deg | ≤ 5° (stretch) | 0.21 | 0.44 (fast_cold) | met |
-| casbias_stab | casbias.overshoot_pct | ≤ 10 % | 0.60 | 1.19 (fast_cold) | met |
-| casbias_vce_cross | casbias.vce_ce, vbias and temperature crossed | 0.35 to 0.45 V | 0.357 to 0.428 | 0.355 (fast_cold, 85 °C, 2.375 V) | met |
-| psat_vbias_hi | power28.psat_dbm, vbias 2.625 V | ≥ 8 dBm | | 7.68 (slow_hot) | open |
+| main_tt | top.pout_dbm | ≥ 8 dBm | 9.83 | | met |
+| main | top.pout_dbm | ≥ 8 dBm | 9.83 | 8.75 (slow_cold); slow_hot did not finish | open |
+| main_cal_tt | top.iq_err_pct | ±6 % | ≤ 0.48 | | met |
+| main_cal | top.iq_err_pct | ±6 % | ≤ 0.48 | slow_hot did not finish | open |
+| psat_hi | power28.psat_dbm | ≥ 8 dBm | withheld (11.14 unsettled) | withheld (8.79 unsettled, slow_hot) | open |
+| pae_hi | power28.pae_max_pct, vcc less replica and reference | ≥ 20 % | withheld (30.8 unsettled) | withheld (21.7 unsettled, slow_hot) | open |
+| gain_hi | sparams.gain_min_hi_db | ≥ 8 dB | 26.9 | 22.7 (slow_hot) | met |
+| gain_lo | sparams.gain28_lo_rel_db | ±6 dB | −5.31 | −5.39 (slow_hot) | met |
+| iq_ratio_lo | cal.iq_ratio_lo_pct | ≤ 50 % | 45.2 to 45.5 | | met |
+| cal_hi, cal_lo | cal.iq_err_*_pct | ±6 % | within 0.85 at every corner | | met |
+| cal_hi_mc | cal.iq_err_hi_pct, 30 samples | ±6 % | −1.2 to +3.4 | | met |
+| cal_lo_mc | cal.iq_err_lo_pct, 30 samples | ±6 % | −2.1 to +4.7 | | met |
+| comp_offset | comp.offset_pct, 30 samples | ±3 % | met | | met |
+| k_hi, k_lo | sparams.k_min_* | > 1 | | ≥ 4.2 | met |
+| pdc_hi | cal.pdc_hi_mw | ≤ 40 mW | 35.46 | | met |
+| vcb_peak | power28.vcb_max_v at P1dB | < 3.8 V | 1.36 (1.56 over the sweep) | | met |
+| psat_vbias_hi | power28.psat_dbm, vbias 2.625 V | ≥ 8 dBm | | withheld (slow_hot) | open |
 | model_err | model.pout_err_db | ≤ 0.5 dB | | | not built |
-| logic_bench, logic_checks | sar_tb.failures, checks | 0, ≥ 128 | 0, 432 | | met |
-| logic_reset | sar_reset.unknown_outputs | 0 | 0 | | met |
-| flow rows | sar_flow setup and hold slack, slow and fast, 5 % derate | ≥ 0 ns | 29.29, 0.35, 29.59, 0.12 | | met |
-| flow_drc | sar_flow.drc_violations | 0 | 0 | | met |
+| logic, reset and flow rows | sar_tb, sar_reset, sar_flow | as locked | | | met |
 
-The planted fault (the search reading the comparator's polarity the wrong way round, in
-tests/faults/) fails main_cal_tt, as it must. The first-cut output stage runs out of power at
-slow_hot because its base ballast loads the drive and lets the bias fall under drive; the
-attempts to mend it are recorded in doc/notes/psat-slow-hot.md. The calibration holds the
-current within 0.7 % at every corner, but not yet under mismatch, whose cause is still open.
+The trimmed codes (high/low) are 25/24 at tt, 55/46 at slow_hot, 58/55 at slow_cold and 7/7 at
+fast_cold. S21 peaks at 27 GHz at tt (26 GHz at slow_hot and slow_cold, 28.5 GHz at fast_cold)
+with an in-band ripple of 1.3 to 1.9 dB. The power bench withholds the saturated power and PAE
+while the output still moves by more than 0.05 dB/ns at the end of a drive step. At slow_hot a
+drive held for 100 ns settles at 7.24 dBm and 17.9 % PAE (schematic,
+doc/notes/psat-slow-hot.md), short of the 8 dBm and 20 % rows. The planted faults (the search
+reading the comparator the wrong way round, and a missing emitter via in the driver's layout)
+are caught.
 
 ## Getting started
 
