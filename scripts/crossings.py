@@ -39,17 +39,20 @@ def main():
             "shortest bench once at the corners of crossings/corners.toml on the netlists that",
             "signoff/kapa.toml and the blocks' own configurations name (extracted where a block is",
             "drawn), and copies what signoff printed. These runs are not part of CI.", ""]
+    missing = 0
     for config, bench, blocks in RUNS:
         if not os.path.exists(config):
             print("crossings: %s is missing" % config, file=sys.stderr)
-            return 1
+            text += ["## %s" % bench, "", "Blocks: %s. Not run, because %s is missing." % (blocks, config), ""]
+            missing += 1
+            continue
         lines, seconds = run(config, bench, cores)
         text += ["## %s" % bench, "", "Blocks: %s. Run: `signoff sim %s %s`, %.0f s." % (blocks, config, bench, seconds), "",
                  "```"] + lines + ["```", ""]
     with open(OUT, "w") as page:
         page.write("\n".join(text))
     print("crossings: wrote %s" % OUT)
-    return 0
+    return 1 if missing else 0
 
 
 if __name__ == "__main__":

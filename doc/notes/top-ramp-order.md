@@ -19,3 +19,9 @@ forces the small steps has not been located.
 The top bench takes the cal bench's ramps, which still bring vbias up before vcc and release
 reset after every supply has settled. The cause of the small steps under the old order is still
 open, and it matters because a host may ramp the supplies that way.
+
+## Result
+
+With the new ramps, `signoff sim signoff/kapa.toml top --corner slow_hot` took 1012 s, and
+calibration ended at 10.36 us with code 55 and a quiescent-current error of +0.84 % (schematic
+pa_out, extracted driver, DAC and mirror).
