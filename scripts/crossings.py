@@ -12,23 +12,38 @@ RUNS = [
     ("crossings/kapa.toml", "comp", "cal_comp"),
     ("crossings/kapa.toml", "cal", "bias_dac, bias_mirror, cal_comp and the search together"),
     ("crossings/pa_driver.toml", "pa_driver", "pa_driver"),
-    ("crossings/bias_dac.toml", "bias_dac", "bias_dac"),
+    ("crossings/bias_dac.toml", "dac_codes", "bias_dac"),
     ("crossings/bias_mirror.toml", "bias_mirror", "bias_mirror"),
     ("crossings/pa_out.toml", "pa_out", "pa_out"),
 ]
+ONE_CORNER_AT_A_TIME = ["dac_codes"]
 OUT = "doc/crossings.md"
+
+
+def sim(config, bench, corners, cores, folder):
+    command = ["signoff", "sim", config, bench, "--corner", ",".join(corners), "--samples", "0",
+               "-j", str(cores), "--out", folder]
+    print("crossings: %s" % " ".join(command), flush=True)
+    done = subprocess.run(command, capture_output=True, text=True)
+    lines = [line for line in done.stdout.splitlines() if line.startswith((bench + " ", "row "))]
+    if done.returncode != 0 and not lines:
+        message = (done.stderr.strip() or done.stdout.strip())[-300:]
+        lines = ["signoff exited with %d: %s" % (done.returncode, message)]
+    return lines
 
 
 def run(config, bench, cores):
     folder = os.path.join("build", "crossings", "%s_%s" % (os.path.basename(config)[:-5], bench))
-    command = ["signoff", "sim", config, bench, "--corner", ",".join(CORNERS), "--samples", "0",
-               "-j", str(cores), "--out", folder]
-    print("crossings: %s" % " ".join(command), flush=True)
     start = time.time()
-    done = subprocess.run(command, capture_output=True, text=True)
-    lines = [line for line in done.stdout.splitlines() if line.startswith((bench + " ", "row "))]
-    if done.returncode != 0 and not lines:
-        lines = ["signoff exited with %d: %s" % (done.returncode, done.stderr.strip()[-300:])]
+
+    # run a bench that has no vcc one corner at a time
+    # signoff refuses corners that differ in vdd for a deck that never uses it.
+    if bench in ONE_CORNER_AT_A_TIME:
+        lines = []
+        for corner in CORNERS:
+            lines += sim(config, bench, [corner], cores, os.path.join(folder, corner))
+    else:
+        lines = sim(config, bench, CORNERS, cores, folder)
     return lines, time.time() - start
 
 
