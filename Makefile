@@ -7,7 +7,7 @@ CORNERS := tt slow_hot slow_cold fast_cold
 BENCH ?= top
 CORNER ?= tt
 
-LAYOUT_CELLS := pa_driver bias_mirror bias_dac
+LAYOUT_CELLS := pa_driver bias_mirror bias_dac pa_out
 PDK_TECH = $(PDK_ROOT)/ihp-sg13g2/libs.tech
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_TECH)/magic/ihp-sg13g2.magicrc
 
@@ -35,6 +35,7 @@ build/gds/%.gds: layout/%.tcl
 
 build/gds/pa_driver.gds: build/gds/npn13G2_nx10.gds
 build/gds/bias_mirror.gds: build/gds/npn13G2_nx1.gds build/gds/npn13G2_nx2.gds
+build/gds/pa_out.gds: build/gds/npn13G2_nx1.gds build/gds/npn13G2_nx2.gds
 
 # Magic's own npn13G2 fails the kit's DRC deck, so the drawn blocks take the kit's PCell.
 build/gds/npn13G2_nx%.gds: scripts/npn_pcell.py

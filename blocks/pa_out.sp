@@ -75,11 +75,4 @@ xr8 rep vcas vb gnd pa_replica
 xcas1 vcas gnd cap_cmim w=75u l=75u
 xcas2 vcas gnd cap_cmim w=75u l=75u
 
-* estimated wire load
-cwin in gnd 8f
-cwout out gnd 8f
-cwvb vb gnd 10f
-cwvcas vcas gnd 8f
-cwrep rep gnd 4f
-
 .ends pa_out
