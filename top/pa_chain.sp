@@ -69,4 +69,13 @@ cwn1 n1 gnd 3f
 cwdrv ndrv gnd 5f
 cwnin nin gnd 5f
 
+* estimated wire load of the output stage
+* These stand in for pa_out's own parasitics while the macro simulates its schematic, which
+* carries none since the stage was drawn. The extracted stage has not been compared with them.
+cwout_in nin gnd 8f
+cwout_coll coll gnd 8f
+cwout_vb vb_out gnd 10f
+cwout_vcas vcas gnd 8f
+cwout_rep rep gnd 4f
+
 .ends pa_chain
