@@ -123,9 +123,10 @@ Second review
      - The binding rows are judged on the schematic, so a drawn core whose parasitics cost
        gain or power would pass unseen.
      - serious
-     - Not built yet. Once the core is drawn, sparams, power28, cal and top run with the
-       extracted netlists of pa_driver, pa_out, bias_mirror and bias_dac.
-     - On the list of open items until the layout exists.
+     - Partly fixed. All four blocks are drawn and pass DRC, LVS and their own rows. sparams,
+       power28, cal and top run with the extracted pa_driver, bias_mirror and bias_dac, but
+       still with pa_out's schematic.
+     - On the list of open items (extracted_core) until the macro simulates the drawn pa_out.
    * - 4
      - TL0 is about 93° long at 3f0, so it turns a high impedance at the TL0/low-pass node into
        a near short at the collector, where class-E needs an open.
@@ -185,7 +186,9 @@ case below was measured on that design. The last column names the run that cover
        the bias settles with a time constant of about 12 ns, which every earlier reading (2 to
        8 ns steps) missed by 1 to 2 dB. power28 and top now withhold the power while the output
        still moves by more than 0.05 dB/ns. The cure (a base feed of far lower DC impedance,
-       with the replica's matching restored by other means) is not built.
+       with the replica's matching restored by other means) is not built. The long top run at
+       slow_hot came from its supply ramp, not from the drive: with the cal bench's ramps the
+       run takes 17 minutes and reads 7.76 dBm there.
      - power28 (psat_hi, pae_hi, psat_vbias_hi), top (main, main_tt) at every corner;
        doc/notes/psat-slow-hot.md, attempt 6.
    * - 4

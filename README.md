@@ -100,7 +100,11 @@ their Magic scripts into build/gds, `make plots-layout` draws their pictures int
 records what signoff printed in doc/crossings.md. None of these runs is part of `make test`
 apart from the layout build.
 
-The macro's benches simulate the drawn blocks from their layouts. The DAC and the mirror are
+All four core blocks (pa_driver, pa_out, bias_mirror and bias_dac) are drawn, and each passes
+DRC, LVS and its own row in its own configuration (signoff/pa_out.toml and so on). The macro's
+benches simulate pa_driver, bias_mirror and bias_dac from their layouts, and pa_out still from
+its schematic, with its estimated wire loads held in top/pa_chain.sp, until the network is
+retuned for the drawn stage. The DAC and the mirror are
 simulated there with their parallel unit transistors merged and their shorted dummies left out
 (scripts/reduce_extracted.py on the extraction that signoff makes), because every unit cost three
 times the run time in the RF transients; their own configurations simulate every unit.
