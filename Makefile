@@ -2,6 +2,7 @@
 
 PYTHON ?= python3
 CONFIG := signoff/kapa.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := $(shell awk '/^\[\[/ {section = $$0} section == "[[bench]]" && $$1 == "name" {gsub(/"/, "", $$3); print $$3}' $(CONFIG))
 CORNERS := tt slow_hot slow_cold fast_cold
 BENCH ?= top
@@ -11,7 +12,7 @@ LAYOUT_CELLS := pa_driver bias_mirror bias_dac pa_out
 PDK_TECH = $(PDK_ROOT)/ihp-sg13g2/libs.tech
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_TECH)/magic/ihp-sg13g2.magicrc
 
-.PHONY: setup sar layout extracted plots-layout main sim crossings test pytest signoff pending clean
+.PHONY: setup sar layout extracted plots-layout main sim crossings test pytest signoff pending clean $(CONFIGS:signoff/%.toml=signoff-%)
 
 setup: build/.setup
 
@@ -85,12 +86,14 @@ test: pytest
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration runs at once, and each prints its report when it ends.
 signoff: setup sar layout extracted
-	@status=0; for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue;; esac; \
-	  echo "signoff run $$config"; \
-	  signoff run $$config || status=1; \
-	done; exit $$status
+	@echo "signoff: running $(CONFIGS) side by side"
+	@$(MAKE) --no-print-directory -k -j$(words $(CONFIGS)) --output-sync=target $(CONFIGS:signoff/%.toml=signoff-%)
+
+signoff-%:
+	@echo "signoff run signoff/$*.toml"
+	@signoff run signoff/$*.toml
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending

@@ -15,10 +15,11 @@ iref_src iref 0 dc 100u
 riref_src iref 0 100meg
 
 * replica current through a 28:1 NMOS mirror
-* The replica side's higher drain voltage makes the mirror about 30:1, so the 85 to 115 uA ramp
-* passes 2.55 to 3.45 mA and crosses the 3.03 mA trip between 40 and 60 % of the ramp at tt,
-* slow_cold and fast_cold.
-iramp_src vcc ramp pwl(0 85u 1.5u 85u 25.5u 115u)
+* The replica side's higher drain voltage makes the mirror about 30:1, so the 93 to 109 uA ramp
+* passes 2.79 to 3.27 mA. The trip lay between 97.5 uA (fast_cold) and 104.1 uA (slow_hot) at
+* the corners and within 1 uA of 98.5 uA over the mismatch samples. A sample that does not trip
+* inside the ramp prints no offset.
+iramp_src vcc ramp pwl(0 93u 1.5u 93u 14.3u 109u)
 rramp_src vcc ramp 100meg
 xmramp ramp ramp 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmrep rep ramp 0 0 sg13_lv_nmos w=112u l=1u ng=28 as=22.48p ad=21.28p ps=131.2u pd=122.6u
@@ -45,7 +46,7 @@ cw_valid valid 0 3f
 
 .control
 save v(clk) v(dec) v(valid) v(xcomp.inr) v(iref) v(vcc) v(vdig) i(vdig_src)
-tran 1n 26u
+tran 1n 14.5u
 
 * thresholds from the supply
 let half = vecmax(v(vdig))/2
