@@ -46,6 +46,9 @@ cw_valid valid 0 3f
 
 .control
 save v(clk) v(dec) v(valid) v(xcomp.inr) v(iref) v(vcc) v(vdig) i(vdig_src)
+
+* run until the first decision after the trip has been held into the clock's low half
+stop when v(dec) > 0.6 when v(clk) < 0.1 when v(vdig) > 1.1
 tran 1n 14.5u
 
 * thresholds from the supply
