@@ -12,9 +12,9 @@ RUNS = [
     ("crossings/kapa.toml", "comp", "cal_comp"),
     ("crossings/kapa.toml", "cal", "bias_dac, bias_mirror, cal_comp and the search together"),
     ("crossings/pa_driver.toml", "pa_driver", "pa_driver"),
-    ("crossings/bias_dac.toml", "dac_codes", "bias_dac"),
+    ("crossings/bias_dac.toml", "dac_codes", "bias_dac", "dac_dnl_mc"),
     ("crossings/bias_mirror.toml", "bias_mirror", "bias_mirror"),
-    ("crossings/pa_out.toml", "pa_out", "pa_out"),
+    ("crossings/pa_out.toml", "pa_out", "pa_out", "replica_ratio"),
 ]
 ONE_CORNER_AT_A_TIME = ["dac_codes"]
 OUT = "doc/crossings.md"
@@ -55,7 +55,7 @@ def main():
             "signoff/kapa.toml and the blocks' own configurations name (extracted where a block is",
             "drawn), and copies what signoff printed. These runs are not part of CI.", ""]
     missing = 0
-    for config, bench, blocks in RUNS:
+    for config, bench, blocks, *sampled in RUNS:
         if not os.path.exists(config):
             print("crossings: %s is missing" % config, file=sys.stderr)
             text += ["## %s" % bench, "", "Blocks: %s. Not run, because %s is missing." % (blocks, config), ""]
@@ -64,6 +64,9 @@ def main():
         lines, seconds = run(config, bench, cores)
         text += ["## %s" % bench, "", "Blocks: %s. Run: `signoff sim %s %s`, %.0f s." % (blocks, config, bench, seconds), "",
                  "```"] + lines + ["```", ""]
+        if sampled:
+            text += ["The block's row, %s, is taken over mismatch samples, which these nominal runs leave out," % sampled[0],
+                     "so signoff judges no row here and the figures above are the nominal ones.", ""]
     with open(OUT, "w") as page:
         page.write("\n".join(text))
     print("crossings: wrote %s" % OUT)
