@@ -1,0 +1,41 @@
+# Run time of the whole sign-off
+
+## Symptom
+
+A CI run of `make test` did not finish within its 120 minutes. The macro's configuration had
+printed its report, and the run was stopped in the configurations that came after it.
+
+## Cause
+
+`signoff run signoff/kapa.toml` was repeated alone in a clean clone on 8 cores. It took 47
+minutes and 265 CPU-minutes. The wall time of each bench, summed over its runs, was:
+
+| bench | runs | CPU-minutes | longest run |
+|---|---|---|---|
+| power28 | 9 | 86 | 13 min |
+| cal | 34 | 76 | 2.7 min |
+| comp | 34 | 50 | 1.6 min |
+| top | 4 | 33 | 10.5 min |
+| casbias | 20 | 10 | 1 min |
+| sar_flow, sparams, sar_tb, sar_reset | 7 | 3 | 2 min |
+
+The planted logic fault was judged on main_cal_tt, so its check ran the whole macro at tt once
+more (8 minutes) after every other check had ended, on one core. The Makefile also ran the five
+configurations one after another, so bias_dac's 30-sample run (10 minutes on 2 cores) never
+overlapped the macro's.
+
+## Fix
+
+The comparator's current ramp now spans only 93 to 109 µA, where every corner and sample trips,
+at the same slope as before, so its step and resolution are unchanged. The run ends at the
+first decision past the trip. Each comp run now takes about a third of its former time, with the
+same offsets to four digits at tt, slow_hot and fast_cold.
+
+The logic fault is judged on logic_bench, which fails on it in seconds (206 failed checks out of
+432), instead of on the whole macro.
+
+`make signoff` starts every configuration at once and prints each report when it ends.
+
+A 2 ps maximum step in power28 was tried and not kept. It halved the run time and left the
+large-signal steps within 0.01 dB, but it moved the small-signal gain by 0.08 dB and the AM-PM
+figure from 0.83 to 2.72 degrees at tt.
