@@ -71,7 +71,9 @@ cwnin nin gnd 5f
 
 * estimated wire load of the output stage
 * These stand in for pa_out's own parasitics while the macro simulates its schematic, which
-* carries none since the stage was drawn. The extracted stage has not been compared with them.
+* carries none since the stage was drawn. They are far below the drawn stage's: its extraction
+* holds about 155 fF on in, 61 fF on the collectors, 156 fF on vcas, 71 fF on vb and 38 fF on
+* rep, so the network and the interstage must be retuned before the macro takes the layout.
 cwout_in nin gnd 8f
 cwout_coll coll gnd 8f
 cwout_vb vb_out gnd 10f
