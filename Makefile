@@ -91,7 +91,8 @@ signoff: setup sar layout extracted
 	@echo "signoff: running $(CONFIGS) side by side"
 	@$(MAKE) --no-print-directory -k -j$(words $(CONFIGS)) --output-sync=target $(CONFIGS:signoff/%.toml=signoff-%)
 
-signoff-%:
+# A static pattern, because make looks up no implicit rule for a phony target
+$(CONFIGS:signoff/%.toml=signoff-%): signoff-%:
 	@echo "signoff run signoff/$*.toml"
 	@signoff run signoff/$*.toml
 
