@@ -91,10 +91,11 @@ signoff: setup sar layout extracted
 	@echo "signoff: running $(CONFIGS) side by side"
 	@$(MAKE) --no-print-directory -k -j$(words $(CONFIGS)) --output-sync=target $(CONFIGS:signoff/%.toml=signoff-%)
 
-# A static pattern, because make looks up no implicit rule for a phony target
+# A static pattern, because make looks up no implicit rule for a phony target.
+# The flow's own make must not inherit this one's -j and -k, so signoff runs without MAKEFLAGS.
 $(CONFIGS:signoff/%.toml=signoff-%): signoff-%:
 	@echo "signoff run signoff/$*.toml"
-	@signoff run signoff/$*.toml
+	@env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL signoff run signoff/$*.toml
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending

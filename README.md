@@ -85,7 +85,7 @@ the list of open items, signoff/pending, which the test command prints at its en
 Two commands do all of the set-up on a fresh machine. The first runs the whole macro at the
 typical corner (supply ramp, start-up calibration, then 28 GHz drive) and prints its output power
 and calibration error. The second runs the tests: pytest on the measurement code, then
-`signoff run` on every configuration in signoff/, then the open items.
+`signoff run` on every configuration in signoff/, all at once, then the open items.
 
 ```
 make main

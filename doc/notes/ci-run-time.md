@@ -39,3 +39,13 @@ The logic fault is judged on logic_bench, which fails on it in seconds (206 fail
 A 2 ps maximum step in power28 was tried and not kept. It halved the run time and left the
 large-signal steps within 0.01 dB, but it moved the small-signal gain by 0.08 dB and the AM-PM
 figure from 0.83 to 2.72 degrees at tt.
+
+The first version of the side-by-side target named each configuration's target as phony and
+gave it a pattern rule. make looks up no implicit rule for a phony target, so it printed
+"Nothing to be done" for every configuration and the test command ended with exit 0 after
+running pytest alone. The targets now come from a static pattern rule, which is explicit.
+
+With the configurations running under `make -j -k`, the logic's place-and-route bench failed
+with "No rule to make target ... 2_1_floorplan.sdc": the flow's own make inherited MAKEFLAGS,
+and with them the parallel jobs and -k, which its top-level Makefile does not support. signoff
+now runs with MAKEFLAGS, MFLAGS and MAKELEVEL removed from its environment.
