@@ -166,7 +166,8 @@ case below was measured on that design. The last column names the run that cover
      - Fixed at the cause, with ports and search sequence unchanged. A static preamplifier
        (NMOS 64/1 µm pair, 30 kΩ rppd loads to vcc, gain about 8) stands ahead of the
        StrongARM, whose devices are 0.5 µm long. Over 30 fixed-seed samples the input offset
-       is −1.13 to +1.62 mV (sigma 0.72 mV, 0.24 % of current), schematic.
+       is −1.82 to +1.61 mV (sigma 0.85 mV, 0.28 % of current), schematic, in the CI run of
+       commit 5eb8e23.
      - comp bench, row comp_offset (30 samples) and its nominal run at every corner;
        cal_hi_mc, cal_lo_mc.
    * - 2
@@ -188,7 +189,7 @@ case below was measured on that design. The last column names the run that cover
        still moves by more than 0.05 dB/ns. The cure (a base feed of far lower DC impedance,
        with the replica's matching restored by other means) is not built. The long top run at
        slow_hot came from its supply ramp, not from the drive: with the cal bench's ramps the
-       run takes 17 minutes and reads 7.76 dBm there.
+       run took 9 minutes in the CI run of commit 5eb8e23 and read 7.76 dBm there.
      - power28 (psat_hi, pae_hi, psat_vbias_hi), top (main, main_tt) at every corner;
        doc/notes/psat-slow-hot.md, attempt 6.
    * - 4
@@ -237,5 +238,6 @@ case below was measured on that design. The last column names the run that cover
      - Codes were not kept clear of the rails.
      - minor
      - The trimmed codes are 7 to 58 (high) and 7 to 55 (low) over the four corners, at least
-       five codes from each rail, and 21 to 28 over the 30 mismatch samples at tt.
+       five codes from each rail, and 21 to 31 (high) and 19 to 31 (low) over the 30 mismatch
+       samples at tt in the CI run of commit 5eb8e23.
      - sparams, cal and top print the codes at every corner and sample.

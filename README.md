@@ -34,22 +34,21 @@ rf_in -C- L -[pa_driver]- C, L -[pa_out: 32 CE under CB]--TL0--+--TL1--C--TL2--C
 
 ## Results
 
-The figures below come from the last whole CI run (`.ci/run` in a clean clone, 91 minutes on 8
-cores, ended in SIGNOFF FAIL on main_cal alone, because the top bench at slow_hot did not finish
-in its 50 minutes). pa_out is simulated from its schematic with estimated wire loads, and
-pa_driver, bias_mirror and bias_dac from their extracted layouts. The corners are tt (1.5/2.5/1.2 V
-at 27 °C), slow_hot (ss, wcs, −5 %, 85 °C), slow_cold (ss, wcs, −5 %, −20 °C) and fast_cold (ff,
-bcs, +5 %, −20 °C). The top bench has since taken the cal bench's supply ramps
-(doc/notes/top-ramp-order.md). With them, `signoff sim signoff/kapa.toml top --corner slow_hot`
-finished in 17 minutes with code 55, an error of +0.84 % and 7.76 dBm. The whole run has not been
-repeated with them.
+The figures below come from the CI run of commit 5eb8e23 (`.ci/run` in a clean clone, which took
+36 minutes on 8 cores). The four drawn blocks' configurations ended in SIGNOFF PASS, and the
+macro's in SIGNOFF OPEN, because every row that failed there stands in signoff/pending. pa_out
+is simulated from its schematic with estimated wire loads, and pa_driver, bias_mirror and
+bias_dac from their extracted layouts. The corners are tt (1.5/2.5/1.2 V at 27 °C), slow_hot
+(ss, wcs, −5 %, 85 °C), slow_cold (ss, wcs, −5 %, −20 °C) and fast_cold (ff, bcs, +5 %,
+−20 °C). The aim of 30 minutes for the whole run is not met. doc/notes/ci-run-time.md lists
+what each bench costs.
 
 | row | bench.figure | limit | tt | worst (corner) | state |
 |---|---|---|---|---|---|
-| main_tt | top.pout_dbm | ≥ 8 dBm | 9.83 | | met |
-| main | top.pout_dbm | ≥ 8 dBm | 9.83 | 7.76 (slow_hot, run alone after the ramp change) | open |
-| main_cal_tt | top.iq_err_pct | ±6 % | ≤ 0.48 | | met |
-| main_cal | top.iq_err_pct | ±6 % | ≤ 0.48 | +0.84 (slow_hot, run alone after the ramp change) | met |
+| main_tt | top.pout_dbm | ≥ 8 dBm | 9.82 | | met |
+| main | top.pout_dbm | ≥ 8 dBm | 9.82 | 7.76 (slow_hot) | open |
+| main_cal_tt | top.iq_err_pct | ±6 % | +0.19 | | met |
+| main_cal | top.iq_err_pct | ±6 % | +0.19 | +0.84 (slow_hot) | met |
 | psat_hi | power28.psat_dbm | ≥ 8 dBm | withheld (11.14 unsettled) | withheld (8.79 unsettled, slow_hot) | open |
 | pae_hi | power28.pae_max_pct, vcc less replica and reference | ≥ 20 % | withheld (30.8 unsettled) | withheld (21.7 unsettled, slow_hot) | open |
 | gain_hi | sparams.gain_min_hi_db | ≥ 8 dB | 26.9 | 22.7 (slow_hot) | met |
@@ -58,10 +57,10 @@ repeated with them.
 | cal_hi, cal_lo | cal.iq_err_*_pct | ±6 % | within 0.85 at every corner | | met |
 | cal_hi_mc | cal.iq_err_hi_pct, 30 samples | ±6 % | −1.2 to +3.4 | | met |
 | cal_lo_mc | cal.iq_err_lo_pct, 30 samples | ±6 % | −2.1 to +4.7 | | met |
-| comp_offset | comp.offset_pct, 30 samples | ±3 % | met | | met |
-| k_hi, k_lo | sparams.k_min_* | > 1 | | ≥ 4.2 | met |
+| comp_offset | comp.offset_pct, 30 samples | ±3 % | −0.60 to +0.53 | | met |
+| k_hi, k_lo | sparams.k_min_* | > 1 | 6.5, 12.5 | 4.17, 7.88 (fast_cold) | met |
 | pdc_hi | cal.pdc_hi_mw | ≤ 40 mW | 35.46 | | met |
-| vcb_peak | power28.vcb_max_v at P1dB | < 3.8 V | 1.36 (1.56 over the sweep) | | met |
+| vcb_peak | power28.vcb_max_v at P1dB, vcc 1.575 V | < 3.8 V | 1.46 | 1.66 (fast_cold; 2.12 over the sweep at 1.5 V) | met |
 | psat_vbias_hi | power28.psat_dbm, vbias 2.625 V | ≥ 8 dBm | | withheld (slow_hot) | open |
 | model_err | model.pout_err_db | ≤ 0.5 dB | | | not built |
 | logic, reset and flow rows | sar_tb, sar_reset, sar_flow | as locked | | | met |
@@ -69,11 +68,13 @@ repeated with them.
 The trimmed codes (high/low) are 25/24 at tt, 55/46 at slow_hot, 58/55 at slow_cold and 7/7 at
 fast_cold. S21 peaks at 27 GHz at tt (26 GHz at slow_hot and slow_cold, 28.5 GHz at fast_cold)
 with an in-band ripple of 1.3 to 1.9 dB. The power bench withholds the saturated power and PAE
-while the output still moves by more than 0.05 dB/ns at the end of a drive step. At slow_hot a
+while the output still moves by more than 0.05 dB/ns at the end of a drive step, and in this run
+it moved by 0.06 to 0.13 dB/ns at every corner, so psat_hi and pae_hi have no figure. At slow_hot a
 drive held for 100 ns settles at 7.24 dBm and 17.9 % PAE (schematic,
-doc/notes/psat-slow-hot.md), short of the 8 dBm and 20 % rows. The planted faults (the search
-reading the comparator the wrong way round, and a missing emitter via in the driver's layout)
-are caught.
+doc/notes/psat-slow-hot.md), short of the 8 dBm and 20 % rows. The planted faults are caught:
+the search reading the comparator the wrong way round fails logic_bench, and a missing emitter
+via in the driver's layout fails LVS. Each block's shortest bench was also run once at five
+crossing corners outside CI (doc/crossings.md), where every row judged was met.
 
 ## Getting started
 

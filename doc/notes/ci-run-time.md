@@ -36,6 +36,11 @@ The logic fault is judged on logic_bench, which fails on it in seconds (206 fail
 
 `make signoff` starts every configuration at once and prints each report when it ends.
 
+The CI run of commit 5eb8e23 took 36 minutes on 8 cores, 35 of them in the macro's
+configuration, whose comp runs took 16 minutes in all against 50 before. The rest is set by
+power28 and cal, which are not shortened, so the run is still above the aim of 30 minutes, and
+on a machine with 2 cores it would take about two hours.
+
 A 2 ps maximum step in power28 was tried and not kept. It halved the run time and left the
 large-signal steps within 0.01 dB, but it moved the small-signal gain by 0.08 dB and the AM-PM
 figure from 0.83 to 2.72 degrees at tt.
