@@ -3,6 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/kapa.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIGNOFF_RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
 BENCHES := $(shell awk '/^\[\[/ {section = $$0} section == "[[bench]]" && $$1 == "name" {gsub(/"/, "", $$3); print $$3}' $(CONFIG))
 CORNERS := tt slow_hot slow_cold fast_cold
 BENCH ?= top
@@ -12,7 +13,7 @@ LAYOUT_CELLS := pa_driver bias_mirror bias_dac pa_out
 PDK_TECH = $(PDK_ROOT)/ihp-sg13g2/libs.tech
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_TECH)/magic/ihp-sg13g2.magicrc
 
-.PHONY: setup sar layout extracted plots-layout main sim crossings test pytest signoff pending clean $(CONFIGS:signoff/%.toml=signoff-%)
+.PHONY: setup sar layout extracted plots-layout main sim crossings test pytest signoff pending clean $(SIGNOFF_RUNS)
 
 setup: build/.setup
 
@@ -89,11 +90,11 @@ pytest: setup
 # Every configuration runs at once, and each prints its report when it ends.
 signoff: setup sar layout extracted
 	@echo "signoff: running $(CONFIGS) side by side"
-	@$(MAKE) --no-print-directory -k -j$(words $(CONFIGS)) --output-sync=target $(CONFIGS:signoff/%.toml=signoff-%)
+	@$(MAKE) --no-print-directory -k -j$(words $(CONFIGS)) --output-sync=target $(SIGNOFF_RUNS)
 
 # A static pattern, because make looks up no implicit rule for a phony target.
 # The flow's own make must not inherit this one's -j and -k, so signoff runs without MAKEFLAGS.
-$(CONFIGS:signoff/%.toml=signoff-%): signoff-%:
+$(SIGNOFF_RUNS): signoff-%:
 	@echo "signoff run signoff/$*.toml"
 	@env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL signoff run signoff/$*.toml
 
