@@ -189,7 +189,7 @@ case below was measured on that design. The last column names the run that cover
        still moves by more than 0.05 dB/ns. The cure (a base feed of far lower DC impedance,
        with the replica's matching restored by other means) is not built. The long top run at
        slow_hot came from its supply ramp, not from the drive: with the cal bench's ramps the
-       run took 9 minutes in the CI run of commit 5eb8e23 and read 7.76 dBm there.
+       run took 9 minutes in the CI run of commit 5eb8e23 and read 7.76 dBm there (schematic pa_out).
      - power28 (psat_hi, pae_hi, psat_vbias_hi), top (main, main_tt) at every corner;
        doc/notes/psat-slow-hot.md, attempt 6.
    * - 4
@@ -239,5 +239,5 @@ case below was measured on that design. The last column names the run that cover
      - minor
      - The trimmed codes are 7 to 58 (high) and 7 to 55 (low) over the four corners, at least
        five codes from each rail, and 21 to 31 (high) and 19 to 31 (low) over the 30 mismatch
-       samples at tt in the CI run of commit 5eb8e23.
+       samples at tt in the CI run of commit 5eb8e23 (schematic pa_out, drawn DAC and mirror).
      - sparams, cal and top print the codes at every corner and sample.
