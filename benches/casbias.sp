@@ -64,13 +64,13 @@ istep 0 vcas pulse(0 0.8m 100n 1n 1n 1 2)
 rstep vcas 0 20k
 
 .control
-save v(vcas) v(xout.xu1.e) v(vbias) v(xdut.ne) v(xdut.nc) i(vbias_src) @q.xdut.xqf.qnpn13g2[ic]
+save v(vcas) v(xout.e1) v(vbias) v(xdut.ne) v(xdut.nc) i(vbias_src) @q.xdut.xqf.qnpn13g2[ic]
 tran 0.05n 400n
 
 * DC figures before the step
 meas tran vcas_dc find v(vcas) at=95n
 echo "vcas = $&vcas_dc"
-meas tran vce_ce find v(xout.xu1.e) at=95n
+meas tran vce_ce find v(xout.e1) at=95n
 let vbe_cb = vcas_dc - vce_ce
 echo "vbe_cb = $&vbe_cb"
 meas tran vne find v(xdut.ne) at=95n

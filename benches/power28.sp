@@ -13,6 +13,12 @@ kapa 28 GHz drive sweep, high range, at the trimmed code
 
 .param code=32 rsel=1
 
+* pivots down to 1e-5 of their column's largest entry
+* At fast_cold the sparse solver's default (1e-3) refused pivots in the extracted output stage
+* and reordered the matrix at every step: a 3 ns run took 110 s against 32 s with 1e-5, over
+* the same 4202 time points and 13663 iterations, and the two records agree within 1e-8.
+.option pivrel=1e-5
+
 * supplies
 vcc_src vcc_pin 0 {vdd}
 rcc_src vcc_pin vcc 0.1
@@ -82,42 +88,42 @@ echo "code_hi = $codev"
 save v(rf_out) v(source) v(envelope) i(vcc_src) i(vbias_src) i(vdig_src)
 save v(xcore.xchain.coll) v(xcore.vcas) v(xcore.xchain.ndrv) v(xcore.xchain.nbase)
 save l.xcore.xchain.xnet.xtl0.l1#branch
-save @q.xcore.xchain.xdrv.xq.qnpn13g2[ic] @q.xcore.xchain.xout.xu1.xqe.qnpn13g2[ic]
+save @q.xcore.xchain.xdrv.xq.qnpn13g2[ic]
 
-* every output unit's CE base and collector, every replica unit's current
+* every output unit's CE base and collector, by the names that pa_out gives them in both views
 foreach unit 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32
-  save v(xcore.xchain.xout.xu{$unit}.e) v(xcore.xchain.xout.xu{$unit}.b)
+  save v(xcore.xchain.xout.e{$unit}) v(xcore.xchain.xout.b{$unit})
 end
-foreach unit 1 2 3 4 5 6 7 8
-  save @q.xcore.xchain.xout.xr{$unit}.xqc.qnpn13g2[ic]
-end
+
+* replica current, from the body current of the sense pair's upper resistors in cal_comp
+* Every replica unit's collector current flows through them. The units' own devices are named
+* xr1/xqc on the schematic and xr1_xqc on the flat extraction, so a probe of them serves one
+* view only.
+save @n.xcore.xcomp.xrh0.nr1[ibody] @n.xcore.xcomp.xrh1.nr1[ibody] @n.xcore.xcomp.xrh2.nr1[ibody]
 
 tran 1p 46n 0 1p
 
 * replica current, drawn from vcc through the sense pair
-let irep = 0
-foreach unit 1 2 3 4 5 6 7 8
-  let irep = irep + @q.xcore.xchain.xout.xr{$unit}.xqc.qnpn13g2[ic]
-end
+let irep = -(@n.xcore.xcomp.xrh0.nr1[ibody] + @n.xcore.xcomp.xrh1.nr1[ibody] + @n.xcore.xcomp.xrh2.nr1[ibody])
 
 * largest collector-base voltage over the CE units at each instant
-let vcb_ce = v(xcore.xchain.xout.xu1.e) - v(xcore.xchain.xout.xu1.b)
+let vcb_ce = v(xcore.xchain.xout.e1) - v(xcore.xchain.xout.b1)
 foreach unit 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32
-  let vcb_unit = v(xcore.xchain.xout.xu{$unit}.e) - v(xcore.xchain.xout.xu{$unit}.b)
+  let vcb_unit = v(xcore.xchain.xout.e{$unit}) - v(xcore.xchain.xout.b{$unit})
   let vcb_ce = vcb_ce + (vcb_unit - vcb_ce)*(vcb_unit gt vcb_ce)
 end
 let vcb_cb = v(xcore.xchain.coll) - v(xcore.vcas)
 let vcb_drv = v(xcore.xchain.ndrv) - v(xcore.xchain.nbase)
 
-* currents: driver, one CE unit, collector into the network, supplies
+* currents: driver, collector into the network, supplies
 let idrv = @q.xcore.xchain.xdrv.xq.qnpn13g2[ic]
-let ice = @q.xcore.xchain.xout.xu1.xqe.qnpn13g2[ic]
 let icoll = -l.xcore.xchain.xnet.xtl0.l1#branch
 let ivcc = -i(vcc_src)
 let ivbias = -i(vbias_src)
 let ivdig = -i(vdig_src)
 let vcoll = v(xcore.xchain.coll)
+let vbe_ce = v(xcore.xchain.xout.b1)
 
-wrdata power28.txt v(rf_out) v(source) v(envelope) ivcc irep idrv vcb_ce vcb_cb vcb_drv vcoll icoll ice ivbias ivdig
+wrdata power28.txt v(rf_out) v(source) v(envelope) ivcc irep idrv vcb_ce vcb_cb vcb_drv vcoll icoll vbe_ce ivbias ivdig
 .endc
 .end

@@ -14,7 +14,7 @@ IREF = 100e-6
 DRIFT_NS = 1.0
 SETTLED_DB_NS = 0.05
 COLUMNS = ["rf_out", "source", "envelope", "ivcc", "irep", "idrv", "vcb_ce", "vcb_cb", "vcb_drv",
-           "vcoll", "icoll", "ice", "ivbias", "ivdig"]
+           "vcoll", "icoll", "vbe_ce", "ivbias", "ivdig"]
 
 
 def load(path):
@@ -42,13 +42,17 @@ def plateaus(t, envelope):
     return ends
 
 
-def measure(path, vdd, vbias, vdig):
+def measure(path, vdd, vbias, vdig, temp_c):
     """One row a drive step: powers, efficiencies, phase and the collector's waveform figures.
 
     PAE counts the vcc current of the RF chain (driver and output stage), that is vcc less the
     replica and the reference current; the all-supply efficiency counts vcc, vbias and vdig whole.
+    The CE current that marks the turn-on is the first unit's ideal junction current,
+    exp(vbe/Vt), from its base voltage: the bench cannot name the device itself on both views.
+    It neglects base resistance and high injection, so the turn-on voltage is an estimate.
     """
     t, v = load(path)
+    ice = rf.diode_current_shape(v["vbe_ce"], temp_c)
     ends = plateaus(t, v["envelope"])
     if ends.size < 8:
         raise rf.MeasureError("only %d drive levels in the record" % ends.size)
@@ -80,7 +84,7 @@ def measure(path, vdd, vbias, vdig):
             zload=rf.load_impedance(vcoll, inet),
             pcoll=rf.delivered_w(vcoll, inet),
             vpeak=np.max(v["vcoll"][window]),
-            von=rf.turn_on_voltage(t, v["vcoll"], v["ice"], F0, window_end, PERIODS),
+            von=rf.turn_on_voltage(t, v["vcoll"], ice, F0, window_end, PERIODS),
             vcb=max(np.max(v[name][window]) for name in ("vcb_ce", "vcb_cb", "vcb_drv")),
             drift=drift, start=start, end=window_end))
     return rows
@@ -99,12 +103,13 @@ def settled(row, what):
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        vdd, vbias, vdig = (float(os.environ[name]) for name in ("SIGNOFF_VDD", "SIGNOFF_VBIAS", "SIGNOFF_VDIG"))
+        vdd, vbias, vdig, temp_c = (float(os.environ[name])
+                                    for name in ("SIGNOFF_VDD", "SIGNOFF_VBIAS", "SIGNOFF_VDIG", "SIGNOFF_TEMP"))
     except (KeyError, ValueError) as error:
-        raise rf.MeasureError("supply voltages not given: %s" % error)
+        raise rf.MeasureError("supply voltages or temperature not given: %s" % error)
     print("power28_post: reading %s at vdd %.3f V, vbias %.3f V, vdig %.3f V" % (folder, vdd, vbias, vdig),
           file=sys.stderr)
-    rows = measure(os.path.join(folder, "power28.txt"), vdd, vbias, vdig)
+    rows = measure(os.path.join(folder, "power28.txt"), vdd, vbias, vdig, temp_c)
     pin = np.array([row["pin"] for row in rows])
     pout = np.array([row["pout"] for row in rows])
     for row in rows:

@@ -125,6 +125,17 @@ def delivered_w(v_amplitude, i_amplitude):
     return 0.5 * float(np.real(v_amplitude * np.conj(i_amplitude)))
 
 
+def diode_current_shape(vbe, temp_c):
+    """exp((vbe - max(vbe))/Vt): a junction's ideal current over its peak, from its forward voltage."""
+    vbe = np.asarray(vbe, dtype=float)
+    if vbe.ndim != 1 or vbe.size < 2 or not np.all(np.isfinite(vbe)):
+        raise MeasureError("base-emitter voltage missing or not finite")
+    if not np.isfinite(temp_c) or temp_c <= -273.15:
+        raise MeasureError("temperature %r is not a temperature in degrees C" % temp_c)
+    vt = 1.380649e-23 * (temp_c + 273.15) / 1.602176634e-19
+    return np.exp((vbe - vbe.max()) / vt)
+
+
 def turn_on_voltage(t, v, i, f0, t_end, periods, share=0.1):
     """Mean of v at the instants where i rises through share of its swing, one per period."""
     t, (v, i) = _check(t, v, i)

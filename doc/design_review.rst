@@ -123,10 +123,11 @@ Second review
      - The binding rows are judged on the schematic, so a drawn core whose parasitics cost
        gain or power would pass unseen.
      - serious
-     - Partly fixed. All four blocks are drawn and pass DRC, LVS and their own rows. sparams,
-       power28, cal and top run with the extracted pa_driver, bias_mirror and bias_dac, but
-       still with pa_out's schematic.
-     - On the list of open items (extracted_core) until the macro simulates the drawn pa_out.
+     - Fixed. All four blocks are drawn and pass DRC, LVS and their own rows, and sparams,
+       power28, cal and top run on all four extracted. The drawn output stage cost 3.9 dB at
+       28 GHz until the interstage and the network were retuned for it
+       (doc/notes/extracted-pa-out.md).
+     - sparams, power28, cal and top at every corner, on the extracted core.
    * - 4
      - TL0 is about 93° long at 3f0, so it turns a high impedance at the TL0/low-pass node into
        a near short at the collector, where class-E needs an open.
@@ -189,19 +190,22 @@ case below was measured on that design. The last column names the run that cover
        still moves by more than 0.05 dB/ns. The cure (a base feed of far lower DC impedance,
        with the replica's matching restored by other means) is not built. The long top run at
        slow_hot came from its supply ramp, not from the drive: with the cal bench's ramps the
-       run took 9 minutes in the CI run of commit 5eb8e23 and read 7.76 dBm there (schematic pa_out).
+       run took 9 minutes in the CI run of commit 5eb8e23 and read 7.76 dBm there (schematic
+       pa_out). Attempt 7 retuned the network for the drawn stage; in the CI run of commit
+       71a644d top reads 8.02 dBm at slow_hot after 20 ns of drive, still falling by
+       0.018 dB/ns, and the row is kept open because a held drive falls further.
      - power28 (psat_hi, pae_hi, psat_vbias_hi), top (main, main_tt) at every corner;
-       doc/notes/psat-slow-hot.md, attempt 6.
+       doc/notes/psat-slow-hot.md, attempts 6 and 7.
    * - 4
      - S21 peaked at 22.6 to 24.4 GHz, with 2.9 to 5.1 dB of ripple from 22 to 30 GHz and a
        second peak of 25 to 31 dB at 9 to 10 GHz.
      - serious
      - Fixed. The interstage's shunt coil had resonated with the output stage's input at
-       10 GHz. A 216 fF series cmim and a 100 pH shunt coil, a 145 pH driver coil and 70 Ω of
-       driver damping put the peak at 26 to 28.5 GHz with 1.3 to 1.9 dB of ripple over the four
-       corners, on the drawn driver, DAC and mirror with the schematic output stage; 10 GHz is
-       now about 9 dB at tt. The largest gain outside 15 to 40 GHz (21.4 to 27.6 dB) sits on
-       the band's shoulders, 1.3 to 3.1 dB under the least gain in the band.
+       10 GHz. A 216 fF series cmim and 70 Ω of driver damping, with a 60 pH shunt coil, a
+       130 pH driver coil, TL0 at 30° and TL2 at 15° retuned for the drawn output stage, put
+       the peak at 28 to 30 GHz with 2.2 to 2.8 dB of ripple over the four corners, on the
+       extracted core (CI run of commit 71a644d). The largest gain outside 15 to 40 GHz
+       (11.7 to 18.6 dB) lies 9.5 to 11.8 dB under the least gain in the band.
      - sparams prints the peak frequency, the in-band ripple and the largest gain outside 15
        to 40 GHz at every corner.
    * - 5
@@ -209,10 +213,11 @@ case below was measured on that design. The last column names the run that cover
        1.57 V when the current turns on, load 27 + j27 Ω.
      - serious
      - Stated, and the load moved where it gains power. The CB collectors hold about 107 fF
-       (sparams bench, tt), three times the 33 fF that class-E allows at 35 Ω, and a class-E
-       peak of 3.56·vcc would put about 4.4 V across the CB's collector-base junction at
-       1.575 V, above BVCBO. TL0 (26°) resonates the capacitance out, so the devices see about
-       41 Ω. The stage runs as a harmonically tuned, saturated class-AB stage.
+       (sparams bench, tt) and the drawn stage's wiring about 61 fF more, five times the 33 fF
+       that class-E allows at 35 Ω, and a class-E peak of 3.56·vcc would put about 4.4 V
+       across the CB's collector-base junction at 1.575 V, above BVCBO. TL0 (30°) resonates
+       the capacitance out: the network shows 18 + j23 Ω and the devices about 47 Ω. The stage
+       runs as a harmonically tuned, saturated class-AB stage.
      - power28 prints the collector's peak over vcc, its voltage at current turn-on and the
        fundamental load; sparams prints the collector's load at f0 to 4f0.
    * - 6
@@ -238,6 +243,6 @@ case below was measured on that design. The last column names the run that cover
      - Codes were not kept clear of the rails.
      - minor
      - The trimmed codes are 7 to 58 (high) and 7 to 55 (low) over the four corners, at least
-       five codes from each rail, and 21 to 31 (high) and 19 to 31 (low) over the 30 mismatch
-       samples at tt in the CI run of commit 5eb8e23 (schematic pa_out, drawn DAC and mirror).
+       five codes from each rail, and 20 to 29 (high) and 18 to 29 (low) over the 30 mismatch samples at tt in the CI run
+       of commit 71a644d (extracted core).
      - sparams, cal and top print the codes at every corner and sample.

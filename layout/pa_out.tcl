@@ -109,15 +109,20 @@ set gnd_bus {11.6 16.3}
 set vcas_bus {4.8 7.3}
 
 # draw one row, sign 1 above the channel and -1 below it
+# Units are numbered in the order drawn, output units 1 to 32 and replica units 1 to 8, and each
+# unit's CE collector and base carry the names that pa_out.sp gives them (e1 and b1, er1 and br1).
+set outputs 0
+set replicas 0
 proc row {sign} {
     global map pitch count right cin cbypass short meander cb_y ce_y tiers short_y meander_y
-    global vb_bus gnd_bus vcas_bus
+    global vb_bus gnd_bus vcas_bus outputs replicas
     set flip [expr {$sign > 0 ? "v" : "0"}]
     proc y {value} "return \[expr {$sign * \$value}\]"
 
     for {set i 0} {$i < $count} {incr i} {
         set x [expr {$i * $pitch}]
         set kind [string index $map $i]
+        if {$kind eq "o"} {set unit [incr outputs]} else {set unit r[incr replicas]}
 
         # place the CB under the CE, both centred on the unit
         put npn13G2_nx1 $x [y $cb_y] $flip
@@ -127,6 +132,8 @@ proc row {sign} {
         rect m1 [expr {$x - 1.85}] [y [expr {$ce_y - 2.5}]] [expr {$x + 1.85}] [y [expr {$ce_y - 1.02}]]
         rect via1 [expr {$x - 0.7}] [y [expr {$ce_y - 2.3}]] [expr {$x + 0.7}] [y [expr {$ce_y - 1.22}]]
         rect m2 [expr {$x - 0.925}] [y [expr {$cb_y - 0.77}]] [expr {$x + 0.925}] [y [expr {$ce_y - 1.02}]]
+        rect m2 [expr {$x - 0.5}] [y [expr {$ce_y - 3.5}]] [expr {$x + 0.5}] [y [expr {$ce_y - 3.0}]]
+        label e$unit c m2
 
         # drop the CE emitter to the gnd bus
         stack via2 [expr {$x - 1.6}] [y [expr {$ce_y - 0.45}]] [expr {$x + 1.6}] [y [expr {$ce_y + 0.45}]]
@@ -136,6 +143,8 @@ proc row {sign} {
         stack via1 [expr {$x - 0.2}] [y [expr {$ce_y + 1.55}]] [expr {$x + 0.2}] [y [expr {$ce_y + 1.85}]]
         set foot [expr {$short_y - 10.28}]
         rect m2 [expr {$x - 0.5}] [y [expr {$ce_y + 1.45}]] [expr {$x + 0.5}] [y [expr {$foot + 0.2}]]
+        rect m2 [expr {$x - 0.5}] [y [expr {$ce_y + 3.0}]] [expr {$x + 0.5}] [y [expr {$ce_y + 3.5}]]
+        label b$unit c m2
 
         # place the input cmim of an output unit and tie its bottom plate to the spine
         if {$kind eq "o"} {

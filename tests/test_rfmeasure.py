@@ -89,6 +89,9 @@ def test_ampm_picks_largest_change_either_sign():
 ZLOAD = 30 + 20j
 
 
+VT27 = 1.380649e-23 * 300.15 / 1.602176634e-19
+
+
 def write_sweep(path, levels, gain_db=20.0, step=2.4e-9, drift_db_ns=0.0):
     """A synthetic power28.txt: each drive compresses by 0.5 dB per dB over -20 dBm, and the
     output power moves by drift_db_ns within each step."""
@@ -104,13 +107,13 @@ def write_sweep(path, levels, gain_db=20.0, step=2.4e-9, drift_db_ns=0.0):
                0.02 + 0.0 * t, 0.003 + 0.0 * t, 0.005 + 0.0 * t,
                0.5 + 0.0 * t, 2.0 + 0.5 * (pin > -16), 1.6 + 0.0 * t,
                1.5 + np.cos(carrier), -np.cos(carrier - np.angle(zload)) / abs(zload),
-               1e-3 * np.maximum(0, np.cos(carrier - np.pi / 2)), 1.6e-3 + 0.0 * t, 2.1e-3 + 0.0 * t]
+               0.8 + VT27 * np.log(np.maximum(1e-6, np.cos(carrier - np.pi / 2))), 1.6e-3 + 0.0 * t, 2.1e-3 + 0.0 * t]
     data = np.column_stack([x for column in columns for x in (t, column)])
     np.savetxt(path, data)
 
 
 def run_post(folder):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD="1.5", SIGNOFF_VBIAS="2.5", SIGNOFF_VDIG="1.2")
+    env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD="1.5", SIGNOFF_VBIAS="2.5", SIGNOFF_VDIG="1.2", SIGNOFF_TEMP="27")
     return subprocess.run([sys.executable, os.path.join(ROOT, "benches", "power28_post.py")],
                           env=env, capture_output=True, text=True)
 
@@ -174,6 +177,22 @@ def test_turn_on_voltage_takes_the_rising_edge():
     assert rf.turn_on_voltage(t, v, i[::-1], F0, t[-1], 8) == pytest.approx(0.505, abs=0.05)
     with pytest.raises(rf.MeasureError):
         rf.turn_on_voltage(t, v, 0 * t, F0, t[-1], 8)
+
+
+def test_diode_current_shape():
+    print("rfmeasure: ideal junction current over its peak, 2.3 Vt under the peak is a tenth")
+    vt27 = 0.025865
+    shape = rf.diode_current_shape([0.80, 0.80 - vt27 * np.log(10), 0.75], 27)
+    assert shape[0] == pytest.approx(1.0)
+    assert shape[1] == pytest.approx(0.1, rel=2e-3)
+    assert shape[2] == pytest.approx(np.exp(-0.05 / vt27), rel=2e-3)
+    # hotter, the same step below the peak is a larger share
+    vt85 = vt27 * 358.15 / 300.15
+    assert rf.diode_current_shape([0.8, 0.8 - vt27 * np.log(10)], 85)[1] == pytest.approx(10 ** -(vt27 / vt85), rel=2e-3)
+    with pytest.raises(rf.MeasureError):
+        rf.diode_current_shape([0.8, np.nan], 27)
+    with pytest.raises(rf.MeasureError):
+        rf.diode_current_shape([0.8, 0.7], -300)
 
 
 def test_load_impedance_and_power_sign():

@@ -5,25 +5,26 @@
 
 * TL0: collector tuning
 * Class-E sizing gives R = 0.5768*(Vcc - Vknee)^2/P = 35 ohm and theta0 = arctan(1.371*35/80)
-* = 31 deg for a shunt capacitance of 72 fF. The CB collectors and wiring hold about 107 fF
-* (sparams bench, tt), three times the 33 fF that class-E allows at 35 ohm, so TL0 instead
-* resonates that capacitance out: at 26 deg the network shows 26 + j20 ohm and the devices
-* see about 41 ohm, nearly real, which the knee (about 1 V of swing) and the stage's
-* fundamental current (about 23 mA at slow_hot) both reach. Node A is shorted at 2f0 to 4f0,
-* so the collector sees TL0's own input there.
-xtl0 coll na gnd tline z0=80 deg=26
+* = 31 deg for a shunt capacitance of 72 fF. The CB collectors hold about 107 fF (sparams
+* bench, tt) and the drawn stage's wiring about 61 fF more (its extraction), five times the
+* 33 fF that class-E allows at 35 ohm, so TL0 instead resonates that capacitance out: at 30 deg
+* the network shows 18 + j23 ohm and the devices see about 47 - j6 ohm, nearly real, which the
+* knee (about 1 V of swing) and the stage's fundamental current both reach. Node A is shorted
+* at 2f0 to 4f0, so the collector sees TL0's own input there.
+xtl0 coll na gnd tline z0=80 deg=30
 
 * QWT to the vcc bypass: DC feed, short at 2f0 and 4f0 behind TL0
 xqwt na vcc gnd tline z0=60 deg=90
 xcvcc vcc gnd cap_cmim w=75u l=75u
 
-* low-pass: TL1, shunt cmim, TL2 (lambda/4 at 3f0)
+* low-pass: TL1, shunt cmim, TL2
 * TL1 (36 pH) with the 100 fF shunt cmim is series resonant at 84 GHz (w3^2*L1*C = 1), which
-* shorts node A at 3f0. At f0 the section with TL2 and Cout matches 50 ohm to about 24 - j12 ohm
-* at node A, underdamped, and peaks the gain near 28 GHz.
+* shorts node A at 3f0. At f0 the section with TL2 and Cout matches 50 ohm to a lower resistance
+* at node A than a quarter wave at 3f0 (30 deg) gave, so that TL0 brings the collector to
+* 18 + j23 ohm; it is underdamped and peaks the gain at 28 to 30 GHz.
 xtl1 na nb gnd tline z0=70 deg=5
 xcsh nb gnd cap_cmim w=8.2u l=8.2u
-xtl2 nb nc gnd tline z0=100 deg=30
+xtl2 nb nc gnd tline z0=100 deg=15
 xcout nc out cap_cmim w=8.6u l=8.6u
 
 * estimated wire load
@@ -42,7 +43,7 @@ xlin n1 nbase coil l=100p
 
 * driver with its vcc coil, resonant near 28 GHz with the interstage
 xdrv nbase ndrv vb_drv gnd pa_driver
-xld vcc ndrv coil l=145p
+xld vcc ndrv coil l=130p
 
 * driver load damping, about 70 ohm across the coil
 * It flattens the gain from 22 to 30 GHz and holds K above 1; without it the chain has K < 0
@@ -51,11 +52,15 @@ xrdl vcc ndrv gnd rppd w=3.5u l=0.5u b=0
 
 * interstage: high-pass into the output stage's input
 * The shunt coil with the output stage's input capacitance (about 1.2 pF through the units'
-* cmims) peaked the gain at 10 GHz with 200 pH; 100 pH and a 216 fF series cmim move the
-* peak near 28 GHz. A resistor in series here flattened the gain too, but it took most of the
-* drive, because the output stage's input is only about 1.4 ohm in series with -j9.4 ohm.
+* cmims) peaked the gain at 10 GHz with 200 pH; 100 pH and a 216 fF series cmim moved the
+* peak near 28 GHz on the schematic. The drawn stage adds about 155 fF on in, which with 100 pH
+* left a second peak of 24 dB at 15 GHz and cost 1.9 dB at 28 GHz; 60 pH moves it down to 13 dB
+* at tt. Less than 60 pH lifts the high range's gain more than the low range's, and gain_lo
+* then has under 0.3 dB left at slow_hot. A resistor in series here flattened the gain too, but
+* it took most of the drive, because the output stage's input is only about 1.4 ohm in series
+* with -j9.4 ohm.
 xcis ndrv nin cap_cmim w=12u l=12u
-xlsh nin gnd coil l=100p
+xlsh nin gnd coil l=60p
 
 * output stage and network
 xout nin coll vcas vb_out rep gnd pa_out
@@ -68,16 +73,5 @@ xcbyp vcc gnd cap_cmim w=75u l=75u
 cwn1 n1 gnd 3f
 cwdrv ndrv gnd 5f
 cwnin nin gnd 5f
-
-* estimated wire load of the output stage
-* These stand in for pa_out's own parasitics while the macro simulates its schematic, which
-* carries none since the stage was drawn. They are far below the drawn stage's: its extraction
-* holds about 155 fF on in, 61 fF on the collectors, 156 fF on vcas, 71 fF on vb and 38 fF on
-* rep, so the network and the interstage must be retuned before the macro takes the layout.
-cwout_in nin gnd 8f
-cwout_coll coll gnd 8f
-cwout_vb vb_out gnd 10f
-cwout_vcas vcas gnd 8f
-cwout_rep rep gnd 4f
 
 .ends pa_chain

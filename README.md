@@ -11,10 +11,11 @@ the output stage draws as much current as the reference current, weighed by a St
 comparator, behind a preamplifier, on a matched resistor pair.
 
 The stage runs as a harmonically tuned, saturated class-AB stage rather than in class-E. The
-CB collectors hold about 107 fF, three times the shunt capacitance that class-E allows at its
-35 ohm load, and a class-E peak of 3.56 times vcc would take the CB's collector-base junction
-above its breakdown. TL0 resonates that capacitance out, so the devices see about 41 ohm, and
-the quarter-wave line and the low-pass keep the harmonics off the load.
+CB collectors and the drawn stage's wiring hold about 168 fF, five times the shunt capacitance
+that class-E allows at its 35 ohm load, and a class-E peak of 3.56 times vcc would take the
+CB's collector-base junction above its breakdown. TL0 resonates that capacitance out, so the
+devices see about 47 ohm, and the quarter-wave line and the low-pass keep the harmonics off
+the load.
 
 ## Block diagram
 
@@ -34,47 +35,58 @@ rf_in -C- L -[pa_driver]- C, L -[pa_out: 32 CE under CB]--TL0--+--TL1--C--TL2--C
 
 ## Results
 
-The figures below come from the CI run of commit 5eb8e23 (`.ci/run` in a clean clone, which took
-36 minutes on 8 cores). The four drawn blocks' configurations ended in SIGNOFF PASS, and the
-macro's in SIGNOFF OPEN, because every row that failed there stands in signoff/pending. pa_out
-is simulated from its schematic with estimated wire loads, and pa_driver, bias_mirror and
-bias_dac from their extracted layouts. The corners are tt (1.5/2.5/1.2 V at 27 °C), slow_hot
-(ss, wcs, −5 %, 85 °C), slow_cold (ss, wcs, −5 %, −20 °C) and fast_cold (ff, bcs, +5 %,
+The figures below come from the CI run of commit 71a644d (`.ci/run` in a clean clone on 8
+cores). The four drawn blocks' configurations ended in SIGNOFF PASS. The macro's configuration
+was still running after 47 minutes, when these pages were written: its sparams, top and cal runs
+and power28's runs at the four corners had ended and are read here, while power28 at 1.575 V at
+fast_cold and slow_hot and with vbias at 2.625 V, and the comp runs, had not, so vcb_peak is
+read at tt and slow_cold only, and psat_vbias_hi and comp_offset have no figure from this run and the macro has no verdict from it. Every block of the macro's benches is simulated from its extracted layout
+except cas_bias and cal_comp, which are not drawn. The corners are tt (1.5/2.5/1.2 V at 27 °C),
+slow_hot (ss, wcs, −5 %, 85 °C), slow_cold (ss, wcs, −5 %, −20 °C) and fast_cold (ff, bcs, +5 %,
 −20 °C). The aim of 30 minutes for the whole run is not met. doc/notes/ci-run-time.md lists
 what each bench costs.
 
 | row | bench.figure | limit | tt | worst (corner) | state |
 |---|---|---|---|---|---|
-| main_tt | top.pout_dbm | ≥ 8 dBm | 9.82 | | met |
-| main | top.pout_dbm | ≥ 8 dBm | 9.82 | 7.76 (slow_hot) | open |
-| main_cal_tt | top.iq_err_pct | ±6 % | +0.19 | | met |
-| main_cal | top.iq_err_pct | ±6 % | +0.19 | +0.84 (slow_hot) | met |
-| psat_hi | power28.psat_dbm | ≥ 8 dBm | withheld (11.14 unsettled) | withheld (8.79 unsettled, slow_hot) | open |
-| pae_hi | power28.pae_max_pct, vcc less replica and reference | ≥ 20 % | withheld (30.8 unsettled) | withheld (21.7 unsettled, slow_hot) | open |
-| gain_hi | sparams.gain_min_hi_db | ≥ 8 dB | 26.9 | 22.7 (slow_hot) | met |
-| gain_lo | sparams.gain28_lo_rel_db | ±6 dB | −5.31 | −5.39 (slow_hot) | met |
+| main_tt | top.pout_dbm | ≥ 8 dBm | 9.75 | | met |
+| main | top.pout_dbm | ≥ 8 dBm | 9.75 | 8.02 (slow_hot), read after 20 ns of drive and still falling by 0.018 dB/ns | open |
+| main_cal_tt | top.iq_err_pct | ±6 % | +0.20 | | met |
+| main_cal | top.iq_err_pct | ±6 % | +0.20 | +0.91 (slow_hot) | met |
+| psat_hi | power28.psat_dbm | ≥ 8 dBm | withheld (10.65 unsettled) | withheld (8.74 unsettled, slow_hot); 12.53 at fast_cold | open |
+| pae_hi | power28.pae_max_pct, vcc less replica and reference | ≥ 20 % | withheld (30.2 unsettled) | withheld (23.0 unsettled, slow_hot); 35.4 at fast_cold | open |
+| gain_hi | sparams.gain_min_hi_db | ≥ 8 dB | 24.9 | 21.1 (slow_hot) | met |
+| gain_lo | sparams.gain28_lo_rel_db | ±6 dB | −5.51 | −5.63 (slow_hot) | met |
 | iq_ratio_lo | cal.iq_ratio_lo_pct | ≤ 50 % | 45.2 to 45.5 | | met |
-| cal_hi, cal_lo | cal.iq_err_*_pct | ±6 % | within 0.85 at every corner | | met |
-| cal_hi_mc | cal.iq_err_hi_pct, 30 samples | ±6 % | −1.2 to +3.4 | | met |
-| cal_lo_mc | cal.iq_err_lo_pct, 30 samples | ±6 % | −2.1 to +4.7 | | met |
-| comp_offset | comp.offset_pct, 30 samples | ±3 % | −0.60 to +0.53 | | met |
-| k_hi, k_lo | sparams.k_min_* | > 1 | 6.5, 12.5 | 4.17, 7.88 (fast_cold) | met |
-| pdc_hi | cal.pdc_hi_mw | ≤ 40 mW | 35.46 | | met |
-| vcb_peak | power28.vcb_max_v at P1dB, vcc 1.575 V | < 3.8 V | 1.46 | 1.66 (fast_cold; 2.12 over the sweep at 1.5 V) | met |
+| cal_hi, cal_lo | cal.iq_err_*_pct | ±6 % | within 0.91 at every corner | | met |
+| cal_hi_mc | cal.iq_err_hi_pct, 30 samples | ±6 % | −2.5 to +3.2 | | met |
+| cal_lo_mc | cal.iq_err_lo_pct, 30 samples | ±6 % | −3.2 to +4.5 | | met |
+| comp_offset | comp.offset_pct, 30 samples | ±3 % | −0.60 to +0.53 (CI run of 5eb8e23; cal_comp unchanged since) | | met |
+| k_hi, k_lo | sparams.k_min_* | > 1 | 4.17, 6.27 | 2.67, 3.79 (fast_cold) | met |
+| pdc_hi | cal.pdc_hi_mw | ≤ 40 mW | 35.47 | | met |
+| vcb_peak | power28.vcb_max_v at P1dB, vcc 1.575 V | < 3.8 V | 1.46 | 1.46 (slow_cold); fast_cold and slow_hot at 1.575 V had not ended (1.82 at fast_cold's own 1.575 V run without the row's point) | not judged yet |
+| ampm | power28.ampm_max_deg | ≤ 5° | 0.91 | 3.11 (fast_cold) | met |
 | psat_vbias_hi | power28.psat_dbm, vbias 2.625 V | ≥ 8 dBm | | withheld (slow_hot) | open |
 | model_err | model.pout_err_db | ≤ 0.5 dB | | | not built |
 | logic, reset and flow rows | sar_tb, sar_reset, sar_flow | as locked | | | met |
 
-The trimmed codes (high/low) are 25/24 at tt, 55/46 at slow_hot, 58/55 at slow_cold and 7/7 at
-fast_cold. S21 peaks at 27 GHz at tt (26 GHz at slow_hot and slow_cold, 28.5 GHz at fast_cold)
-with an in-band ripple of 1.3 to 1.9 dB. The power bench withholds the saturated power and PAE
-while the output still moves by more than 0.05 dB/ns at the end of a drive step, and in this run
-it moved by 0.06 to 0.13 dB/ns at every corner, so psat_hi and pae_hi have no figure. At slow_hot a
-drive held for 100 ns settles at 7.24 dBm and 17.9 % PAE (schematic,
-doc/notes/psat-slow-hot.md), short of the 8 dBm and 20 % rows. The planted faults are caught:
-the search reading the comparator the wrong way round fails logic_bench, and a missing emitter
-via in the driver's layout fails LVS. Each block's shortest bench was also run once at five
-crossing corners outside CI (doc/crossings.md), where every row judged was met.
+The trimmed codes (high/low) are 25/24 at tt, 54/46 at slow_hot, 58/55 at slow_cold and 7/7 at
+fast_cold (sparams). S21 peaks at 29 GHz at tt (28 GHz at slow_hot and slow_cold, 30 GHz at
+fast_cold) with an in-band ripple of 2.2 to 2.8 dB, and the largest gain outside 15 to 40 GHz
+lies 9.5 to 11.8 dB under the least gain in the band. The drawn output stage cost 3.9 dB at
+28 GHz until the interstage and the network were retuned for it (doc/notes/extracted-pa-out.md).
+The power bench withholds the saturated power and PAE while the output still moves by more than
+0.05 dB/ns at the end of a drive step, and in this run it moved by 0.064 to 0.092 dB/ns at
+tt, slow_hot and slow_cold, so psat_hi and pae_hi have no figure there; at fast_cold (0.049
+dB/ns) they read 12.53 dBm and 35.4 %. The top bench reads main at slow_hot as 8.02 dBm
+after 20 ns of drive, inside its own 0.05 dB/ns bar, but the output is still falling, and a
+drive held for 100 ns fell by another 0.6 dB after 20 ns in attempt 6 of
+doc/notes/psat-slow-hot.md, so main stays open although signoff counts the reading as met. At
+slow_hot that held drive settled at 7.24 dBm and 17.9 % PAE (schematic stage), short of the
+8 dBm and 20 % rows. The planted faults are caught: the search reading the comparator the wrong
+way round fails logic_bench, and a missing emitter via in the driver's layout fails LVS. Each
+block's shortest bench was also run once at five crossing corners outside CI
+(doc/crossings.md), with the network tuned for the schematic stage, where every row judged was
+met.
 
 ## Getting started
 
@@ -103,9 +115,8 @@ apart from the layout build.
 
 All four core blocks (pa_driver, pa_out, bias_mirror and bias_dac) are drawn, and each passes
 DRC, LVS and its own row in its own configuration (signoff/pa_out.toml and so on). The macro's
-benches simulate pa_driver, bias_mirror and bias_dac from their layouts, and pa_out still from
-its schematic, with its estimated wire loads held in top/pa_chain.sp, until the network is
-retuned for the drawn stage. The DAC and the mirror are
+benches simulate all four from their layouts; the interstage and the collector network were
+retuned for the drawn output stage (doc/notes/extracted-pa-out.md). The DAC and the mirror are
 simulated there with their parallel unit transistors merged and their shorted dummies left out
 (scripts/reduce_extracted.py on the extraction that signoff makes), because every unit cost three
 times the run time in the RF transients; their own configurations simulate every unit.

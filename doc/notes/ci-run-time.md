@@ -54,3 +54,13 @@ With the configurations running under `make -j -k`, the logic's place-and-route 
 with "No rule to make target ... 2_1_floorplan.sdc": the flow's own make inherited MAKEFLAGS,
 and with them the parallel jobs and -k, which its top-level Makefile does not support. signoff
 now runs with MAKEFLAGS, MFLAGS and MAKELEVEL removed from its environment.
+
+The first CI run with the drawn pa_out in the macro (commit 367b3f4) did not finish power28 at
+fast_cold: both of its runs there were stopped at 50 minutes, against 14 to 18 minutes at the
+other corners, and top took 16 to 22 minutes a run against 10.5 before. A 3 ns piece of the
+fast_cold run, with ngspice's rusage, spent 110 s on 4202 time points and 13663 iterations,
+26 ms an iteration, while the schematic stage's took 26 s for the whole piece. The sparse
+solver was reordering the matrix at every step, because its default relative pivot threshold
+(1e-3) refused the pivots of the extracted stage at that corner. With pivrel=1e-5 the same
+piece took 32 s (KLU took 29 s, but it breaks .noise and stays off) over the same time points
+and iterations, and the two records agree within 1e-8. power28 sets it in its own deck.

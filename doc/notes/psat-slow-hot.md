@@ -163,3 +163,25 @@ the row psat_settled holds it within 0.05 dB/ns. A cure must let the average cur
 under drive, with a base feed whose DC impedance is far lower than 160k, and restore the
 replica's matching by other means (more unit instances, or ballast in the emitter with an RF
 bypass). That is not built yet.
+
+## Attempt 7: the network retuned on the drawn stage
+
+When the macro took pa_out from its layout, the drawn stage's 61 fF on the collectors left the
+devices a capacitive load (doc/notes/extracted-pa-out.md), which costs current for each volt
+of swing, and the stage is current-limited at slow_hot. TL0 went from 26 to 30 degrees and TL2
+from 30 to 15 degrees, so the network shows 18 + j23 ohm and the devices about 47 - j6 ohm.
+power28 with 6 ns steps, extracted pa_out, `signoff sim signoff/kapa.toml power28` on commit
+367b3f4 before its CI run:
+
+| corner | unsettled Psat (dBm) | drift there (dB/ns) | unsettled peak PAE (%) | P1dB (dBm) |
+|---|---|---|---|---|
+| tt | 10.65 | -0.078 | 30.2 | 8.15 |
+| slow_hot | 8.74 | -0.092 | 23.0 | 5.37 |
+
+At slow_hot that is 0.05 dB under the schematic stage's 8.79 dBm with the old network, so the
+retune recovers what the layout took, and no more. The top bench at slow_hot read 8.02 dBm
+after 20 ns of drive, still falling by 0.018 dB/ns. A top run with 100 ns of drive at slow_hot
+(the transient taken to 18.1 us) did not finish within signoff's 50 minutes while CI ran beside
+it, so the settled figure of the extracted core is not known; attempt 6's held drive fell by
+another 0.6 dB after 20 ns. The output stage still runs short of
+current as the bias settles; the cure named under attempt 6 is not built.
