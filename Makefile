@@ -13,7 +13,7 @@ LAYOUT_CELLS := pa_driver bias_mirror bias_dac pa_out
 PDK_TECH = $(PDK_ROOT)/ihp-sg13g2/libs.tech
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_TECH)/magic/ihp-sg13g2.magicrc
 
-.PHONY: setup sar layout extracted plots-layout main sim crossings test pytest signoff pending clean $(SIGNOFF_RUNS)
+.PHONY: setup sar layout extracted plots-layout records plots main sim crossings test pytest signoff pending clean $(SIGNOFF_RUNS)
 
 setup: build/.setup
 
@@ -64,6 +64,16 @@ build/extracted/%.merged.spice: build/gds/%.gds signoff/%.toml scripts/reduce_ex
 
 plots-layout: layout
 	for cell in $(LAYOUT_CELLS); do $${PYTHON_EXE:-python3} scripts/layout_png.py $$cell || exit 1; done
+
+# model records and datasheet plots from a run of the model bench and of power28 at tt
+# make test leaves both under build/signoff/kapa/spec; after make sim BENCH=model, set
+# SPEC=build/signoff/kapa.sim.model/spec.
+SPEC ?= build/signoff/kapa/spec
+records: setup
+	$(PYTHON) model/records.py $(SPEC)/model/tt build/records
+
+plots: records plots-layout
+	$(PYTHON) scripts/datasheet_plots.py $(SPEC) build/records
 
 # whole macro at tt: start-up calibration, then 28 GHz drive
 main: setup sar layout extracted

@@ -1,0 +1,185 @@
+"""Tests of the kapa baseband model and its bench's parsers."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
+import bench  # noqa: E402
+import kapa_model as km  # noqa: E402
+
+LEVELS = np.logspace(-4, 0, 41)
+
+
+def rapp(gain, saturation, smoothness):
+    """Memoryless amplifier of small-signal gain `gain` that saturates at `saturation`."""
+    def amplifier(x):
+        x = np.asarray(x, dtype=complex)
+        ratio = gain * np.abs(x) / saturation
+        return gain * x / (1 + ratio ** (2 * smoothness)) ** (1 / (2 * smoothness))
+    return amplifier
+
+
+def flat_network(s21, s12=0.01, f=(1e9, 60e9)):
+    freq = np.linspace(*f, 60)
+    ones = np.ones_like(freq)
+    return km.network_from_columns(freq, 0.1 * ones, s21 * ones, s12 * ones, 0.2 * ones)
+
+
+def linear(gain):
+    return km.Stage(LEVELS, np.full(LEVELS.shape, gain, dtype=complex))
+
+
+def test_linear_stage_keeps_gain_and_phase():
+    gain = 10 * np.exp(1j * np.radians(30))
+    stage = km.Stage.from_sweep(LEVELS, gain * LEVELS)
+    y = stage(0.01 * np.exp(1j * 0.5))
+    assert abs(y / (0.01 * np.exp(1j * 0.5)) - gain) < 1e-9
+
+
+def test_stage_sorts_its_sweep():
+    forward = km.Stage.from_sweep(LEVELS, 3 * LEVELS)
+    backward = km.Stage.from_sweep(LEVELS[::-1], 3 * LEVELS[::-1])
+    assert np.allclose(forward.gain, backward.gain)
+
+
+def test_compression_point_of_a_known_amplifier():
+    gain, saturation, smoothness = 10.0, 1.0, 2.0
+    amplifier = rapp(gain, saturation, smoothness)
+    output = km.Stage.from_sweep(LEVELS, amplifier(LEVELS))
+    chain = km.Chain(linear(1.0), output, flat_network(10.0))
+    # 1 dB down where (1 + r^2p)^(1/2p) = 10^(1/20), r = gain*|x|/saturation
+    ratio = (10 ** (smoothness / 10) - 1) ** (1 / (2 * smoothness))
+    expected = km.available_dbm(ratio * saturation / gain)
+    assert chain.p1db_in_dbm() == pytest.approx(expected, abs=0.05)
+    assert chain.am_am(expected) == pytest.approx(chain.am_am(expected - 40) - 1.0, abs=0.02)
+
+
+def test_cascade_multiplies_the_stage_gains():
+    chain = km.Chain(linear(2.0), linear(5.0j), flat_network(10.0))
+    # transducer gain y/(emf/2) of 2 * 5 into a matched load
+    assert abs(chain.small_signal_gain() - 20j) < 1e-9
+    assert chain.pout_dbm(-30.0) == pytest.approx(-30.0 + 20 * np.log10(20.0), abs=1e-6)
+
+
+def test_am_pm_sign_follows_the_phase():
+    phase = np.radians(np.linspace(0, 8, LEVELS.size))
+    rising = km.Stage(LEVELS, np.exp(1j * phase))
+    chain = km.Chain(linear(1.0), rising, flat_network(1.0))
+    top = km.available_dbm(LEVELS[-1])
+    assert chain.am_pm(top) == pytest.approx(8.0, abs=0.01)
+    falling = km.Chain(linear(1.0), km.Stage(LEVELS, np.exp(-1j * phase)), flat_network(1.0))
+    assert falling.am_pm(top) == pytest.approx(-8.0, abs=0.01)
+
+
+def test_gain_against_frequency_reads_s21():
+    freq = np.linspace(1e9, 60e9, 60)
+    s21 = 1 + freq / 60e9
+    network = km.network_from_columns(freq, 0 * freq, s21, 0.5 * np.ones_like(freq), 0 * freq)
+    chain = km.Chain(linear(1.0), linear(1.0), network)
+    assert chain.gain_db(30e9) == pytest.approx(20 * np.log10(1.5), abs=1e-3)
+    assert chain.gain_db(np.array([1e9, 60e9])) == pytest.approx(20 * np.log10([1 + 1 / 60, 2]), abs=1e-3)
+
+
+def test_gain_at_drive_adds_the_compression():
+    amplifier = rapp(10.0, 1.0, 2.0)
+    chain = km.Chain(linear(1.0), km.Stage.from_sweep(LEVELS, amplifier(LEVELS)), flat_network(10.0))
+    p1db = chain.p1db_in_dbm()
+    assert chain.gain_db(20e9, p1db) == pytest.approx(20.0 - 1.0, abs=0.02)
+
+
+def test_drive_beyond_the_sweep_fails():
+    with pytest.raises(km.ModelError):
+        linear(1.0)(2.0)
+
+
+def test_no_compression_within_the_sweep_fails():
+    chain = km.Chain(linear(1.0), linear(1.0), flat_network(1.0))
+    with pytest.raises(km.ModelError):
+        chain.p1db_in_dbm()
+
+
+@pytest.mark.parametrize("amplitude, gain", [
+    ([1e-3, 1e-2], [1, 1]),
+    ([1e-3, 1e-2, np.nan], [1, 1, 1]),
+    ([1e-3, 1e-2, 1e-1], [1, 0, 1]),
+    ([1e-3, 1e-2, 1e-2], [1, 1, 1]),
+    ([1e-3, 1e-2, 1e-1], [1, 1]),
+])
+def test_garbled_stage_fails(amplitude, gain):
+    with pytest.raises(km.ModelError):
+        km.Stage(np.array(amplitude), np.array(gain, dtype=complex))
+
+
+def test_garbled_network_fails():
+    freq = np.linspace(1e9, 60e9, 10)
+    with pytest.raises(km.ModelError):
+        km.network_from_columns(freq, freq[:5], freq, freq, freq)
+    with pytest.raises(km.ModelError):
+        km.network_from_columns(freq[::-1], freq, freq, freq, freq)
+    with pytest.raises(km.ModelError):
+        km.Chain(linear(1.0), linear(1.0), flat_network(1.0, f=(1e9, 20e9)))
+
+
+def test_calibration_code_follows_the_spread():
+    codes = np.arange(64.0)
+    current = 1e-6 * codes
+    assert km.calibration_code(0.0, codes, current, 31.5e-6) == 31
+    assert km.calibration_code(0.1, codes, current, 31.5e-6) == 28
+    assert km.calibration_code(-0.1, codes, current, 31.5e-6) == 34
+    with pytest.raises(km.ModelError):
+        km.calibration_code(0.0, codes[::-1], current, 31.5e-6)
+
+
+def test_power_conversions():
+    assert km.available_dbm(km.emf_of(-13.0)) == pytest.approx(-13.0)
+    # 1 V peak into 50 ohm is 10 mW
+    assert km.load_dbm(1.0) == pytest.approx(10.0, abs=1e-9)
+    # 2 V of EMF behind 50 ohm makes 10 mW available
+    assert km.available_dbm(2.0) == pytest.approx(10.0, abs=1e-9)
+
+
+def test_envelope_steps_every_level():
+    text, stop = bench.envelope([-30.0, -20.0])
+    values = [float(word) for word in text.replace("n", "").split()]
+    assert stop == "4n"
+    assert values[1] == pytest.approx(0.02, rel=1e-4)
+    assert values[-1] == pytest.approx(0.06325, rel=1e-3)
+    assert values[-2] == pytest.approx(2 * bench.HOLD_NS)
+
+
+def test_code_sweep_finds_the_target():
+    log = "\n".join("sweep 1 %d %.6e %.6e" % (code, 1e-6 * code, 0.01 * (30.5 - code)) for code in range(0, 64, 4))
+    codes, current, target = bench.code_sweep(log + "\nsweep 0 0 1e-6 0.1\n", 1)
+    assert codes.size == 16
+    assert target == pytest.approx(30.5e-6, rel=1e-6)
+
+
+def test_code_sweep_refuses_two_crossings_or_none():
+    twice = "\n".join("sweep 1 %d %.6e %.6e" % (code, 1e-6 * code, np.cos(code / 10)) for code in range(0, 64, 4))
+    with pytest.raises(bench.BenchError):
+        bench.code_sweep(twice, 1)
+    with pytest.raises(bench.BenchError):
+        bench.code_sweep("sweep 1 0 garbled 0.1\n", 1)
+    with pytest.raises(bench.BenchError):
+        bench.code_sweep("", 1)
+
+
+def test_sources_name_each_view(tmp_path):
+    case = ROOT / "tests" / "cases" / "model_cells.spice"
+    views = bench.sources(case)
+    assert views["pa_driver"] == views["pa_out"] == views["bias_dac"] == "extracted"
+    assert views["bias_mirror"] == views["cas_bias"] == views["cal_comp"] == "schematic"
+    cut = tmp_path / "cut.spice"
+    cut.write_text(case.read_text().replace(".subckt cal_comp", "* cal_comp left out"))
+    with pytest.raises(bench.BenchError):
+        bench.sources(cut)
+
+
+def test_calibration_steps_decide_from_the_top_bit():
+    codes = np.arange(64.0)
+    assert km.calibration_steps(0.0, codes, 1e-6 * codes, 40.5e-6) == [32, 32, 40, 40, 40, 40]

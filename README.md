@@ -106,12 +106,15 @@ make test
 ```
 
 While designing, run one bench at one corner, for example `make sim BENCH=cal CORNER=slow_cold`.
-The benches are sparams, power28, casbias, comp, cal, top, sar_tb and sar_reset. The corners are
+The benches are sparams, power28, casbias, comp, cal, top, model, sar_tb and sar_reset. The corners are
 tt, slow_hot, slow_cold and fast_cold. `make layout` builds the GDS of the drawn blocks from
 their Magic scripts into build/gds, `make plots-layout` draws their pictures into doc/, and
 `make crossings` runs each block's shortest bench at the crossing corners of crossings/ and
-records what signoff printed in doc/crossings.md. None of these runs is part of `make test`
-apart from the layout build.
+records what signoff printed in doc/crossings.md. After `make test`, `make records` writes the
+model's records for the datasheet into build/records (AM-AM and AM-PM in both ranges, gain
+against frequency, and the calibration code against the spread of the replica current), and
+`make plots` draws the datasheet's plots into doc/ from those records and from power28's run at
+tt. None of these runs is part of `make test` apart from the layout build.
 
 All four core blocks (pa_driver, pa_out, bias_mirror and bias_dac) are drawn, and each passes
 DRC, LVS and its own row in its own configuration (signoff/pa_out.toml and so on). The macro's
@@ -151,5 +154,6 @@ times the run time in the RF transients; their own configurations simulate every
 | scripts/ | SAR build, logic-bench, layout, extraction and crossing scripts |
 | signoff/ | the sign-off configurations (the macro and each drawn block), the locked limits and the open items |
 | crossings/ | the crossing corners and the configurations that run them |
+| model/ | the scikit-rf baseband model, its command bench and its record writer |
 | tests/ | pytest tests, test cases and planted faults |
-| doc/ | design review, design notes and pictures of the drawn blocks |
+| doc/ | datasheet, design review, design notes, plots and pictures of the drawn blocks |
