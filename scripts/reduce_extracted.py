@@ -3,14 +3,16 @@
 The drawn DAC and mirror hold over a hundred unit MOS each, which the RF and calibration
 transients evaluate at every step although they carry DC. This writes the same netlist with
 the MOS whose four nets, model and length agree merged into one multi-finger device of the
-summed width and junctions, and with shorted dummies (drain, gate and source on one net)
-left out, as LVS compares them. Capacitors and resistors are kept as extracted.
+summed width and junctions, and with shorted dummies left out, as LVS compares them: MOS
+with drain, gate and source on one net, and npn13G2 with collector, base and emitter on one
+net. Capacitors and resistors are kept as extracted.
 """
 
 import re
 import sys
 
 MOS = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_(?:lv|hv)_[np]mos)\s+(.*)$")
+NPN = re.compile(r"^X\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+npn13g2\b", re.I)
 
 
 def size(text):
@@ -28,6 +30,12 @@ def reduce(lines):
     out = []
     dropped = 0
     for line in lines:
+        # A shorted npn13G2 carries nothing, but its self-heating node took the operating
+        # point of the whole macro to NaN at some codes (doc/notes/op-netlist-order.md).
+        npn = NPN.match(line)
+        if npn and npn[1] == npn[2] == npn[3]:
+            dropped += 1
+            continue
         match = MOS.match(line)
         if not match:
             out.append(line)
@@ -77,7 +85,7 @@ def main():
     text, after, dropped = reduce(lines)
     with open(target, "w") as netlist:
         netlist.write("\n".join(text) + "\n")
-    print("reduce_extracted: %s: %d MOS to %d, %d shorted dummies left out" % (target, before, after, dropped))
+    print("reduce_extracted: %s: %d MOS to %d, %d shorted dummies (MOS and npn13G2) left out" % (target, before, after, dropped))
     return 0
 
 

@@ -1,35 +1,39 @@
-# Operating point lost when the chain was split into subcircuits
+# Operating point lost on the mirror's shorted npn dummies
 
 ## Symptom
 
-For the model bench, pa_chain was split into an input stage (match and driver), an interstage
-(driver load and high-pass) and the output stage, and kapa_core's bias blocks were moved into a
-subcircuit of their own, so that the model's stage decks could place the same parts. The
-circuit was unchanged. With both splits in place the whole chain's operating point at tt failed
-at code 16 in the high range, a trial of the first search step: gmin stepping, source stepping
-and the transient operating point all stopped, on an npn13G2 of the drawn mirror. The
-search then read the failed points as "replica above target" and settled at code 14 instead
-of 25.
+In the CI run of commit d8f5c47, power28 at slow_hot with vcc at 1.575 V and with vbias at
+2.625 V failed with "Transient op failed, timestep too small", with the trouble on
+xcore.xmirror.x198. Gmin stepping and source stepping had failed before it. The operating-point
+search read the failed trials as decisions and settled at code 31, where slow_hot's code lies
+near 54, so vcb_peak and psat_vbias_hi had no value there and the configuration failed.
+
+The same device stopped the operating point at tt, code 16, when pa_chain and kapa_core were
+split into smaller subcircuits for the model's stage decks, although each split alone, and the
+unsplit netlist, converged there.
 
 ## Cause
 
-ngspice orders the matrix by the order in which it meets the devices, so the split changes the
-pivot sequence and nothing else. Each split alone converged at code 16 (within 10 s, the same
-comparator input to eight digits), and so did the unsplit netlist. The operating point of the
-extracted core is therefore close to the edge of what the solver's default continuation
-reaches at some codes. Which node sets that edge was not found.
+x198 and x199 are npn13G2 dummies of the drawn mirror with collector, base, emitter and
+substrate on gnd. scripts/reduce_extracted.py, which makes the mirror's netlist for the macro's
+benches, left out shorted MOS dummies but kept these. They carry no current, but ngspice printed
+"The temperature limiting function received NaN" for their self-heating, and the solver then
+failed to converge, or converged, depending on the order of the devices in the matrix.
 
 ## Fix
 
-The splits were withdrawn, so the benches keep the netlist on which every corner and mismatch
-sample of CI converged. The model's stage decks (benches/model/stages.sp) place pa_chain's
-parts and values themselves, with a comment saying so. A slip in pa_chain that the stage decks
-do not share then shows as a difference between the model and the chain, which the planted
-fault coils_swapped uses.
+reduce_extracted.py now also leaves out every npn13G2 whose collector, base and emitter share
+one net, as LVS compares them. With the same slow_hot deck at 1.575 V the operating point at
+code 32 converged (comparator input 1.29995 V) where it had failed. The mirror's own
+configuration still simulates its whole extraction with the dummies.
+
+The split of pa_chain and kapa_core was withdrawn before the cause was found and was not tried
+again. The model's stage decks (benches/model/stages.sp) place pa_chain's parts and values
+themselves, with a comment saying so, so a slip in pa_chain alone shows as a difference between
+the model and the chain, which the planted fault coils_swapped uses.
 
 ## Still open
 
-A search whose operating point fails reads the failure as a comparator decision. The benches'
-operating-point searches (sparams, power28, model) then settle at a wrong code without an
-error, and their figures rest on it. The model bench's ngspice logs are read for failures and
-the bench stops on one. The other benches' logs are read by signoff.
+A search whose operating point fails reads the failure as a comparator decision. signoff voids
+such a run of sparams and power28 on ngspice's error, and the model bench stops on any error in
+its ngspice logs, so neither gives a figure from a wrong code.
