@@ -246,3 +246,48 @@ case below was measured on that design. The last column names the run that cover
        five codes from each rail, and 20 to 29 (high) and 18 to 29 (low) over the 30 mismatch samples at tt in the CI run
        of commit 71a644d (extracted core).
      - sparams, cal and top print the codes at every corner and sample.
+
+Review of the drawn core and the model
+--------------------------------------
+
+The macro was rerun with every core block extracted, and the model was compared with it. Each
+case below was measured in a run that the last column names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Repair and state
+     - Covered by
+   * - 1
+     - power28 at slow_hot with vcc at 1.575 V and with vbias at 2.625 V stopped with
+       "Transient op failed" on a shorted npn13G2 dummy of the drawn mirror (CI run of commit
+       d8f5c47), and the operating-point search settled at code 31 instead of about 54. The
+       same device stopped the operating point at tt when the chain's netlist was split into
+       smaller subcircuits.
+     - serious
+     - Fixed. The mirror's reduced netlist for the macro leaves out every npn13G2 whose
+       collector, base and emitter share one net, as it already did for shorted MOS
+       (doc/notes/op-netlist-order.md). The split was withdrawn.
+     - power28 at slow_hot at 1.575 V (vcb_peak) and with vbias at 2.625 V; the model bench
+       stops on any ngspice error.
+   * - 2
+     - The input return loss is 2.3 dB at 28 GHz at tt (S11 of −2.3 dB, model bench's
+       small-signal run, extracted core), so about 59 % of the available power is reflected.
+       The gain, power and PAE figures count the available power, so they are not flattered,
+       but a driver that needs a matched load is not served.
+     - minor
+     - Stated in the datasheet and not repaired. No row of the specification bounds S11.
+     - sparams and the model bench write S11 in both ranges.
+   * - 3
+     - A model judged on the drive levels that it was fitted on proves nothing.
+     - serious
+     - The model is fitted on the driver and the output stage driven apart (benches/model/
+       stages.sp) and judged against the whole chain at eight other drive levels, set 3 dB
+       apart from its own 1 dB compression point down. The chain's own compression at the top
+       level is printed beside the error. A planted slip in the chain alone (the driver and
+       interstage coils swapped) must fail model_err.
+     - model_err; the fault coils_swapped.

@@ -183,3 +183,39 @@ def test_sources_name_each_view(tmp_path):
 def test_calibration_steps_decide_from_the_top_bit():
     codes = np.arange(64.0)
     assert km.calibration_steps(0.0, codes, 1e-6 * codes, 40.5e-6) == [32, 32, 40, 40, 40, 40]
+
+
+def write_run(folder, gain=10.0):
+    """A model bench's run folder for a linear driver and a known compressing output stage."""
+    import json
+    amplifier = rapp(gain, 1.0, 2.0)
+    output = km.Stage.from_sweep(LEVELS, amplifier(LEVELS))
+    sweep = {"codes": list(range(0, 64, 4)) + [63], "target_a": 30.5e-6}
+    sweep["replica_a"] = [1e-6 * code for code in sweep["codes"]]
+    fitted = {}
+    for suffix in ("hi", "lo"):
+        fitted[suffix] = dict(sweep, driver=[LEVELS.tolist(), [1.0] * LEVELS.size, [0.0] * LEVELS.size],
+                              output=[output.amplitude.tolist(), output.gain.real.tolist(), output.gain.imag.tolist()])
+        flat_network(gain).write_touchstone(str(folder / ("kapa_" + suffix)))
+    (folder / "model.json").write_text(json.dumps(fitted))
+
+
+def test_records_hold_the_known_gain_and_codes(tmp_path):
+    import records
+    write_run(tmp_path)
+    records.main(tmp_path, tmp_path / "out")
+    rows = (tmp_path / "out" / "am_am_pm_hi.csv").read_text().splitlines()
+    first = [float(value) for value in rows[1].split(",")]
+    # output gain 10 on the source EMF is a transducer gain of 2 * 10
+    assert first[2] == pytest.approx(20 * np.log10(20.0), abs=0.01)
+    spread = {line.split(",")[0]: line.split(",")[1:] for line in (tmp_path / "out" / "cal_code_spread.csv").read_text().splitlines()[1:]}
+    assert spread["0"] == ["30", "30"]
+    assert spread["10"] == ["27", "27"]
+
+
+def test_records_refuse_a_garbled_run(tmp_path):
+    import records
+    write_run(tmp_path)
+    (tmp_path / "model.json").write_text('{"hi": {"driver": [[1, 2], [1], []]}}')
+    with pytest.raises(km.ModelError):
+        records.main(tmp_path, tmp_path / "out")

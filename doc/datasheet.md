@@ -67,8 +67,11 @@ With a 10 MHz clock the calibration takes about 10 µs.
 
 | range | range_hi | quiescent current of the output stage | gain at 28 GHz |
 |---|---|---|---|
-| high | 1 | trimmed to 100 × iref / 3.3 through the 100 Ω tap of the sense pair | see the results |
-| low | 0 | 45.5 % of the high range's (sense string 100/220 Ω) | about 5.5 dB under the high range |
+| high | 1 | 12.1 mA at iref = 100 µA: the 1/4 replica is trimmed to 3.03 mA, the reference side's 302.7 mV over the 100 Ω tap | 27.4 dB |
+| low | 0 | 45.5 % of the high range's (the whole 220 Ω string) | 21.9 dB |
+
+The quiescent current follows iref in proportion. The gains are S21 at 28 GHz at tt from the
+model bench's small-signal run of the extracted core.
 
 ## Results
 
@@ -91,6 +94,8 @@ RESULTS
 ![pa_driver layout](layout_pa_driver.png)
 
 ![bias_mirror layout](layout_bias_mirror.png)
+
+![bias_dac layout](layout_bias_dac.png)
 
 The plots are drawn by scripts/datasheet_plots.py (`make plots`) from the records of the CI run
 named in the results, and by scripts/layout_png.py (`make plots-layout`) from the GDS that
