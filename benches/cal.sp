@@ -2,6 +2,11 @@ kapa calibration loop: SAR in Icarus with the transistor-level core
 
 .include top/kapa.sp
 
+* trapezoidal integration
+* With gear, mismatch sample 6 at tt stopped at 1.06 us with a time step too small on a replica
+* CB device, while vcc ramped under a risen vbias (doc/notes/cal-ramp-timestep.md).
+.option method=trap
+
 * supplies, vbias first and vcc last
 vbias_src vbias_pin 0 pwl(0 0 1u {vbias})
 rbias_src vbias_pin vbias 0.1

@@ -64,3 +64,13 @@ solver was reordering the matrix at every step, because its default relative piv
 (1e-3) refused the pivots of the extracted stage at that corner. With pivrel=1e-5 the same
 piece took 32 s (KLU took 29 s, but it breaks .noise and stays off) over the same time points
 and iterations, and the two records agree within 1e-8. power28 sets it in its own deck.
+
+The CI run of commit b9fde2c, with the model bench and its planted fault, took 81 minutes on
+8 cores and 487 CPU-minutes. The macro's configuration spent 72 minutes in its rows and
+8 minutes in its three planted faults, most of them in the model bench run again under the
+fault coils_swapped. The model bench takes about 17 minutes a run, with its three decks side by
+side and then the chain (about 44 CPU-minutes). The four power28 runs at 1.575 V and the run with
+vbias at 2.625 V are queued behind the rows before them, so for the last 15 minutes of the rows
+only one or two runs were left and six cores stood idle. The aim of 30 minutes is not met.
+Without cutting the drive sweeps or the mismatch samples, the runs alone take about 61 minutes
+on 8 fully loaded cores.
