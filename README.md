@@ -35,58 +35,67 @@ rf_in -C- L -[pa_driver]- C, L -[pa_out: 32 CE under CB]--TL0--+--TL1--C--TL2--C
 
 ## Results
 
-The figures below come from the CI run of commit 71a644d (`.ci/run` in a clean clone on 8
-cores). The four drawn blocks' configurations ended in SIGNOFF PASS. The macro's configuration
-was still running after 47 minutes, when these pages were written: its sparams, top and cal runs
-and power28's runs at the four corners had ended and are read here, while power28 at 1.575 V at
-fast_cold and slow_hot and with vbias at 2.625 V, and the comp runs, had not, so vcb_peak is
-read at tt and slow_cold only, and psat_vbias_hi and comp_offset have no figure from this run and the macro has no verdict from it. Every block of the macro's benches is simulated from its extracted layout
-except cas_bias and cal_comp, which are not drawn. The corners are tt (1.5/2.5/1.2 V at 27 °C),
-slow_hot (ss, wcs, −5 %, 85 °C), slow_cold (ss, wcs, −5 %, −20 °C) and fast_cold (ff, bcs, +5 %,
-−20 °C). The aim of 30 minutes for the whole run is not met. doc/notes/ci-run-time.md lists
-what each bench costs.
+The figures below come from the CI run of commit abff5fd (`.ci/run` in a clean clone on 8
+cores). The four drawn blocks (pa_driver, pa_out, bias_mirror, bias_dac) ended in SIGNOFF PASS.
+The macro's configuration (signoff/kapa.toml) had ended all of its rows after about 80 minutes,
+with every row met except the three marked open below, which stand in signoff/pending; its
+planted faults were still running when these pages were written, so its verdict is not quoted
+here. The previous CI run (commit b9fde2c, 81 minutes) caught all three of its planted faults. Every block of the
+macro's benches is simulated from its extracted layout except cas_bias and cal_comp, which are
+not drawn. The corners are tt (1.5/2.5/1.2 V at 27 °C), slow_hot (ss, wcs, −5 %, 85 °C),
+slow_cold (ss, wcs, −5 %, −20 °C) and fast_cold (ff, bcs, +5 %, −20 °C). The aim of 30 minutes
+for the whole run is not met (doc/notes/ci-run-time.md). doc/datasheet.md gives every figure
+with its corner and source, and the plots.
 
 | row | bench.figure | limit | tt | worst (corner) | state |
 |---|---|---|---|---|---|
-| main_tt | top.pout_dbm | ≥ 8 dBm | 9.75 | | met |
-| main | top.pout_dbm | ≥ 8 dBm | 9.75 | 8.02 (slow_hot), read after 20 ns of drive and still falling by 0.018 dB/ns | open |
+| main_tt | top.pout_dbm | ≥ 8 dBm | 9.76 | | met |
+| main | top.pout_dbm | ≥ 8 dBm | 9.76 | 8.02 (slow_hot), read after 20 ns of drive and still falling by 0.018 dB/ns | met, see below |
 | main_cal_tt | top.iq_err_pct | ±6 % | +0.20 | | met |
 | main_cal | top.iq_err_pct | ±6 % | +0.20 | +0.91 (slow_hot) | met |
 | psat_hi | power28.psat_dbm | ≥ 8 dBm | withheld (10.65 unsettled) | withheld (8.74 unsettled, slow_hot); 12.53 at fast_cold | open |
-| pae_hi | power28.pae_max_pct, vcc less replica and reference | ≥ 20 % | withheld (30.2 unsettled) | withheld (23.0 unsettled, slow_hot); 35.4 at fast_cold | open |
+| pae_hi | power28.pae_max_pct, vcc less replica and reference | ≥ 20 % | withheld (30.2 unsettled) | withheld at slow_hot and slow_cold; 35.4 at fast_cold | open |
 | gain_hi | sparams.gain_min_hi_db | ≥ 8 dB | 24.9 | 21.1 (slow_hot) | met |
 | gain_lo | sparams.gain28_lo_rel_db | ±6 dB | −5.51 | −5.63 (slow_hot) | met |
-| iq_ratio_lo | cal.iq_ratio_lo_pct | ≤ 50 % | 45.2 to 45.5 | | met |
-| cal_hi, cal_lo | cal.iq_err_*_pct | ±6 % | within 0.91 at every corner | | met |
-| cal_hi_mc | cal.iq_err_hi_pct, 30 samples | ±6 % | −2.5 to +3.2 | | met |
-| cal_lo_mc | cal.iq_err_lo_pct, 30 samples | ±6 % | −3.2 to +4.5 | | met |
-| comp_offset | comp.offset_pct, 30 samples | ±3 % | −0.60 to +0.53 (CI run of 5eb8e23; cal_comp unchanged since) | | met |
-| k_hi, k_lo | sparams.k_min_* | > 1 | 4.17, 6.27 | 2.67, 3.79 (fast_cold) | met |
+| iq_ratio_lo | cal.iq_ratio_lo_pct | ≤ 50 % | 45.2 to 45.5 over the corners | 45.52 (slow_cold) | met |
+| cal_hi, cal_lo | cal.iq_err_*_pct | ±6 % | +0.20, −0.13 | +0.91 (slow_hot), +0.65 (slow_cold) | met |
+| cal_hi_mc | cal.iq_err_hi_pct, 30 samples | ±6 % | −1.55 to +3.47 | | met |
+| cal_lo_mc | cal.iq_err_lo_pct, 30 samples | ±6 % | −2.22 to +4.55 | | met |
 | pdc_hi | cal.pdc_hi_mw | ≤ 40 mW | 35.47 | | met |
-| vcb_peak | power28.vcb_max_v at P1dB, vcc 1.575 V | < 3.8 V | 1.46 | 1.46 (slow_cold); fast_cold and slow_hot at 1.575 V had not ended (1.82 at fast_cold's own 1.575 V run without the row's point) | not judged yet |
-| ampm | power28.ampm_max_deg | ≤ 5° | 0.91 | 3.11 (fast_cold) | met |
-| psat_vbias_hi | power28.psat_dbm, vbias 2.625 V | ≥ 8 dBm | | withheld (slow_hot) | open |
-| model_err | model.pout_err_db | ≤ 0.5 dB | | | not built |
+| comp_offset | comp.offset_pct, 30 samples | ±3 % | −0.60 to +0.53 | | met |
+| k_hi, k_lo | sparams.k_min_* | > 1 | 4.17, 6.27 | 2.67, 3.79 (fast_cold) | met |
+| model_err | model.pout_err_db | ≤ 0.5 dB | 0.031 (at −29.6 dBm of drive) | | met |
+| vcb_peak | power28.vcb_max_v at P1dB, vcc 1.575 V | < 3.8 V | 1.46 | 1.82 (fast_cold) | met |
+| ampm (stretch) | power28.ampm_max_deg | ≤ 5° | 0.89 | 3.11 (fast_cold) | met |
+| psat_vbias_hi | power28.psat_dbm, vbias 2.625 V | ≥ 8 dBm | | withheld (8.97 unsettled, slow_hot) | open |
 | logic, reset and flow rows | sar_tb, sar_reset, sar_flow | as locked | | | met |
 
 The trimmed codes (high/low) are 25/24 at tt, 54/46 at slow_hot, 58/55 at slow_cold and 7/7 at
 fast_cold (sparams). S21 peaks at 29 GHz at tt (28 GHz at slow_hot and slow_cold, 30 GHz at
 fast_cold) with an in-band ripple of 2.2 to 2.8 dB, and the largest gain outside 15 to 40 GHz
-lies 9.5 to 11.8 dB under the least gain in the band. The drawn output stage cost 3.9 dB at
-28 GHz until the interstage and the network were retuned for it (doc/notes/extracted-pa-out.md).
+lies 9.5 to 11.7 dB under the least gain in the band. The input return loss is only 2.3 dB at
+28 GHz; the gains count the available power, so they include that loss.
+
 The power bench withholds the saturated power and PAE while the output still moves by more than
-0.05 dB/ns at the end of a drive step, and in this run it moved by 0.064 to 0.092 dB/ns at
-tt, slow_hot and slow_cold, so psat_hi and pae_hi have no figure there; at fast_cold (0.049
-dB/ns) they read 12.53 dBm and 35.4 %. The top bench reads main at slow_hot as 8.02 dBm
-after 20 ns of drive, inside its own 0.05 dB/ns bar, but the output is still falling, and a
-drive held for 100 ns fell by another 0.6 dB after 20 ns in attempt 6 of
-doc/notes/psat-slow-hot.md, so main stays open although signoff counts the reading as met. At
-slow_hot that held drive settled at 7.24 dBm and 17.9 % PAE (schematic stage), short of the
-8 dBm and 20 % rows. The planted faults are caught: the search reading the comparator the wrong
-way round fails logic_bench, and a missing emitter via in the driver's layout fails LVS. Each
-block's shortest bench was also run once at five crossing corners outside CI
-(doc/crossings.md), with the network tuned for the schematic stage, where every row judged was
-met.
+0.05 dB/ns at the end of a drive step. In this run it moved by 0.076 to 0.110 dB/ns at tt,
+slow_hot and slow_cold, so psat_hi and pae_hi have no figure there. At fast_cold (0.049 dB/ns)
+they read 12.53 dBm and 35.4 %. The top bench reads main at slow_hot as 8.02 dBm after 20 ns of
+drive, inside its own 0.05 dB/ns bar, so signoff judges main met, but the output is still
+falling: in attempt 6 of doc/notes/psat-slow-hot.md a drive held for 100 ns fell by another
+0.6 dB after 20 ns and settled at 7.24 dBm and 17.9 % PAE (schematic stage). Expect main to fall
+below 8 dBm at slow_hot under a long drive. The cure (a base feed of far lower DC impedance that
+keeps the replica's matching) is not built.
+
+The baseband model (model/) is fitted on the driver and the output stage driven apart
+(benches/model/stages.sp) and judged against the whole chain at eight other drive levels, 3 dB
+apart from its own 1 dB compression point down. In this run its output power lies within
+0.031 dB of the chain's, whose gain at the top level had fallen by 0.96 dB. The planted faults
+are caught: the search reading the comparator the wrong way round fails logic_bench, the
+reference side's half-LSB offset drawn as one unit fails comp_offset_corners, the driver and
+interstage coils swapped in the chain fail model_err, and a missing emitter via in the driver's
+layout fails LVS. Each block's shortest bench was also run once at five crossing corners outside
+CI (doc/crossings.md, with commit 7622350's netlists), where every row judged was met; the
+closest is casbias_vce_cross at 0.356 V against 0.35 V, fast and hot at low supply.
 
 ## Getting started
 
