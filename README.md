@@ -37,10 +37,9 @@ rf_in -C- L -[pa_driver]- C, L -[pa_out: 32 CE under CB]--TL0--+--TL1--C--TL2--C
 
 The figures below come from the CI run of commit abff5fd (`.ci/run` in a clean clone on 8
 cores). The four drawn blocks (pa_driver, pa_out, bias_mirror, bias_dac) ended in SIGNOFF PASS.
-The macro's configuration (signoff/kapa.toml) had ended all of its rows after about 80 minutes,
-with every row met except the three marked open below, which stand in signoff/pending; its
-planted faults were still running when these pages were written, so its verdict is not quoted
-here. The previous CI run (commit b9fde2c, 81 minutes) caught all three of its planted faults. Every block of the
+The macro's configuration (signoff/kapa.toml) ended
+in SIGNOFF OPEN: every row is met except the three marked open below, which stand in
+signoff/pending, and its three planted faults were caught. The whole run took 89 minutes. Every block of the
 macro's benches is simulated from its extracted layout except cas_bias and cal_comp, which are
 not drawn. The corners are tt (1.5/2.5/1.2 V at 27 °C), slow_hot (ss, wcs, −5 %, 85 °C),
 slow_cold (ss, wcs, −5 %, −20 °C) and fast_cold (ff, bcs, +5 %, −20 °C). The aim of 30 minutes

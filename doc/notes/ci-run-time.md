@@ -65,7 +65,7 @@ solver was reordering the matrix at every step, because its default relative piv
 piece took 32 s (KLU took 29 s, but it breaks .noise and stays off) over the same time points
 and iterations, and the two records agree within 1e-8. power28 sets it in its own deck.
 
-The CI run of commit b9fde2c, with the model bench and its planted fault, took 81 minutes on
+The CI run of commit abff5fd took 89 minutes (526 CPU-minutes). The run of commit b9fde2c, with the model bench and its planted fault, took 81 minutes on
 8 cores and 487 CPU-minutes. The macro's configuration spent 72 minutes in its rows and
 8 minutes in its three planted faults, most of them in the model bench run again under the
 fault coils_swapped. The model bench takes about 17 minutes a run, with its three decks side by
