@@ -93,8 +93,8 @@ are caught: the search reading the comparator the wrong way round fails logic_be
 reference side's half-LSB offset drawn as one unit fails comp_offset_corners, the driver and
 interstage coils swapped in the chain fail model_err, and a missing emitter via in the driver's
 layout fails LVS. Each block's shortest bench was also run once at five crossing corners outside
-CI (doc/crossings.md, with commit 7622350's netlists), where every row judged was met; the
-closest is casbias_vce_cross at 0.356 V against 0.35 V, fast and hot at low supply.
+CI (doc/crossings.md, with commit 7622350's netlists), where every row judged was met; the closest is casbias_vce_cross at 0.356 V against 0.35 V, at the crossing of low vcc and
+high vbias (x_low_vcc_high_vbias), at 85 °C with vbias at 2.375 V.
 
 ## Getting started
 

@@ -14,10 +14,11 @@ At 1.06 µs vbias is up and vcc is at about 0.84 V on its ramp, so the CB device
 above their collectors and the replica's CB junctions conduct forward. With gear integration
 ngspice could not pass that point for this sample's mismatch draw. A smaller largest step
 (0.5 ns), looser abstol and vntol, or a smaller gmin each stopped at the same instant. Backward
-Euler (gear of order 1) passed it but took more than twice as long.
+Euler (gear of order 1) passed that instant, but the run had not ended after 9 minutes, about
+twice a normal run, and was stopped there.
 
 ## Fix
 
 The cal bench integrates by the trapezoidal rule, set in its own deck. The same sample then
 calibrated to +1.88 % (high range) and +2.78 % (low range) and ran in about the same time as
-before. The other benches keep gear, which SG13G2's MOS need against the same error.
+before. The other benches keep gear, which helped SG13G2's MOS past the same error.
