@@ -100,7 +100,7 @@ if sel_min_lo lt half
     meas tran t_first_lo when v(xkapa.b4)=$&half rise=1 td=$&t_lo
     let t_pre_lo_from = (t_lo + t_first_lo)/2
     meas tran iq_pre_lo_a avg iq from=$&t_pre_lo_from to=$&t_first_lo
-    let iq_pre_lo_pct = 100*(iq_pre_lo_a/5.4545m - 1)
+    let iq_pre_lo_pct = 100*(iq_pre_lo_a/5.6471m - 1)
     echo "iq_pre_lo_pct = $&iq_pre_lo_pct"
   end
 end
@@ -146,9 +146,9 @@ if finished
     let weight = 2*weight
   end
 
-  * figures, against 12 mA high and 12 mA * 100/220 low (the sense string's ratio)
+  * figures, against 12 mA high and 12 mA * 100/212.5 low (the sense string's ratio)
   let iq_err_hi_pct = 100*(iq_hi/12m - 1)
-  let iq_err_lo_pct = 100*(iq_lo/5.4545m - 1)
+  let iq_err_lo_pct = 100*(iq_lo/5.6471m - 1)
   let iq_ratio_lo_pct = 100*iq_lo/iq_hi
   let pdc_hi_mw = 1000*pdc_hi
   let t_done_us = 1e6*t_done

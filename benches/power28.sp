@@ -8,10 +8,11 @@ kapa 28 GHz drive sweep, high range, at the trimmed code
 .include blocks/bias_dac.sp
 .include blocks/bias_mirror.sp
 .include blocks/cal_comp.sp
+.include blocks/rep_switch.sp
 .include top/pa_chain.sp
 .include top/kapa_core.sp
 
-.param code=32 rsel=1
+.param code=32 rsel=1 roff=0
 
 * pivots down to 1e-5 of their column's largest entry
 * At fast_cold the sparse solver's default (1e-3) refused pivots in the extracted output stage
@@ -30,7 +31,7 @@ vdig_src vdig_pin 0 {vdig}
 rdig_src vdig_pin vdig 0.1
 cdig_dec vdig 0 1n
 
-* bias: code and range through kit buffers, reference sink, comparator clock held low
+* bias: code, range and replica switch through kit buffers, reference sink, comparator clock held low
 vc0 c0 0 {vdig*(floor(code/1)-2*floor(code/2))}
 vc1 c1 0 {vdig*(floor(code/2)-2*floor(code/4))}
 vc2 c2 0 {vdig*(floor(code/4)-2*floor(code/8))}
@@ -45,22 +46,26 @@ xb3 b3 c3 vdig 0 sg13g2_buf_1
 xb4 b4 c4 vdig 0 sg13g2_buf_1
 xb5 b5 c5 vdig 0 sg13g2_buf_1
 xbrs range_sel rs vdig 0 sg13g2_buf_1
+vro ro 0 {vdig*roff}
+xbro rep_off ro vdig 0 sg13g2_buf_1
 iref_src iref 0 dc 100u
 vclk clk_src 0 0
 rclk clk_src clk_cmp 50
 
 * drive: 28 GHz carrier through 50 ohm, stepped with 20 ps edges
-* Small-signal steps are held 2 ns, the others 6 ns. The output stage's bias shifts under drive
-* and is still settling at the end of a 6 ns step at slow_hot, so the post script prints the
-* drift of the output power at the step of saturated power.
-* Available power per step (dBm): -30 -20 -16 -13.5 -11.5 -9.5 -7.5 -6 -3
+* Each step is held until the output power moves by less than 0.005 dB/ns. The stage's bias
+* settles within about 1 ns, but the devices' self-heating (a thermal time constant near 5 ns
+* in the kit's model) moves the output by up to 0.008 dB/ns 5 ns into a step, so the driven
+* steps are held 6 to 8 ns. The post script prints each step's drift and time constant, and
+* withholds a figure read at a step that moves more.
+* Available power per step (dBm): -30 -24 -20 -16 -13.5 -11.5 -9.5 -7.5 -6 -4.5 -3
 vcarrier carrier 0 sin(0 1 28e9)
-venvelope envelope 0 pwl(0n 0.02 2n 0.02 2.02n 0.06325 4n 0.06325 4.02n 0.1002 10n 0.1002 10.02n 0.1337 16n 0.1337 16.02n 0.1683 22n 0.1683 22.02n 0.2119 28n 0.2119 28.02n 0.2667 34n 0.2667 34.02n 0.317 40n 0.317 40.02n 0.4477 46n 0.4477)
+venvelope envelope 0 pwl(0n 0.02 3n 0.02 3.02n 0.03991 6n 0.03991 6.02n 0.06325 10n 0.06325 10.02n 0.1002 16n 0.1002 16.02n 0.1337 22n 0.1337 22.02n 0.1683 29n 0.1683 29.02n 0.2119 37n 0.2119 37.02n 0.2667 45n 0.2667 45.02n 0.317 53n 0.317 53.02n 0.3767 61n 0.3767 61.02n 0.4477 69n 0.4477)
 bsource source 0 v = v(carrier)*v(envelope)
 rsource source rf_in 50
 
 * macro core into 50 ohm
-xcore rf_in rf_out vcc vbias vdig iref clk_cmp b0 b1 b2 b3 b4 b5 range_sel dec valid 0 kapa_core
+xcore rf_in rf_out vcc vbias vdig iref clk_cmp b0 b1 b2 b3 b4 b5 range_sel rep_off dec valid 0 kapa_core
 rload rf_out 0 50
 
 .control
@@ -81,6 +86,9 @@ foreach weight 32 16 8 4 2 1
   end
 end
 alterparam code = $codev
+
+* switch the replica off, as the logic does once calibration is done
+alterparam roff = 1
 reset
 echo "code_hi = $codev"
 
@@ -101,7 +109,7 @@ end
 * view only.
 save @n.xcore.xcomp.xrh0.nr1[ibody] @n.xcore.xcomp.xrh1.nr1[ibody] @n.xcore.xcomp.xrh2.nr1[ibody]
 
-tran 1p 46n 0 1p
+tran 1p 69n 0 1p
 
 * replica current, drawn from vcc through the sense pair
 let irep = -(@n.xcore.xcomp.xrh0.nr1[ibody] + @n.xcore.xcomp.xrh1.nr1[ibody] + @n.xcore.xcomp.xrh2.nr1[ibody])

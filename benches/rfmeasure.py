@@ -154,3 +154,19 @@ def turn_on_voltage(t, v, i, f0, t_end, periods, share=0.1):
         raise MeasureError("the current turns on %d times in %d periods" % (rising.size, periods))
     share_step = (level - current[rising]) / (current[rising + 1] - current[rising])
     return float(np.mean(voltage[rising] + share_step * (voltage[rising + 1] - voltage[rising])))
+
+
+def settling(t, v, f0, t_end, periods, span=1e-9):
+    """Drift of the power at f0 over the span that ends at t_end, in dB/ns, and its time constant.
+
+    The power is read over whole periods ending at t_end - span, t_end - span/2 and t_end. The
+    time constant, in ns, comes from the ratio of the two half-span changes of an exponential
+    settling; it is None where the changes do not shrink with one sign.
+    """
+    first, middle, last = (power_dbm(harmonic(t, v, f0, t_end - back, periods)) for back in (span, span / 2, 0.0))
+    drift = (last - first) / (1e9 * span)
+    early, late = middle - first, last - middle
+    tau = None
+    if early * late > 0 and abs(late) < abs(early):
+        tau = 1e9 * (span / 2) / np.log(early / late)
+    return drift, tau

@@ -8,10 +8,11 @@ kapa S-parameters, both ranges, at the trimmed code
 .include blocks/bias_dac.sp
 .include blocks/bias_mirror.sp
 .include blocks/cal_comp.sp
+.include blocks/rep_switch.sp
 .include top/pa_chain.sp
 .include top/kapa_core.sp
 
-.param code=32 rsel=1
+.param code=32 rsel=1 roff=0
 
 * supplies
 vcc_src vcc_pin 0 {vdd}
@@ -39,6 +40,8 @@ xb3 b3 c3 vdig 0 sg13g2_buf_1
 xb4 b4 c4 vdig 0 sg13g2_buf_1
 xb5 b5 c5 vdig 0 sg13g2_buf_1
 xbrs range_sel rs vdig 0 sg13g2_buf_1
+vro ro 0 {vdig*roff}
+xbro rep_off ro vdig 0 sg13g2_buf_1
 iref_src iref 0 dc 100u
 vclk clk_src 0 0
 rclk clk_src clk_cmp 50
@@ -46,7 +49,7 @@ rclk clk_src clk_cmp 50
 * macro core between 50 ohm ports
 vp1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
 vp2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
-xcore rf_in rf_out vcc vbias vdig iref clk_cmp b0 b1 b2 b3 b4 b5 range_sel dec valid 0 kapa_core
+xcore rf_in rf_out vcc vbias vdig iref clk_cmp b0 b1 b2 b3 b4 b5 range_sel rep_off dec valid 0 kapa_core
 
 * class-E network alone, driven from the collector side
 inet 0 coll_t dc 0 ac 0
@@ -86,6 +89,7 @@ foreach range 1 0
   * A bit stays set while the replica side of the sense pair sits above the reference
   * side, that is while the replica current is still below its target.
   alterparam rsel = $range
+  alterparam roff = 0
   set codev = 0
   foreach weight 32 16 8 4 2 1
     let trial = $codev + $weight
@@ -98,6 +102,9 @@ foreach range 1 0
     end
   end
   alterparam code = $codev
+
+  * switch the replica off, as the logic does once calibration is done
+  alterparam roff = 1
   reset
 
   * S-parameters from 1 to 60 GHz

@@ -11,12 +11,15 @@ xrh0 vcc taph gnd rppd w=6u l=6.65u b=0
 xrh1 vcc taph gnd rppd w=6u l=6.65u b=0
 xrh2 vcc taph gnd rppd w=6u l=6.65u b=0
 
-* replica side, lower 120 ohm (2 units in parallel with 2 in series)
-* The low range reads the whole string, so its target is 100/220 = 45.5 % of the high range's.
+* replica side, lower 112.5 ohm (2 units in parallel with one unit and a parallel pair in series)
+* The low range reads the whole string, so its target is 100/212.5 = 47.1 % of the high range's,
+* which holds the low range's gain at 28 GHz within 6 dB of the high range's with the emitter
+* ballasted stage.
 xrl0 taph rep gnd rppd w=6u l=6.65u b=0
 xrl1 taph rep gnd rppd w=6u l=6.65u b=0
 xrl2 taph nrl gnd rppd w=6u l=6.65u b=0
 xrl3 nrl rep gnd rppd w=6u l=6.65u b=0
+xrl4 nrl rep gnd rppd w=6u l=6.65u b=0
 
 * reference side, 3 kohm (10 units in series)
 xrr0 vcc nr1 gnd rppd w=6u l=6.65u b=0
@@ -44,7 +47,7 @@ xro8 nroff iref gnd rppd w=6u l=6.65u b=0
 xro9 nroff iref gnd rppd w=6u l=6.65u b=0
 xro10 nroff iref gnd rppd w=6u l=6.65u b=0
 
-* range switch: shorts the lower 120 ohm in the high range
+* range switch: shorts the lower 112.5 ohm in the high range
 * A PMOS is used because the segment sits near vcc, above the 1.2 V logic level.
 * Its drop (about 10 ohm at 3 mA) lies below the sensed tap.
 xmsw taph rsn rep vcc sg13_lv_pmos w=150u l=0.13u ng=30 as=30p ad=28.5p ps=172u pd=161.4u

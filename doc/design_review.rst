@@ -183,7 +183,8 @@ case below was measured on that design. The last column names the run that cover
      - The base ballast's drop scales with 1/β, so the output stage starves under drive at
        slow_hot.
      - serious
-     - Open and listed. The Nx=2 CE units of attempt 5c are in the design, written as one unit
+     - Fixed later (the review of the output stage under a held drive, rows 1 and 2). At the
+       time: open and listed. The Nx=2 CE units of attempt 5c are in the design, written as one unit
        subcircuit. A drive level held for 100 ns at slow_hot settles at 7.24 dBm and 17.9 % PAE:
        the bias settles with a time constant of about 12 ns, which every earlier reading (2 to
        8 ns steps) missed by 1 to 2 dB. power28 and top now withhold the power while the output
@@ -228,7 +229,8 @@ case below was measured on that design. The last column names the run that cover
      - minor
      - Fixed. PAE counts the RF chain's vcc current (driver and output stage); pae_all_max_pct
        beside it counts vcc, vbias and vdig whole. Switching the replica off after calibration
-       was studied by estimate (doc/notes/replica-power.md) and not built.
+       was studied by estimate (doc/notes/replica-power.md) and not built at the time; it was
+       built later (the review of the output stage under a held drive, row 3).
      - power28.
    * - 7
      - gain_lo held by 0.07 dB at slow_hot while iq_ratio_lo had ten points to spare.
@@ -301,3 +303,109 @@ case below was measured in a run that the last column names.
        level is printed beside the error. A planted slip in the chain alone (the driver and
        interstage coils swapped) must fail model_err.
      - model_err; the fault coils_swapped.
+
+Review of the output stage under a held drive
+---------------------------------------------
+
+The output stage was held at one drive level for 100 ns at slow_hot and tt (extracted core,
+commit bda70ed), and the calibration co-simulation was rerun under other mismatch draws. Each
+case below was measured on the landed design. The last column names the run that covers the
+repair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Repair and state
+     - Covered by
+   * - 1
+     - The top bench read main at slow_hot as 8.02 dBm after 20 ns of drive, inside its
+       0.05 dB/ns bar. Held on, the same drive settled at 7.91 dBm, so the row was met by an
+       unsettled reading. Psat and PAE at slow_hot cleared 8 dBm and 20 % by 0.03 dB and 0.1
+       point in steady state.
+     - serious
+     - Fixed. power28 holds each drive step until the output moves by less than 0.005 dB/ns
+       (3 to 8 ns, because the devices' self-heating has a time constant near 5 ns), prints
+       each step's drift and time constant, and withholds every figure read at a step that
+       moves more. The top bench switches its drive on 825 ns after cal_done, holds it 30 ns
+       and withholds pout_dbm above the same bar. The model bench still reads 2 ns steps.
+     - psat_hi, pae_hi, psat_vbias_hi, main and main_tt, with psat_drift_db_ns,
+       sweep_drift_db_ns and pout_drift_db_ns printed beside them.
+   * - 2
+     - Under drive each unit's base sat 84 to 142 mV lower than at rest (slow_hot) while vb_out
+       moved by 3 to 7 mV. The base current rose 1.4 to 2.5 times as the CE saturated at the
+       current peak, and the 160k base ballast carried it, so the stage's average current rose
+       by only 8 to 11 % and settled with a time constant of about 12 ns.
+     - serious
+     - Fixed. The ballast is a 220 Ω emitter resistor bypassed by 0.5 pF, with a 1k base feed,
+       in the units and in the mirror's references. The average current now rises with the
+       drive and the bias settles within about 1 ns. Four feeds were compared on their settled
+       power, PAE, replica ratio and K (doc/notes/output-dc-feed.md). The cascode bias was
+       raised by 55 to 63 mV to give back most of the 83 mV that the ballast takes, and
+       casbias_vce_cross moved with it, no wider.
+     - psat_hi and pae_hi at every corner; replica_ratio in signoff/pa_out.toml;
+       casbias_vce_cross.
+   * - 3
+     - The replica drew 3 mA from vcc for as long as the macro ran, and power28's PAE left it
+       out.
+     - serious
+     - Fixed. PAE counts every current that the macro draws from vcc, with the all-supply
+       efficiency printed beside it. The replica units have their own base feed through
+       rep_switch, which the logic opens once cal_done is asserted and closes from reset for a
+       new search. Switching the replica off moves the output stage's quiescent current by
+       about +1.2 % at tt (the replica's base current no longer loads vb_out), which the
+       calibration rows include.
+     - pae_hi (power28 prints irep_psat_ma, the replica current under drive); pdc_hi; cal_hi,
+       cal_hi_mc and main_cal, read after cal_done with the replica off.
+   * - 4
+     - With the new stage the low range's gain at 28 GHz fell to 5.93 dB under the high
+       range's at fast_cold (sparams, extracted), 0.07 dB inside gain_lo.
+     - serious
+     - Fixed. The sense string's lower segment is 112.5 Ω, so the low range's target is 47.1 %
+       of the high range's instead of 45.5 %. gain_lo then lies between −5.0 and −5.5 dB.
+     - gain_lo and iq_ratio_lo at every corner.
+   * - 5
+     - About one cal run in 25 under mismatch draws other than CI's (12 of seeds 31 to 332),
+       and every cal run at the crossing of ss and wcs devices with bcs passives at −20 °C and
+       1.575 V, logged "time reversal ... in Icarus Shim VPI!" at 0.5 µs, which voids the run.
+     - serious
+     - Fixed. Inputs held high while vdig ramps crossed the bridge threshold at half of vdig,
+       which falls on the breakpoint at the start of the vcc ramp. The threshold is 45 % of
+       vdig, so they cross 50 ns earlier, while the clock is low (doc/notes/
+       cosim-time-reversal.md). The 12 failing seeds and seeds 31 to 130 then ran clean.
+     - cal_hi_mc and cal_lo_mc; the cal crossings (doc/crossings.md).
+   * - 6
+     - A 28 GHz drive of −3 dBm applied while the search runs sags vb_out by 33 mV at tt
+       (0.8946 to 0.8617 V), because the output units' rising base current comes out of the
+       mirror's fixed current, and the replica current falls by 27 %. Even at code 63 the
+       replica reads 9.5 % under its trip point, so the search ends at the rail twice, raises
+       cal_err, and leaves the stage at +44 % once the drive stops. With the former base
+       ballast the same drive cost the replica 5.2 %. At −10 dBm the replica falls by 1.7 %,
+       about two codes. (Fixed-code transients at codes 26, 36 and 63, tt, drawn pa_out.)
+     - serious
+     - Open. The calibration must run with rf_in quiet, from the release of rst_n until
+       cal_done, which the README and the datasheet state and which the cal and top benches
+       follow. A follower that feeds the units' bases from vb_out (a beta helper) would take
+       the base current off the reference and also keep the bias from sagging under drive
+       after calibration. It is not built.
+     - Not covered by a row. The top bench switches its drive on only after cal_done.
+   * - 7
+     - The replica switch's 48 µm pass device dropped up to 0.99 mV at slow_hot, which moved
+       the replica ratio to 4.030 and, with the current shift of switching the replica off
+       (+0.17 to +1.14 %), put the high range's calibrated error at +2.59 % at slow_hot on the
+       operating point.
+     - minor
+     - Fixed in part. The pass device is 144 µm wide, for about a third of that drop. The shift
+       from switching the replica off remains and one-sided, and the calibration rows include
+       it.
+     - cal_hi, cal_lo, cal_hi_mc, cal_lo_mc and main_cal.
+   * - 8
+     - The trimmed codes at slow_cold are 59 in both ranges, four codes from the rail, where
+       the review of the first landed design (row 9) stated at least five.
+     - minor
+     - Stated. The margin is four codes at slow_cold, from the operating point and the cal
+       bench.
+     - sparams, cal and top print the codes at every corner.

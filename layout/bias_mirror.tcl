@@ -21,6 +21,12 @@ proc head {x y} {
     cut via1 $x $y
 }
 
+# land Metal2 along the head of a 4 um wide resistor
+proc wide {x y} {
+    rect m1 [expr {$x - 1.98}] [expr {$y - 0.145}] [expr {$x + 1.98}] [expr {$y + 0.145}]
+    rect via1 [expr {$x - 1.8}] [expr {$y - 0.1}] [expr {$x + 1.8}] [expr {$y + 0.1}]
+}
+
 # stack vias over one area, each with metal 0.1 um around it
 proc stack {vias x1 y1 x2 y2} {
     set below {via1 m1 via2 m2 via3 m3 via4 m4}
@@ -75,16 +81,11 @@ set pdiode [unit sg13g2::sg13_lv_pmos w 10.875 l 0.5 nf 1 guard 0 botc 0 doports
 set nmos [unit sg13g2::sg13_lv_nmos w 4 l 1 nf 1 guard 0 botc 0 doports 0]
 set switch [unit sg13g2::sg13_lv_pmos w 2 l 0.13 nf 1 guard 0 botc 0 doports 0]
 set pulldown [unit sg13g2::sg13_lv_nmos w 1 l 0.13 nf 1 guard 0 botc 0 doports 0]
-set short [unit sg13g2::rppd w 0.5 l 20 bar 0 guard 0 vias 0 doports 0]
-set pair [unit sg13g2::rppd w 0.5 l 20 nx 2 bar 0 guard 0 vias 0 doports 0]
+set feed [unit sg13g2::rppd w 0.5 l 1.7 bar 0 guard 0 vias 0 doports 0]
+set ballast [unit sg13g2::rppd w 4 l 3.12 bar 0 guard 0 vias 0 doports 0]
 set emitter [unit sg13g2::rppd w 2 l 0.5 bar 0 guard 0 doports 0]
 set cbout [unit sg13g2::cap_cmim w 20 l 20 wmax 75 lmax 75 doports 0]
 set cbdrv [unit sg13g2::cap_cmim w 40 l 40 wmax 75 lmax 75 doports 0]
-
-# make the ballast meander, seven bars that Metal1 joins in series
-# The six extra heads add 0.58 % to one straight 287 um bar. Each bar is therefore 40.76 um
-# rather than 41 um, and the meander simulates within 0.01 % of the schematic's 287 um.
-set meander [unit sg13g2::rppd w 0.5 l 40.76 nx 7 bar 0 guard 0 vias 0 doports 0]
 
 # set the Metal4 straps, x from and to
 set strap [dict create gnd {-44 -42} vb_drv {-41 -39} vgp {-38 -36} range_sel {-35 -33} \
@@ -201,34 +202,32 @@ tap gnd [expr {$y + 2.97}] [expr {$y + 3.17}] {via1 via2 via3}
 puts "bias_mirror: references"
 set npns {
     -30.45 2 dummy
-    -20.3 2 -18.435
-    -10.15 2 -9.885
-    0 1 -0.49
-    8.3 2 9.885
-    18.45 2 18.435
+    -20.3 2 q1
+    -10.15 2 q3
+    0 1 q5
+    8.3 2 q4
+    18.45 2 q2
     28.6 2 dummy
 }
-foreach {x emitters base} $npns {
+foreach {x emitters name} $npns {
     put npn13G2_nx$emitters $x 0
     set edge [expr {$emitters == 2 ? 2.775 : 0.925}]
 
-    # drop the emitter to the gnd rail
-    stack via2 [expr {$x - 0.725}] -0.4 [expr {$x + $edge - 0.2}] 0.4
-
-    if {$base eq "dummy"} {
-        # tie the dummy's collector, base and emitter together on Metal2
+    if {$name eq "dummy"} {
+        # tie the dummy's collector, base and emitter together and drop them to the gnd rail
+        stack via2 [expr {$x - 0.725}] -0.4 [expr {$x + $edge - 0.2}] 0.4
         rect m2 [expr {$x - 0.925}] -1.26 [expr {$x + $edge}] 1.46
         rect via1 [expr {$x - 0.7}] 1.14 [expr {$x + $edge - 0.225}] 1.34
         rect via1 [expr {$x - 0.7}] -1.24 [expr {$x + $edge - 0.225}] -1.04
     } else {
-        # run the collector up to the vb_out rail and the base down to its ballast
+        # run the collector up to the vb_out rail
         rect m1 [expr {$x - 0.925}] 1.01 [expr {$x + $edge}] 5.4
         stack {via1 via2} [expr {$x - 0.725}] 4.5 [expr {$x + $edge - 0.2}] 5.2
-        rect m1 [expr {$base - 0.23}] -8.905 [expr {$base + 0.23}] -1.02
     }
 }
 
 # draw the gnd and vb_out rails and the substrate taps
+# The gnd rail on Metal3 crosses the references' emitters, which keep no via2 under it.
 rect m3 -44 -0.6 33.8 0.6
 tap gnd -0.4 0.4 via3
 rect m3 -21.5 4.3 38 5.5
@@ -261,46 +260,79 @@ foreach {x drain tap} {-11.3 0.255 -14.3 -2.2 0.255 -4.15 11.3 -0.255 14.3} {
 }
 rect m4 -35 -6.0 11.8 -5.25
 
-# place the 20 um ballasts under the bases, two in series for q5
-puts "bias_mirror: ballasts"
-foreach x {-18.435 -9.885 9.885 18.435} {
-    hint [put $short $x -19]
-    rect m1 [expr {$x - 0.23}] -31.125 [expr {$x + 0.23}] -29.095
-}
-hint [put $pair 0 -19]
-rect m1 -0.72 -29.385 0.72 -29.095
-
-# place the 287 um ballasts of q1, q3, q5 (two), q4 and q2, and join their bars
-# The left three run from bottom left to top right and the right three from bottom right to
-# top left, so the base ends lie in mirror image under the bases.
-set top -30.98
-set bottom -72.22
-foreach {x mirrored} {-21.375 0 -12.825 0 -4.275 0 4.275 1 12.825 1 21.375 1} {
-    hint [put $meander $x -51.6]
-    for {set i 0} {$i < 6} {incr i} {
-        set xa [expr {$x + ($i - 3) * 0.98}]
-        set y [expr {($i + $mirrored) % 2 == 0 ? $top : $bottom}]
-        rect m1 [expr {$xa - 0.23}] [expr {$y - 0.145}] [expr {$xa + 1.21}] [expr {$y + 0.145}]
-    }
+# place the resistor units in two rows under the references, emitter ballasts above base feeds
+# Both rows hold six units at one pitch in the order q1, q3, q5, q5, q4, q2, so q5's two units
+# in series sit at the centre of each row.
+puts "bias_mirror: ballasts and base feeds"
+set columns {-20.3 -12.18 -4.06 4.06 12.18 20.3}
+set ballast_y -11
+set feed_y -18
+foreach x $columns {
+    hint [put $ballast $x $ballast_y]
+    hint [put $feed $x $feed_y]
 }
 
-# join q5's two long ballasts at the top, then run up to its short pair
-rect m1 -1.565 -31.125 1.565 -30.835
-rect m2 7.015 -72.45 8.8 -72.0
-rect m2 8.3 -72.45 8.8 -8.54
-rect m2 0.29 -8.98 8.8 -8.54
-head 7.215 $bottom
-head 0.49 -8.76
+# run each emitter down on Metal2 to the top of its ballast
+# Each feed leaves its emitter plate clear of the base line's via stack and the pull-down gates.
+set feeds {
+    -21.2 -19.3 -20.3
+    -9.4 -7.4 -12.18
+    -0.05 0.9 -4.06
+    7.4 9.4 12.18
+    19.3 21.2 20.3
+}
+foreach {left right x} $feeds {
+    rect m2 $left [expr {$ballast_y + 3.3}] $right -0.5
+    rect m2 [expr {min($left, $x - 1.98)}] [expr {$ballast_y + 1.6}] \
+        [expr {max($right, $x + 1.98)}] [expr {$ballast_y + 3.3}]
+    wide $x [expr {$ballast_y + 1.84}]
+}
+
+# join q5's two ballasts in series round the right of its feed
+wide -4.06 [expr {$ballast_y - 1.84}]
+rect m2 -6.04 [expr {$ballast_y - 2.1}] 1.7 [expr {$ballast_y - 1.6}]
+rect m2 1.2 [expr {$ballast_y - 2.1}] 1.7 [expr {$ballast_y + 2.1}]
+rect m2 1.2 [expr {$ballast_y + 1.6}] 6.04 [expr {$ballast_y + 2.1}]
+wide 4.06 [expr {$ballast_y + 1.84}]
+
+# tie the other ballast ends to a substrate tap rail on gnd
+foreach x {-20.3 -12.18 4.06 12.18 20.3} {
+    rect m1 [expr {$x - 1.98}] -14.1 [expr {$x + 1.98}] [expr {$ballast_y - 1.76}]
+}
+rect psd -24 -15.0 24 -14.46
+rect psc -23.93 -14.93 23.93 -14.53
+rect m1 -44 -16.0 24 -14.06
+rect m2 -44 -16.0 24 -15.1
+rect via1 -23.8 -15.75 23.8 -15.35
+tap gnd -15.8 -15.3 {via1 via2 via3}
+
+# run each base down to the top of its feed, on Metal3 over the ballast row
+foreach {base x} {-18.435 -20.3 -9.885 -12.18 -0.49 -4.06 9.885 12.18 18.435 20.3} {
+    rect m1 [expr {$base - 0.23}] -7.1 [expr {$base + 0.23}] -1.02
+    stack {via1 via2} [expr {$base - 0.1}] -7.0 [expr {$base + 0.1}] -6.6
+    rect m3 [expr {min($base, $x) - 0.2}] -7.1 [expr {max($base, $x) + 0.2}] -6.5
+    rect m3 [expr {$x - 0.2}] [expr {$feed_y + 0.93}] [expr {$x + 0.2}] -6.5
+    head $x [expr {$feed_y + 1.13}]
+    rect m2 [expr {$x - 0.2}] [expr {$feed_y + 0.93}] [expr {$x + 0.2}] [expr {$feed_y + 1.33}]
+    cut via2 $x [expr {$feed_y + 1.13}]
+}
+
+# join q5's two feeds in series
+head -4.06 [expr {$feed_y - 1.13}]
+rect m2 -4.26 [expr {$feed_y - 1.33}] 0.2 [expr {$feed_y - 0.93}]
+rect m2 -0.2 [expr {$feed_y - 1.33}] 0.2 [expr {$feed_y + 1.33}]
+rect m2 -0.2 [expr {$feed_y + 0.93}] 4.26 [expr {$feed_y + 1.33}]
+head 4.06 [expr {$feed_y + 1.13}]
 
 # place the range switches of q3, q5 and q4, turned so the drain runs straight up
 puts "bias_mirror: range switches"
-set y -76
-foreach {end side} {-15.765 1 -7.215 1 15.765 -1} {
+set y -23
+foreach {end side} {-12.18 1 4.06 1 12.18 -1} {
     set x [expr {$end + $side * 0.255}]
     put $switch $x $y 180
-    rect m2 [expr {$end - 0.1}] [expr {$y + 0.9}] [expr {$end + 0.1}] -72.2
-    rect m2 [expr {$end - 0.2}] -72.45 [expr {$end + 0.2}] -72.0
-    head $end $bottom
+    rect m2 [expr {$end - 0.1}] [expr {$y + 0.9}] [expr {$end + 0.1}] [expr {$feed_y - 1.13}]
+    rect m2 [expr {$end - 0.2}] [expr {$feed_y - 1.33}] [expr {$end + 0.2}] [expr {$feed_y - 0.93}]
+    head $end [expr {$feed_y - 1.13}]
     rect m2 [expr {$x - 0.1}] [expr {$y - 1.75}] [expr {$x + 0.1}] [expr {$y - 0.98}]
     cut via2 [expr {$x + $side * 0.255}] [expr {$y + 0.1}]
     cut via2 $x [expr {$y - 1.125}]
@@ -308,14 +340,14 @@ foreach {end side} {-15.765 1 -7.215 1 15.765 -1} {
     cut via3 $x [expr {$y - 1.125}]
 }
 
-# feed the ballasts of q1 and q2 straight from vb_out
-foreach x {-24.315 24.315} {
-    rect m2 [expr {$x - 0.15}] [expr {$y - 0.2}] [expr {$x + 0.15}] -72.2
-    rect m2 [expr {$x - 0.2}] -72.45 [expr {$x + 0.2}] -72.0
-    head $x $bottom
+# feed q1 and q2 straight from vb_out
+foreach x {-20.3 20.3} {
+    rect m2 [expr {$x - 0.15}] [expr {$y - 0.2}] [expr {$x + 0.15}] [expr {$feed_y - 1.13}]
+    rect m2 [expr {$x - 0.2}] [expr {$feed_y - 1.33}] [expr {$x + 0.2}] [expr {$feed_y - 0.93}]
+    head $x [expr {$feed_y - 1.13}]
     cut via2 $x [expr {$y + 0.1}]
 }
-rect m3 -24.8 [expr {$y - 0.5}] 38 [expr {$y + 0.7}]
+rect m3 -20.8 [expr {$y - 0.5}] 38 [expr {$y + 0.7}]
 tap vb_out [expr {$y - 0.3}] [expr {$y + 0.5}] via3
 rect m4 -35 [expr {$y - 1.5}] 16 [expr {$y - 0.75}]
 
@@ -329,7 +361,7 @@ tap vdig [expr {$y - 2.83}] [expr {$y - 2.63}] {via1 via2 via3}
 # place the driver leg's diode-connected npn13G2 Nx=1
 puts "bias_mirror: driver leg and bypass"
 set x -34
-set y -95
+set y -42
 put npn13G2_nx1 $x $y
 
 # join collector and base round the left side
@@ -349,40 +381,40 @@ rect m1 -44 [expr {$y - 9.6}] [expr {$x + 4}] [expr {$y - 9.06}]
 tap gnd [expr {$y - 9.43}] [expr {$y - 9.23}] {via1 via2 via3}
 
 # place the bypass cmims, top plates fed through TopMetal1
-put $cbdrv -8 -103
-put $cbout 28 -97
+put $cbdrv -8 -50
+put $cbout 28 -44
 
 # feed vb_drv through a TopVia1 stack left of its cmim
-rect m4 -41 -89.6 -30.6 -86.6
-stack via4 -33.4 -89.4 -30.8 -86.8
-rect {m5 m6} -33.6 -89.6 -30.6 -86.6
-rect via5 -33.2 -89.2 -31.0 -87.0
-rect m6 -33.6 -89.6 -25 -86.8
+rect m4 -41 -36.6 -30.6 -33.6
+stack via4 -33.4 -36.4 -30.8 -33.8
+rect {m5 m6} -33.6 -36.6 -30.6 -33.6
+rect via5 -33.2 -36.2 -31.0 -34.0
+rect m6 -33.6 -36.6 -25 -33.8
 
 # feed vb_out through a TopVia1 stack above its cmim
-rect m4 29.9 -84.6 38 -81.4
-stack via4 30.1 -84.4 32.9 -81.6
-rect {m5 m6} 29.9 -84.6 33.1 -81.4
-rect via5 30.3 -84.2 32.7 -81.8
-rect m6 29.9 -88 33.1 -81.4
+rect m4 29.9 -31.6 38 -28.4
+stack via4 30.1 -31.4 32.9 -28.6
+rect {m5 m6} 29.9 -31.6 33.1 -28.4
+rect via5 30.3 -31.2 32.7 -28.8
+rect m6 29.9 -35 33.1 -28.4
 
 # join the bottom plates on Metal5 and take them to the gnd strap
-rect m5 12 -107.6 18 -100
-rect m5 -44 -123.6 -28 -118
-stack via4 -43.8 -123.4 -42.2 -118.2
+rect m5 12 -54.6 18 -47
+rect m5 -44 -70.6 -28 -65
+stack via4 -43.8 -70.4 -42.2 -65.2
 
 # draw the straps
-strap gnd -124 54.5
-strap vb_drv -96 38.7
+strap gnd -71 54.5
+strap vb_drv -43 38.7
 strap vgp 15.7 50.1
-strap range_sel -77.5 -5.25
-strap vb_out -84.6 36.1
-strap vdig -79.1 55
+strap range_sel -24.5 -5.25
+strap vb_out -31.6 36.1
+strap vdig -26.1 55
 
 # label the ports on metal
 rect m3 -20 51.9 -19 52.8
 label idac c m3
-rect m4 -35 -40 -33 -39
+rect m4 -35 -15 -33 -14
 label range_sel c m4
 rect m4 36 20 38 21
 label vb_out c m4

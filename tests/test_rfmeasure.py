@@ -92,14 +92,16 @@ ZLOAD = 30 + 20j
 VT27 = 1.380649e-23 * 300.15 / 1.602176634e-19
 
 
-def write_sweep(path, levels, gain_db=20.0, step=2.4e-9, drift_db_ns=0.0):
+def write_sweep(path, levels, gain_db=20.0, step=2.4e-9, drift_db_ns=0.0, settle_db=0.0, tau_ns=1.0):
     """A synthetic power28.txt: each drive compresses by 0.5 dB per dB over -20 dBm, and the
-    output power moves by drift_db_ns within each step."""
+    output power moves by drift_db_ns within each step and settles from settle_db above its
+    final value with a time constant of tau_ns."""
     t = np.arange(0, len(levels) * step, 1 / (F0 * 64))
     index = np.minimum((t // step).astype(int), len(levels) - 1)
     pin = np.array(levels)[index]
     source = 2 * np.sqrt(2 * 50 * 1e-3 * 10 ** (pin / 10))
     pout = pin + gain_db - 0.5 * np.maximum(pin + 20, 0) + drift_db_ns * 1e9 * (t - index * step - step)
+    pout = pout + settle_db * np.exp(-1e9 * (t - index * step) / tau_ns)
     out = np.sqrt(2 * 50 * 1e-3 * 10 ** (pout / 10))
     carrier = 2 * np.pi * F0 * t
     zload = ZLOAD
@@ -132,7 +134,7 @@ def test_post_script_on_synthetic_sweep(tmp_path):
     assert figures["psat_drift_db_ns"] == pytest.approx(0.0, abs=0.01)
     pout_w = 1e-3 * 10 ** ((-10 + 20 - 5) / 10)
     pin_w = 1e-3 * 10 ** (-10 / 10)
-    assert figures["pae_max_pct"] == pytest.approx(100 * (pout_w - pin_w) / (1.5 * (0.017 - 100e-6)), rel=1e-3)
+    assert figures["pae_max_pct"] == pytest.approx(100 * (pout_w - pin_w) / (1.5 * 0.02), rel=1e-3)
     assert figures["pae_all_max_pct"] == pytest.approx(
         100 * (pout_w - pin_w) / (1.5 * 0.02 + 2.5 * 1.6e-3 + 1.2 * 2.1e-3), rel=1e-3)
     assert figures["vcb_max_v"] == pytest.approx(2.0, abs=1e-6)
@@ -149,21 +151,37 @@ def test_post_script_on_synthetic_sweep(tmp_path):
 
 
 def test_post_script_withholds_power_figures_while_the_output_moves(tmp_path):
-    print("power28_post: an output falling 0.2 dB/ns reads -0.2 dB/ns and gives no psat or PAE; rising 0.1, the same")
+    print("power28_post: an output falling 0.2 dB/ns, rising 0.1 dB/ns or falling 0.008 dB/ns gives no psat or PAE")
     levels = [-30, -26, -22, -20, -18, -16, -14, -12, -10, -8]
-    for drift in (-0.2, 0.1):
+    for drift in (-0.2, 0.1, -0.008):
         write_sweep(tmp_path / "power28.txt", levels, drift_db_ns=drift)
         result = run_post(tmp_path)
         assert result.returncode == 0, result.stderr
         figures = {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
-        assert figures["psat_drift_db_ns"] == pytest.approx(drift, abs=0.02)
+        assert figures["psat_drift_db_ns"] == pytest.approx(drift, rel=0.05, abs=1e-4)
         assert "psat_dbm" not in figures and "pae_max_pct" not in figures
         assert "still moves" in result.stderr
-        # the reading spans 20 periods, so a moving output shifts it by a small part of the drift
-        assert figures["gain_ss_db"] == pytest.approx(20.0, abs=0.15)
-    write_sweep(tmp_path / "power28.txt", levels, drift_db_ns=-0.03)
+        # every step moves alike here, so the small-signal gain is withheld too
+        assert "gain_ss_db" not in figures and "p1db_dbm" not in figures
+    write_sweep(tmp_path / "power28.txt", levels, drift_db_ns=-0.003)
     figures = dict(line.split(" = ") for line in run_post(tmp_path).stdout.splitlines())
     assert float(figures["psat_dbm"]) == pytest.approx(-8 + 20 - 6, abs=0.05)
+
+
+def test_post_script_reads_the_settling_time_constant(tmp_path):
+    print("power28_post: a step settling from 0.5 dB high with tau 0.5 ns reads tau 0.5 ns; with tau 1 ns it is withheld")
+    levels = [-30, -26, -22, -20, -18, -16, -14, -12, -10, -8]
+    write_sweep(tmp_path / "power28.txt", levels, step=8e-9, settle_db=0.5, tau_ns=0.5)
+    result = run_post(tmp_path)
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
+    assert figures["psat_drift_db_ns"] == pytest.approx(-0.5 / 0.5 * np.exp(-7.25 / 0.5) * 2, rel=0.5, abs=1e-5)
+    assert "psat_dbm" in figures
+    write_sweep(tmp_path / "power28.txt", levels, step=4e-9, settle_db=0.5, tau_ns=1.0)
+    result = run_post(tmp_path)
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
+    assert figures["psat_tau_ns"] == pytest.approx(1.0, rel=0.05)
+    assert figures["psat_drift_db_ns"] < -0.005
+    assert "psat_dbm" not in figures and "pae_max_pct" not in figures
 
 
 def test_turn_on_voltage_takes_the_rising_edge():

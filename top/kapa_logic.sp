@@ -1,6 +1,6 @@
 * kapa calibration logic
 
-.subckt kapa_logic vdig gnd clk rst_n range_hi dec valid b0 b1 b2 b3 b4 b5 range_sel clk_cmp cal_done cal_err
+.subckt kapa_logic vdig gnd clk rst_n range_hi dec valid b0 b1 b2 b3 b4 b5 range_sel clk_cmp cal_done cal_err rep_off
 
 * input buffers
 xbuf_clk clk_int clk vdig gnd sg13g2_buf_2
@@ -11,9 +11,11 @@ xbuf_valid valid_int valid vdig gnd sg13g2_buf_1
 
 * into the logic
 * A single threshold keeps the bridges from passing an unknown state, which Icarus would
-* count as a second clock edge.
+* count as a second clock edge. It sits at 45 % of vdig, not half: an input held high while
+* vdig ramps crosses it slowly, and at half it did so at the start of the vcc ramp, where
+* Icarus was advanced over a step that ngspice then retracted (doc/notes/cosim-time-reversal.md).
 a_in [clk_int rst_int dec_int valid_int range_int] [d_clk d_rst d_dec d_valid d_range] logic_in
-.model logic_in adc_bridge in_low={vdig/2} in_high={vdig/2} rise_delay=10p fall_delay=10p
+.model logic_in adc_bridge in_low={0.45*vdig} in_high={0.45*vdig} rise_delay=10p fall_delay=10p
 
 * search logic in Icarus
 a_sar [d_clk d_rst d_dec d_valid d_range]
@@ -44,6 +46,9 @@ xbuf_cmp clk_cmp gated vdig gnd sg13g2_buf_2
 xbuf_done cal_done done_int vdig gnd sg13g2_buf_1
 xbuf_err cal_err err_int vdig gnd sg13g2_buf_1
 
+* replica off once calibration is done, on again from reset for a new search
+xbuf_rep_off rep_off done_int vdig gnd sg13g2_buf_1
+
 * estimated wire load
 cw_b5 b5 gnd 3f
 cw_b4 b4 gnd 3f
@@ -53,4 +58,5 @@ cw_b1 b1 gnd 3f
 cw_b0 b0 gnd 3f
 cw_range range_sel gnd 3f
 cw_clk clk_cmp gnd 5f
+cw_rep_off rep_off gnd 5f
 .ends kapa_logic

@@ -35,7 +35,7 @@ cwout out gnd 4f
 
 .ends class_e_net
 
-.subckt pa_chain rf_in rf_out vcc vcas vb_drv vb_out rep gnd
+.subckt pa_chain rf_in rf_out vcc vcas vb_drv vb_out vb_rep rep gnd
 
 * input DC block and match
 xcin rf_in n1 cap_cmim w=20u l=20u
@@ -63,7 +63,7 @@ xcis ndrv nin cap_cmim w=12u l=12u
 xlsh nin gnd coil l=60p
 
 * output stage and network
-xout nin coll vcas vb_out rep gnd pa_out
+xout nin coll vcas vb_out vb_rep rep gnd pa_out
 xnet coll rf_out vcc gnd class_e_net
 
 * local vcc bypass

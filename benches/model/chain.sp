@@ -6,7 +6,7 @@ kapa model: the whole chain at the drive levels that the model is judged on
 .include $ROOT/top/kapa_core.sp
 .include $ROOT/benches/model/supplies.sp
 
-.param code=32 rsel=1
+.param code=32 rsel=1 roff=0
 .option pivrel=1e-5
 
 * drive: 28 GHz carrier through 50 ohm, stepped with 20 ps edges
@@ -16,7 +16,7 @@ bsource source 0 v = v(carrier)*v(envelope)
 rsource source rf_in 50
 
 * macro core into 50 ohm
-xcore rf_in rf_out vcc vbias vdig iref clk_cmp b0 b1 b2 b3 b4 b5 range_sel dec valid 0 kapa_core
+xcore rf_in rf_out vcc vbias vdig iref clk_cmp b0 b1 b2 b3 b4 b5 range_sel rep_off dec valid 0 kapa_core
 rload rf_out 0 50
 
 .control
@@ -37,6 +37,9 @@ foreach weight 32 16 8 4 2 1
   end
 end
 alterparam code = $codev
+
+* switch the replica off, as the logic does once calibration is done
+alterparam roff = 1
 reset
 echo "code = $codev"
 

@@ -6,17 +6,18 @@ kapa model: S-parameters and the replica current against the code, both ranges
 .include $ROOT/top/kapa_core.sp
 .include $ROOT/benches/model/supplies.sp
 
-.param code=32 rsel=1
+.param code=32 rsel=1 roff=0
 
 * macro core between 50 ohm ports
 vp1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
 vp2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
-xcore rf_in rf_out vcc vbias vdig iref clk_cmp b0 b1 b2 b3 b4 b5 range_sel dec valid 0 kapa_core
+xcore rf_in rf_out vcc vbias vdig iref clk_cmp b0 b1 b2 b3 b4 b5 range_sel rep_off dec valid 0 kapa_core
 
 .control
 set num_threads=1
 foreach range 1 0
   alterparam rsel = $range
+  alterparam roff = 0
 
   * replica current and the comparator's input difference at every fourth code
   * The replica current is drawn from vcc through the upper resistors of the sense pair.
@@ -42,6 +43,9 @@ foreach range 1 0
     end
   end
   alterparam code = $trimmed
+
+  * switch the replica off, as the logic does once calibration is done
+  alterparam roff = 1
   reset
   echo "trimmed $range $trimmed"
 

@@ -8,7 +8,7 @@ kapa model: driver and output stage driven apart on one bias core
 * The driver's output impedance is high, so the stages meet at ndrv as a Norton pair: each side
 * sees a source EMF e = v + rnorton*i behind rnorton (1 kohm, also written out in the control
 * section), where i flows into the interstage.
-.param code=32 rsel=1 rnorton=1k
+.param code=32 rsel=1 roff=0 rnorton=1k
 .param zl_r=1.5 zl_c=600f zl_l=1f drive2=10 ac1=0 ac2=0
 .option pivrel=1e-5
 
@@ -16,12 +16,14 @@ kapa model: driver and output stage driven apart on one bias core
 xdac vdig b0 b1 b2 b3 b4 b5 idac 0 bias_dac
 xmirror idac range_sel vb_out vb_drv vdig 0 bias_mirror
 xcascode vbias vcas 0 cas_bias
+xrepsw vb_out vb_rep rep_off vdig 0 rep_switch
 xcomp vcc vdig clk_cmp rep iref range_sel dec valid 0 cal_comp
 cw_idac idac 0 15f
 cw_vbout vb_out 0 20f
 cw_vbdrv vb_drv 0 10f
 cw_vcas vcas 0 20f
 cw_rep rep 0 15f
+cw_vbrep vb_rep 0 10f
 
 * drive: 28 GHz carrier stepped with 20 ps edges
 vcarrier carrier 0 sin(0 1 28e9)
@@ -62,7 +64,7 @@ xlsh2 nin2 0 coil l=60p
 cwdrv2 ndrv2 0 5f
 cwnin2 nin2 0 5f
 vin2 nin2 nin2a 0
-xout nin2a coll2 vcas vb_out rep 0 pa_out
+xout nin2a coll2 vcas vb_out vb_rep rep 0 pa_out
 xnet coll2 out2 vcc 0 class_e_net
 xcbyp vcc 0 cap_cmim w=75u l=75u
 rload out2 0 50
@@ -86,6 +88,9 @@ foreach weight 32 16 8 4 2 1
   end
 end
 alterparam code = $codev
+
+* switch the replica off, as the logic does once calibration is done
+alterparam roff = 1
 echo "code = $codev"
 
 * output stage's input impedance at 28 GHz, then the driver's small-signal Norton EMF

@@ -11,7 +11,7 @@ vdig_src vdig_pin 0 {vdig}
 rdig_src vdig_pin vdig 0.1
 cdig_dec vdig 0 1n
 
-* code and range through kit buffers, reference sink, comparator clock held low
+* code, range and replica switch through kit buffers, reference sink, comparator clock held low
 vc0 c0 0 {vdig*(floor(code/1)-2*floor(code/2))}
 vc1 c1 0 {vdig*(floor(code/2)-2*floor(code/4))}
 vc2 c2 0 {vdig*(floor(code/4)-2*floor(code/8))}
@@ -26,6 +26,8 @@ xb3 b3 c3 vdig 0 sg13g2_buf_1
 xb4 b4 c4 vdig 0 sg13g2_buf_1
 xb5 b5 c5 vdig 0 sg13g2_buf_1
 xbrs range_sel rs vdig 0 sg13g2_buf_1
+vro ro 0 {vdig*roff}
+xbro rep_off ro vdig 0 sg13g2_buf_1
 iref_src iref 0 dc 100u
 vclk clk_src 0 0
 rclk clk_src clk_cmp 50

@@ -1,14 +1,16 @@
 # kapa
 
 kapa is a 28 GHz power-amplifier macro for the transmit channels of a phased-array chip on IHP
-SG13G2. A common-emitter driver feeds a harmonically tuned class-E cascode output stage on
-npn13G2. Its collector network is sized from the class-E equations: a series line TL0 for
-collector tuning, an underdamped second-order low-pass (TL1, a shunt MIM capacitor and TL2) that
-peaks the gain near 28 GHz, and a quarter-wave line from the TL0/low-pass node to the vcc bypass
-that shorts the second and fourth harmonics behind TL0. The output-stage bias calibrates itself
-at start-up: a successive-approximation search sets a 6-bit current DAC until a 1/4 replica of
-the output stage draws as much current as the reference current, weighed by a StrongARM
-comparator, behind a preamplifier, on a matched resistor pair.
+SG13G2. A common-emitter driver feeds a harmonically tuned cascode output stage on npn13G2,
+whose collector network is sized from the class-E equations: a series line TL0 for collector
+tuning, an underdamped second-order low-pass (TL1, a shunt MIM capacitor and TL2) that peaks the
+gain near 28 GHz, and a quarter-wave line from the TL0/low-pass node to the vcc bypass that
+shorts the second and fourth harmonics behind TL0. Each of the 32 output units carries a 220 Ω
+emitter ballast bypassed at 28 GHz and a 1k base feed, so its average current rises with the
+drive. The output-stage bias calibrates itself at start-up: a successive-approximation search
+sets a 6-bit current DAC until a 1/4 replica of the output stage draws as much current as the
+reference current, weighed by a StrongARM comparator, behind a preamplifier, on a matched
+resistor pair. The replica is switched off once the search is done.
 
 The stage runs as a harmonically tuned, saturated class-AB stage rather than in class-E. The
 CB collectors and the drawn stage's wiring hold about 168 fF, five times the shunt capacitance
@@ -25,8 +27,9 @@ the load.
    coil                                                       |          cas_bias: divider,
      |                                                        |          Vbe multiplier, follower
 rf_in -C- L -[pa_driver]- C, L -[pa_out: 32 CE under CB]--TL0--+--TL1--C--TL2--Cout-- rf_out
-                 ^ vb_drv          ^ vb_out   ^ vcas     |  rep (8 replica units)
+                 ^ vb_drv          ^ vb_out   ^ vcas     |  rep (8 replica units on vb_rep)
            [bias_mirror: driver leg | output leg x range]  v
+                                   +--[rep_switch, open after cal_done]--> vb_rep
                  ^ idac                  [cal_comp: sense pair, preamplifier, StrongARM, latch] <- iref
            [bias_dac: 6-bit PMOS, steered]                 | dec, valid
                  ^ code[5:0] (kit buffers)                 v
@@ -136,7 +139,7 @@ times the run time in the RF transients; their own configurations simulate every
 
 | port | direction | supply | function |
 |---|---|---|---|
-| rf_in | input | | 28 GHz input, 50 Ω |
+| rf_in | input | | 28 GHz input, 50 Ω; keep it quiet from the release of rst_n until cal_done |
 | rf_out | output | | 28 GHz output into 50 Ω |
 | vcc | supply | 1.5 V ±5 % | driver, output stage, replica and sense pair |
 | vbias | supply | 2.5 V ±5 % | cascode base bias |

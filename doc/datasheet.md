@@ -36,7 +36,7 @@ the search logic.
 
 | port | direction | supply | function |
 |---|---|---|---|
-| rf_in | input | | 28 GHz input, 50 Ω |
+| rf_in | input | | 28 GHz input, 50 Ω; keep it quiet from the release of rst_n until cal_done |
 | rf_out | output | | 28 GHz output into 50 Ω |
 | vcc | supply | 1.5 V ±5 % | driver, output stage, replica and sense pair |
 | vbias | supply | 2.5 V ±5 % | cascode base bias |
