@@ -2,10 +2,11 @@ kapa calibration loop: SAR in Icarus with the transistor-level core
 
 .include top/kapa.sp
 
-* trapezoidal integration
-* With gear, mismatch sample 6 at tt stopped at 1.06 us with a time step too small on a replica
-* CB device, while vcc ramped under a risen vbias (doc/notes/cal-ramp-timestep.md).
-.option method=trap
+* Gear integration
+* The trapezoidal rule, taken for mismatch sample 6 on the base-ballasted stage
+* (doc/notes/cal-ramp-timestep.md), stopped sample 24 of the emitter-ballasted stage at 5.46 us
+* on a mirror reference as the DAC stepped. Gear passes both (doc/notes/cal-sample24-timestep.md).
+.option method=gear
 
 * supplies, vbias first and vcc last
 vbias_src vbias_pin 0 pwl(0 0 1u {vbias})

@@ -409,3 +409,22 @@ repair.
      - Stated. The margin is four codes at slow_cold, from the operating point and the cal
        bench.
      - sparams, cal and top print the codes at every corner.
+   * - 9
+     - In the CI run of commit d8161e6, mismatch sample 24 of the cal bench stopped at 5.46 µs,
+       while the search stepped the DAC, with a time step too small on a reference npn13G2 of
+       the drawn mirror. cal_hi_mc and cal_lo_mc had no value from it, and every other row of
+       the macro was met.
+     - serious
+     - Fixed. The cal bench integrates by Gear's method again, which passes sample 24 and the
+       sample 6 that the trapezoidal rule had been taken for
+       (doc/notes/cal-sample24-timestep.md).
+     - cal_hi_mc and cal_lo_mc (30 samples) and cal at every corner.
+   * - 10
+     - The whole CI run took 89 minutes and 526 CPU-minutes on 8 cores, against CI's limit of
+       120 minutes, and could not finish on 2 cores.
+     - serious
+     - Improved, not met. The CI run of commit d8161e6 took 59 minutes and about 350
+       CPU-minutes, although power28's settled steps take 69 ns against 46 ns: the model bench
+       runs in about 5 minutes against 17 and the top bench's drive starts from cal_done. The
+       aims of 30 minutes, and of 200 CPU-minutes, are not met (doc/notes/ci-run-time.md).
+     - The README's run time.

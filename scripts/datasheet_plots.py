@@ -64,13 +64,14 @@ def power(run):
     left.plot(pin, [row["pout"] for row in rows], "o-", label="output power (dBm)")
     left.plot(pin, [row["pout"] - row["pin"] for row in rows], "s-", label="gain (dB)")
     left.set_xlabel("available input power (dBm)")
+    left.set_ylabel("output power (dBm), gain (dB)")
     left.grid(True, alpha=0.4)
     right = left.twinx()
     right.plot(pin, [row["pae"] for row in rows], "^-", color="C2", label="PAE (%)")
     right.set_ylabel("PAE (%)")
     lines = left.get_lines() + right.get_lines()
     left.legend(lines, [line.get_label() for line in lines], loc="upper left", fontsize=8)
-    save(figure, "plot_power.png", "28 GHz, high range, tt: power28 bench on the extracted core, 6 ns drive steps")
+    save(figure, "plot_power.png", "28 GHz, high range, tt: power28 bench on the extracted core, every step settled within 0.005 dB/ns")
     return t, v, rows
 
 

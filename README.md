@@ -38,66 +38,75 @@ rf_in -C- L -[pa_driver]- C, L -[pa_out: 32 CE under CB]--TL0--+--TL1--C--TL2--C
 
 ## Results
 
-The figures below come from the CI run of commit abff5fd (`.ci/run` in a clean clone on 8
-cores). The four drawn blocks (pa_driver, pa_out, bias_mirror, bias_dac) ended in SIGNOFF PASS.
-The macro's configuration (signoff/kapa.toml) ended
-in SIGNOFF OPEN: every row is met except the three marked open below, which stand in
-signoff/pending, and its three planted faults were caught. The whole run took 89 minutes. Every block of the
-macro's benches is simulated from its extracted layout except cas_bias and cal_comp, which are
-not drawn. The corners are tt (1.5/2.5/1.2 V at 27 °C), slow_hot (ss, wcs, −5 %, 85 °C),
-slow_cold (ss, wcs, −5 %, −20 °C) and fast_cold (ff, bcs, +5 %, −20 °C). The aim of 30 minutes
-for the whole run is not met (doc/notes/ci-run-time.md). doc/datasheet.md gives every figure
-with its corner and source, and the plots.
+The figures below come from the CI run of commit d8161e6 (`.ci/run` in a clean clone on 8 cores,
+59 minutes and about 350 CPU-minutes, with other simulations sharing the machine for part of
+it). The four drawn blocks (pa_driver, pa_out, bias_mirror, bias_dac) ended in SIGNOFF PASS.
+In the macro's configuration (signoff/kapa.toml) every row was met and its three planted faults
+were caught, except cal_hi_mc and cal_lo_mc: mismatch sample 24 of the cal bench stopped at
+5.46 µs with a time step too small on a mirror reference, so the configuration ended in
+SIGNOFF FAIL. The cal bench now integrates by Gear's method, and its rows were rerun at the four
+corners and over the 30 samples (doc/notes/cal-sample24-timestep.md); the cal figures below
+come from that rerun. Every block of the macro's benches is simulated from its extracted layout
+except cas_bias, cal_comp and rep_switch, which are not drawn. The corners are tt (1.5/2.5/1.2 V
+at 27 °C), slow_hot (ss, wcs, −5 %, 85 °C), slow_cold (ss, wcs, −5 %, −20 °C) and fast_cold
+(ff, bcs, +5 %, −20 °C). Every large-signal figure is read in steady state, where the output
+moves by less than 0.005 dB/ns. doc/datasheet.md gives every figure with its corner and source.
 
 | row | bench.figure | limit | tt | worst (corner) | state |
 |---|---|---|---|---|---|
-| main_tt | top.pout_dbm | ≥ 8 dBm | 9.76 | | met |
-| main | top.pout_dbm | ≥ 8 dBm | 9.76 | 8.02 (slow_hot), read after 20 ns of drive and still falling by 0.018 dB/ns | met, see below |
-| main_cal_tt | top.iq_err_pct | ±6 % | +0.20 | | met |
-| main_cal | top.iq_err_pct | ±6 % | +0.20 | +0.91 (slow_hot) | met |
-| psat_hi | power28.psat_dbm | ≥ 8 dBm | withheld (10.65 unsettled) | withheld (8.74 unsettled, slow_hot); 12.53 at fast_cold | open |
-| pae_hi | power28.pae_max_pct, vcc less replica and reference | ≥ 20 % | withheld (30.2 unsettled) | withheld at slow_hot and slow_cold; 35.4 at fast_cold | open |
-| gain_hi | sparams.gain_min_hi_db | ≥ 8 dB | 24.9 | 21.1 (slow_hot) | met |
-| gain_lo | sparams.gain28_lo_rel_db | ±6 dB | −5.51 | −5.63 (slow_hot) | met |
-| iq_ratio_lo | cal.iq_ratio_lo_pct | ≤ 50 % | 45.2 to 45.5 over the corners | 45.52 (slow_cold) | met |
-| cal_hi, cal_lo | cal.iq_err_*_pct | ±6 % | +0.20, −0.13 | +0.91 (slow_hot), +0.65 (slow_cold) | met |
-| cal_hi_mc | cal.iq_err_hi_pct, 30 samples | ±6 % | −1.55 to +3.47 | | met |
-| cal_lo_mc | cal.iq_err_lo_pct, 30 samples | ±6 % | −2.22 to +4.55 | | met |
-| pdc_hi | cal.pdc_hi_mw | ≤ 40 mW | 35.47 | | met |
-| comp_offset | comp.offset_pct, 30 samples | ±3 % | −0.60 to +0.53 | | met |
-| k_hi, k_lo | sparams.k_min_* | > 1 | 4.17, 6.27 | 2.67, 3.79 (fast_cold) | met |
-| model_err | model.pout_err_db | ≤ 0.5 dB | 0.031 (at −29.6 dBm of drive) | | met |
-| vcb_peak | power28.vcb_max_v at P1dB, vcc 1.575 V | < 3.8 V | 1.46 | 1.82 (fast_cold) | met |
-| ampm (stretch) | power28.ampm_max_deg | ≤ 5° | 0.89 | 3.11 (fast_cold) | met |
-| psat_vbias_hi | power28.psat_dbm, vbias 2.625 V | ≥ 8 dBm | | withheld (8.97 unsettled, slow_hot) | open |
+| main_tt | top.pout_dbm at −3 dBm of drive | ≥ 8 dBm | 10.20 | | met |
+| main | top.pout_dbm at −3 dBm of drive | ≥ 8 dBm | 10.20 | 8.55 (slow_hot), drift +0.0003 dB/ns | met |
+| main_cal_tt, main_cal | top.iq_err_pct | ±6 % | +1.43 | +1.66 (slow_hot) | met |
+| psat_hi | power28.psat_dbm | ≥ 8 dBm | 10.21 | 8.55 (slow_hot) | met |
+| pae_hi | power28.pae_max_pct, every vcc current | ≥ 20 % | 25.5 | 20.19 (slow_hot) | met |
+| psat_vbias_hi | power28.psat_dbm, vbias 2.625 V | ≥ 8 dBm | | 8.72 (slow_hot) | met |
+| gain_hi | sparams.gain_min_hi_db | ≥ 8 dB | 22.7 | 19.1 (slow_hot) | met |
+| gain_lo | sparams.gain28_lo_rel_db | ±6 dB | −5.52 | −5.52 (tt) | met |
+| iq_ratio_lo | cal.iq_ratio_lo_pct | ≤ 50 % | 46.5 | 46.9 (fast_cold) | met |
+| cal_hi, cal_lo | cal.iq_err_*_pct | ±6 % | +1.43, +0.28 | +1.66 (slow_hot), +0.95 (slow_hot) | met |
+| cal_hi_mc, cal_lo_mc | cal.iq_err_*_pct, 30 samples | ±6 % | −0.97 to +3.27, −3.34 to +3.98 | | met in the rerun |
+| pdc_hi | cal.pdc_hi_mw | ≤ 40 mW | 31.37 | | met |
+| comp_offset | comp.offset_pct, 30 samples | ±3 % | −0.47 to +1.16 | | met |
+| k_hi, k_lo | sparams.k_min_* | > 1 | 5.96, 9.89 | 3.76, 6.74 (slow_cold) | met |
+| model_err | model.pout_err_db | ≤ 0.5 dB | 0.052 | | met |
+| vcb_peak | power28.vcb_max_v at P1dB, vcc 1.575 V | < 3.8 V | 0.88 | 0.99 (fast_cold) | met |
+| ampm (stretch) | power28.ampm_max_deg | ≤ 5° | 0.58 | 0.81 (slow_hot) | met |
+| casbias_vce_cross | casbias.vce_ce, CE collector level | 0.405 to 0.505 V | | 0.413 to 0.497 | met |
 | logic, reset and flow rows | sar_tb, sar_reset, sar_flow | as locked | | | met |
 
-The trimmed codes (high/low) are 25/24 at tt, 54/46 at slow_hot, 58/55 at slow_cold and 7/7 at
-fast_cold (sparams). S21 peaks at 29 GHz at tt (28 GHz at slow_hot and slow_cold, 30 GHz at
-fast_cold) with an in-band ripple of 2.2 to 2.8 dB, and the largest gain outside 15 to 40 GHz
-lies 9.5 to 11.7 dB under the least gain in the band. The input return loss is only 2.3 dB at
-28 GHz; the gains count the available power, so they include that loss.
+Each output unit carries its ballast in the emitter (220 Ω, bypassed by 0.5 pF at 28 GHz) with a
+1k base feed, so its average current rises with the drive and its bias settles within about a
+nanosecond; the base ballast it replaced held the stage short of current under drive and
+settled in about 12 ns (doc/notes/output-dc-feed.md compares four feeds). The replica is
+switched off once cal_done is asserted, so PAE counts every current that the macro draws from
+vcc; the all-supply efficiency beside it is 21.5 % at tt and 17.2 % at slow_hot. power28 holds
+each of its eleven drive steps 3 to 8 ns, because the devices' self-heating settles with a time
+constant near 5 ns, and prints each step's drift: the largest was −0.0022 dB/ns (slow_hot).
+The top bench switches its drive on 825 ns after cal_done and reads the output after 30 ns.
 
-The power bench withholds the saturated power and PAE while the output still moves by more than
-0.05 dB/ns at the end of a drive step. In this run it moved by 0.076 to 0.110 dB/ns at tt,
-slow_hot and slow_cold, so psat_hi and pae_hi have no figure there. At fast_cold (0.049 dB/ns)
-they read 12.53 dBm and 35.4 %. The top bench reads main at slow_hot as 8.02 dBm after 20 ns of
-drive, inside its own 0.05 dB/ns bar, so signoff judges main met, but the output is still
-falling: in attempt 6 of doc/notes/psat-slow-hot.md a drive held for 100 ns fell by another
-0.6 dB after 20 ns and settled at 7.24 dBm and 17.9 % PAE (schematic stage). Expect main to fall
-below 8 dBm at slow_hot under a long drive. The cure (a base feed of far lower DC impedance that
-keeps the replica's matching) is not built.
+At saturated power the stage runs as a saturated class-AB stage (power28 in the same run): the
+collector peaks at 1.67 to 1.93 times vcc, the CE turns on with the collector at 1.54 to
+1.84 V, and the network shows 17.1 to 17.6 + j21.7 to j24.4 Ω at the collector node, so the
+devices see about 47 Ω. The trimmed codes (high/low) are 26/27 at tt, 49/48 at slow_hot, 59/59
+at slow_cold and 7/9 at fast_cold. S21 peaks at 28 to 30.5 GHz with 2.5 to 3.9 dB of ripple
+from 22 to 30 GHz. The input return loss is only about 2.3 dB at 28 GHz; the gains count the
+available power, so they include that loss.
+
+The peak PAE at slow_hot clears its row by 0.19 point, not by the 2 points aimed at, and the
+whole run takes 59 minutes, not the 30 that the specification aims at (doc/notes/
+ci-run-time.md). Calibrate with rf_in quiet: a −3 dBm drive during the search sags the shared
+base feed and drives the search to the rail (doc/design_review.rst).
 
 The baseband model (model/) is fitted on the driver and the output stage driven apart
-(benches/model/stages.sp) and judged against the whole chain at eight other drive levels, 3 dB
-apart from its own 1 dB compression point down. In this run its output power lies within
-0.031 dB of the chain's, whose gain at the top level had fallen by 0.96 dB. The planted faults
-are caught: the search reading the comparator the wrong way round fails logic_bench, the
-reference side's half-LSB offset drawn as one unit fails comp_offset_corners, the driver and
-interstage coils swapped in the chain fail model_err, and a missing emitter via in the driver's
-layout fails LVS. Each block's shortest bench was also run once at five crossing corners outside
-CI (doc/crossings.md, with commit 7622350's netlists), where every row judged was met; the closest is casbias_vce_cross at 0.356 V against 0.35 V, at the crossing of low vcc and
-high vbias (x_low_vcc_high_vbias), at 85 °C with vbias at 2.375 V.
+(benches/model/stages.sp) and judged against the whole chain at eight other drive levels; its
+output power lies within 0.052 dB of the chain's. It still reads drive steps of 2 ns. The
+planted faults are caught: the search reading the comparator the wrong way round fails
+logic_bench, the reference side's half-LSB offset drawn as one unit fails comp_offset_corners,
+the driver and interstage coils swapped in the chain fail model_err, and a missing emitter via
+in the driver's layout fails LVS. Each block's shortest bench was also run once at five
+crossing corners outside CI on the present design (doc/crossings.md), where every row judged
+was met; the closest is casbias_vce_cross at 0.408 V against 0.405 V (x_ss_bcs, 85 °C, vbias
+2.375 V).
 
 ## Getting started
 

@@ -5,8 +5,9 @@ IHP SG13G2. A common-emitter driver on npn13G2 feeds an output stage of 32 commo
 under common-base devices, whose collector network is harmonically tuned. The output stage's
 quiescent current is set at start-up by a successive-approximation search over a 6-bit current
 DAC, which trims the current of a 1/4 replica of the output stage against your reference
-current. Two ranges are offered: the high range for full output power, and a low range at
-45.5 % of the high range's quiescent current for about 5.5 dB less gain.
+current. The replica is switched off once the search is done. Two ranges are offered: the high
+range for full output power, and a low range at 47.1 % of the high range's quiescent current
+for about 5.5 dB less gain.
 
 ## Function
 
@@ -25,9 +26,13 @@ shunt capacitance that class-E allows at its 35 Ω load, and the class-E peak of
 would take the CB device's collector-base junction above its breakdown. The devices see about
 47 Ω at 28 GHz.
 
-The bias path is a 6-bit PMOS current DAC on vdig, a diode-connected mirror with one leg for the
-driver and one for the output stage in each range, and a cascode bias (divider, Vbe multiplier
-and emitter follower) on vbias for the CB bases. The replica's current flows through a matched
+Each output unit has a 220 Ω emitter ballast, bypassed at 28 GHz by 0.5 pF, and a 1k base
+feed, so the emitter stays near its DC level under drive and the unit's average current rises
+with the drive. The bias path is a 6-bit PMOS current DAC on vdig, a diode-connected mirror with
+one leg for the driver and one for the output stage in each range, and a cascode bias (divider,
+Vbe multiplier and emitter follower) on vbias for the CB bases. The replica units take their
+bases from their own feed, which a PMOS pass device joins to the output units' feed while the
+search runs and an NMOS pull-down holds off once cal_done is asserted. The replica's current flows through a matched
 rppd sense pair against the reference current, at about 300 mV under vcc, so the absolute
 resistor value cancels. A static preamplifier and a StrongARM comparator weigh the two sides for
 the search logic.
@@ -52,7 +57,9 @@ the search logic.
 ## Supplies and start-up
 
 Bring vbias and vdig up first and vcc after them, and hold rst_n low until every supply is
-within its range. The benches ramp vbias and vdig from 0 to 1 µs and vcc from 0.5 to 1.5 µs,
+within its range. Keep rf_in quiet from the release of rst_n until cal_done: a drive of −3 dBm
+during the search sags the shared base feed and drives the search to the rail (doc/
+design_review.rst, the review of the output stage under a held drive, row 6). The benches ramp vbias and vdig from 0 to 1 µs and vcc from 0.5 to 1.5 µs,
 and release rst_n at 2 µs. Note that another order (vdig from 0.3 to 1.3 µs, vcc from 1 to
 2 µs) made the whole-macro simulation at slow_hot about 30 times slower over its first 4 µs,
 and the cause of that was not found (doc/notes/top-ramp-order.md).
@@ -68,80 +75,75 @@ With a 10 MHz clock, cal_done rises about 8.4 µs after rst_n is released (cal b
 
 | range | range_hi | quiescent current of the output stage | gain at 28 GHz |
 |---|---|---|---|
-| high | 1 | 12.1 mA at iref = 100 µA: the 1/4 replica is trimmed to 3.03 mA, the reference side's 302.7 mV over the 100 Ω tap | 27.4 dB |
-| low | 0 | 45.5 % of the high range's (the whole 220 Ω string) | 21.9 dB |
+| high | 1 | 12.0 mA at iref = 100 µA: the 1/4 replica is trimmed to 3.0 mA, the reference side's 302.7 mV over the 100 Ω tap, and then switched off | 25.8 dB |
+| low | 0 | 47.1 % of the high range's (the whole 212.5 Ω string) | 20.3 dB |
 
 The quiescent current follows iref in proportion. The gains are S21 at 28 GHz at tt from the
 model bench's small-signal run of the extracted core.
 
 ## Results
 
-Every figure below comes from the CI run of commit abff5fd unless its run says otherwise. A
-figure marked extracted was simulated with the four drawn blocks (pa_driver, pa_out,
-bias_mirror, bias_dac) from their extracted layouts and cas_bias and cal_comp from their
-schematics. The DAC and mirror are simulated there with their parallel unit transistors merged
-and their shorted dummies left out. A figure marked model comes from the baseband model, whose
-parameters the model bench simulated in the same run on the extracted core.
+Every figure below comes from the CI run of commit d8161e6 unless its run says otherwise; the
+cal bench's figures come from its rerun with Gear integration on the same design (doc/notes/
+cal-sample24-timestep.md). A figure marked extracted was simulated with the four drawn blocks
+(pa_driver, pa_out, bias_mirror, bias_dac) from their extracted layouts and cas_bias, cal_comp
+and rep_switch from their schematics. The DAC and mirror are simulated there with their parallel
+unit transistors merged and their shorted dummies left out. A figure marked model comes from the
+baseband model, whose parameters the model bench simulated in the same run on the extracted
+core. Every large-signal figure is read where the output moves by less than 0.005 dB/ns.
 
 | figure | limit | tt | slow_hot | slow_cold | fast_cold | bench | source |
 |---|---|---|---|---|---|---|---|
-| output power after calibration, 28 GHz drive (dBm) | ≥ 8 | 9.76 | 8.02 | 8.64 | 11.93 | top | extracted |
-| quiescent-current error after calibration, whole macro (%) | ±6 | +0.20 | +0.91 | | | top | extracted |
-| small-signal gain, least from 22 to 30 GHz, high range (dB) | ≥ 8 | 24.9 | 21.1 | 25.9 | 28.7 | sparams | extracted |
-| gain at 28 GHz, high range (dB) | | 27.4 | 23.4 | 28.2 | 30.9 | sparams | extracted |
-| low-range gain at 28 GHz less the high range's (dB) | ±6 | −5.51 | −5.63 | −5.02 | −5.44 | sparams | extracted |
-| frequency of the gain peak (GHz) | | 29 | 28 | 28 | 30 | sparams | extracted |
-| ripple from 22 to 30 GHz (dB) | | 2.63 | 2.25 | 2.24 | 2.79 | sparams | extracted |
-| Rollett K, least from 1 to 60 GHz, high/low range | > 1 | 4.17/6.27 | | | 2.67/3.79 | sparams | extracted |
-| trimmed code, high/low range | | 25/24 | 54/46 | 58/55 | 7/7 | sparams | extracted |
-| output power at 1 dB compression (dBm) | | 8.15 | 5.37 | 7.75 | 10.67 | power28 | extracted |
-| largest output power of the sweep (dBm), withheld as psat while still moving | ≥ 8 | 10.65 | 8.74 | 9.74 | 12.53 (settled) | power28 | extracted |
-| peak PAE (%), withheld as above | ≥ 20 | 30.2 | | | 35.4 (settled) | power28 | extracted |
-| drift of the output at that step (dB/ns) | ≤ 0.05 to count | −0.079 | −0.092 | −0.076 | −0.049 | power28 | extracted |
-| AM-PM up to 1 dB compression (deg) | ≤ 5 (stretch) | 0.89 | 0.97 | 0.24 | 3.11 | power28 | extracted |
-| peak collector-base voltage at 1 dB compression, vcc 1.575 V (V) | < 3.8 | 1.46 | 1.15 | 1.46 | 1.82 | power28 | extracted |
-| largest output power with vbias at 2.625 V (dBm), withheld | ≥ 8 | | 8.97 | | | power28 | extracted |
-| quiescent-current error after calibration, high/low range (%) | ±6 | +0.20/−0.13 | +0.91/+0.44 | +0.50/+0.65 | +0.19/−0.26 | cal | extracted |
-| the same over 30 mismatch samples at tt, high/low range (%) | ±6 | −1.55 to +3.47 / −2.22 to +4.55 | | | | cal | extracted |
-| low-range quiescent current over the high range's (%) | ≤ 50 | 45.2 to 45.5 | | 45.52 (worst) | | cal | extracted |
-| quiescent DC power, all supplies, high range (mW) | ≤ 40 | 35.47 | | | | cal | extracted |
-| comparator input offset, 30 mismatch samples at tt (%) | ±3 | −0.60 to +0.53 | | | | comp | schematic |
-| comparator input offset, no mismatch (%) | ±3 | +0.04 | | | | comp | schematic |
-| CE device Vce under the cascode bias, vbias and temperature crossed (V) | 0.35 to 0.45 | | | | 0.358 (worst) | casbias | extracted |
-| cascode-base follower overshoot (%) | ≤ 10 | | | | 1.18 (worst) | casbias | extracted |
-| model output power against the chain, eight drive levels up to 1 dB compression (dB) | ≤ 0.5 | 0.031 | | | | model | model and extracted |
-| model gain at 28 GHz, high/low range (dB) | | 27.37/21.88 | | | | model | model |
-| model input power at 1 dB compression, high/low range (dBm) | | −17.6/−10.4 | | | | model | model |
-| model AM-PM up to 1 dB compression, high/low range (deg) | | 1.18/9.02 | | | | model | model |
+| output power after calibration, −3 dBm of drive (dBm) | ≥ 8 | 10.20 | 8.55 | 9.21 | 11.71 | top | extracted |
+| drift of that output at the reading (dB/ns) | ≤ 0.005 to count | +0.0008 | +0.0003 | −0.0008 | +0.0012 | top | extracted |
+| quiescent-current error after calibration, whole macro (%) | ±6 | +1.43 | +1.66 | +1.48 | −0.23 | top | extracted |
+| small-signal gain, least from 22 to 30 GHz, high range (dB) | ≥ 8 | 22.7 | 19.1 | 24.2 | 25.7 | sparams | extracted |
+| gain at 28 GHz, high range (dB) | | 25.8 | 21.7 | 26.7 | 29.0 | sparams | extracted |
+| low-range gain at 28 GHz less the high range's (dB) | ±6 | −5.52 | −5.34 | −5.01 | −5.50 | sparams | extracted |
+| frequency of the gain peak (GHz) | | 29 | 28 | 28 | 30.5 | sparams | extracted |
+| ripple from 22 to 30 GHz (dB) | | 3.26 | 2.62 | 2.49 | 3.91 | sparams | extracted |
+| Rollett K, least from 1 to 60 GHz, high/low range | > 1 | 5.96/9.89 | 8.61/14.7 | 3.76/6.74 | 4.36/6.94 | sparams | extracted |
+| trimmed code, high/low range | | 26/27 | 49/48 | 59/59 | 7/9 | sparams | extracted |
+| saturated output power (dBm) | ≥ 8 | 10.21 | 8.55 | 9.22 | 11.71 | power28 | extracted |
+| peak PAE, every vcc current (%) | ≥ 20 | 25.5 | 20.2 | 24.6 | 28.9 | power28 | extracted |
+| drive at peak PAE (dBm) | | −7.5 | −6.0 | −9.5 | −9.5 | power28 | extracted |
+| efficiency of all supplies at its peak (%) | | 21.5 | 17.2 | 20.8 | 24.2 | power28 | extracted |
+| largest drift of any drive step (dB/ns) | ≤ 0.005 to count | −0.0016 | −0.0022 | −0.0018 | −0.0013 | power28 | extracted |
+| output power at 1 dB compression (dBm) | | 4.07 | 2.88 | 4.03 | 4.44 | power28 | extracted |
+| collector peak over vcc at saturated power | | 1.79 | 1.67 | 1.73 | 1.93 | power28 | extracted |
+| collector voltage where the CE turns on (V) | | 1.65 | 1.84 | 1.70 | 1.54 | power28 | extracted |
+| load at the collector node, 28 GHz (Ω) | | 17.4+j23.2 | 17.6+j24.4 | 17.6+j24.3 | 17.1+j21.7 | power28 | extracted |
+| network efficiency at saturated power (%) | | 75.0 | 75.0 | 75.2 | 74.7 | power28 | extracted |
+| AM-PM up to 1 dB compression (deg) | ≤ 5 (stretch) | 0.58 | 0.81 | 0.43 | 0.59 | power28 | extracted |
+| peak collector-base voltage at 1 dB compression, vcc 1.575 V (V) | < 3.8 | 0.88 | | | 0.99 (worst) | power28 | extracted |
+| saturated output power with vbias at 2.625 V (dBm) | ≥ 8 | | 8.72 | | | power28 | extracted |
+| quiescent-current error after calibration, high/low range (%) | ±6 | +1.43/+0.28 | +1.66/+0.95 | +1.48/+0.90 | −0.23/−0.51 | cal | extracted |
+| the same over 30 mismatch samples at tt, high/low range (%) | ±6 | −0.97 to +3.27 / −3.34 to +3.98 | | | | cal | extracted |
+| low-range quiescent current over the high range's (%) | ≤ 50 | 46.5 | 46.7 | 46.8 | 46.9 | cal | extracted |
+| quiescent DC power, all supplies, high range, replica off (mW) | ≤ 40 | 31.37 | 29.24 | 29.20 | 33.42 | cal | extracted |
+| comparator input offset, 30 mismatch samples at tt (%) | ±3 | −0.47 to +1.16 | | | | comp | schematic |
+| CE collector level, vbias and temperature crossed (V) | 0.405 to 0.505 | | | | 0.413 to 0.497 (all) | casbias | extracted |
+| cascode-base follower overshoot (%) | ≤ 10 | | | | 1.03 (worst) | casbias | extracted |
+| model output power against the chain, eight drive levels up to 1 dB compression (dB) | ≤ 0.5 | 0.052 | | | | model | model and extracted |
 | SAR bench failed checks, checks made | 0, ≥ 128 | 0, 432 | | | | sar_tb | logic |
 | routed SAR hold slack, slow and fast (ns) | ≥ 0 | 0.35, 0.12 | | | | sar_flow | logic |
 
-The stage runs as a harmonically tuned, saturated class-AB stage (see Function). PAE counts the
-RF chain's vcc current, that is the driver and the output stage: the vcc current less the
-replica's and the reference current. The all-supply efficiency beside it, which counts vcc,
-vbias and vdig whole, is about three quarters of it (22.9 % at the step of largest power at tt).
-The input return loss is 2.3 dB at 28 GHz at tt in the high range (S11 of −2.3 dB), so most of
-the available power is reflected; the gains count the available power and include that loss.
+The output stage runs as a harmonically tuned, saturated class-AB stage (see Function). PAE
+counts every current that the macro draws from vcc; the replica is off once cal_done is
+asserted, and power28 prints its current under drive (under 0.5 µA). The input return loss is
+about 2.3 dB at 28 GHz at tt in the high range, so most of the available power is reflected;
+the gains count the available power and include that loss.
 
 ## Open rows
 
-These rows of the specification are not met and stand in signoff/pending:
-
-| row | state |
-|---|---|
-| psat_hi | withheld at tt, slow_hot and slow_cold, where the output still falls by more than 0.05 dB/ns at the end of a 6 ns drive step. At slow_hot a drive held 100 ns settled at 7.24 dBm on the schematic stage. |
-| pae_hi | withheld as psat_hi. The settled drive of slow_hot gave 17.9 % on the schematic stage. |
-| psat_vbias_hi | withheld as psat_hi, at slow_hot with vbias at 2.625 V. |
-
-The row main is judged met at slow_hot at 8.02 dBm after 20 ns of drive, but the output is
-still falling there, and a long drive is expected to end below 8 dBm. The attempts and the
-cause (the output stage's base bias sags under drive with a time constant of about 12 ns) are
-in doc/notes/psat-slow-hot.md.
+No row of the specification stands open. The peak PAE at slow_hot clears 20 % by 0.19 point,
+and the whole CI run takes 59 minutes against the 30 minutes that the specification aims at.
 
 ## What was not run
 
-- The saturated power and PAE of the extracted core under a drive held long enough to settle
-  at slow_hot: a 100 ns run did not finish within 50 minutes.
+- The calibration with a drive on rf_in: fixed-code runs show that −3 dBm during the search
+  drives it to the rail, so rf_in must stay quiet until cal_done.
+- The model's fit and judgement on settled drive steps: it still reads steps of 2 ns.
 - The model is judged against the chain at tt, in the high range and at 28 GHz. Its records in
   the low range and across the band (make records) are not compared with transistors.
 - Large-signal stability under mismatched loads, and noise.

@@ -74,3 +74,16 @@ vbias at 2.625 V are queued behind the rows before them, so for the last 15 minu
 only one or two runs were left and six cores stood idle. The aim of 30 minutes is not met.
 Without cutting the drive sweeps or the mismatch samples, the runs alone take about 61 minutes
 on 8 fully loaded cores.
+
+## The emitter-ballasted stage with settled readings
+
+The CI run of commit d8161e6 took 59 minutes on 8 cores and about 350 CPU-minutes (the children's
+user time that bash reported for `.ci/run`), with the crossings and a few single runs sharing
+the machine for part of it. power28 now holds eleven steps of 3 to 8 ns (69 ns against 46 ns),
+because the devices' self-heating settles with a time constant near 5 ns, and one run takes 15
+to 20 minutes; its nine runs are the largest share. The top bench's drive now starts from
+cal_done and lasts 30 ns, and the model bench takes about 5 minutes a run against 17 before,
+on the emitter-ballasted stage. The aims of 60 minutes and 200 CPU-minutes on 8 cores are not
+met: without cutting the power sweep's settled steps or the mismatch samples, the runs take
+about 45 minutes of 8 fully loaded cores, and a machine with 2 cores would need about three
+hours.

@@ -17,3 +17,11 @@ sees the stage at its small-signal bias and overstates the saturated power by mo
 
 The top bench drives for 12 ns and reads the last 10 periods. A drive sweep must hold each step
 at least that long before its reading.
+
+## Later
+
+The 12 ns settling came from the base ballast, which is now in the emitter
+(doc/notes/output-dc-feed.md). The bias settles within about 1 ns, and what remains is the
+devices' self-heating, with a thermal time constant near 5 ns in the kit's model. power28 and
+top now hold each drive until the output moves by less than 0.005 dB/ns, print the drift and a
+time constant, and withhold a figure that moves more.

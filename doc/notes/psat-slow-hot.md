@@ -185,3 +185,18 @@ after 20 ns of drive, still falling by 0.018 dB/ns. A top run with 100 ns of dri
 it, so the settled figure of the extracted core is not known; attempt 6's held drive fell by
 another 0.6 dB after 20 ns. The output stage still runs short of
 current as the bias settles; the cure named under attempt 6 is not built.
+
+## Attempt 8: emitter ballast with an RF bypass
+
+The units' ballast moved from the base into the emitter: 220 ohm, bypassed at 28 GHz by
+0.5 pF, with a 1k base feed (doc/notes/output-dc-feed.md compares this feed with three
+others). The replica is switched off once calibration is done, and the cascode bias was raised
+by about 60 mV. power28 now holds every step until the output moves by less than 0.005 dB/ns.
+At slow_hot, with the extracted stage (power28 in the CI run of commit d8161e6, eleven steps
+of 3 to 8 ns), the sweep settled at every step (largest drift −0.0022 dB/ns) and gave
+8.55 dBm of saturated power and 20.19 % of peak PAE with every vcc current counted. A run of
+the same design with ten steps (without the −24 dBm step) gave 8.31 dBm at −6 dBm of drive,
+against 8.03 dBm for the base ballast, and the average chain current now rises with the drive.
+psat_hi and psat_vbias_hi are met with about 0.5 dB to spare. pae_hi is met by 0.2 point, short
+of the 2 points aimed at: the driver's current rises from 4.6 to 9.3 mA over the sweep, and a
+lighter driver load (100 ohm of damping) brought K under 1 at fast_cold, so it was not kept.
