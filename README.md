@@ -49,8 +49,9 @@ corners and over the 30 samples (doc/notes/cal-sample24-timestep.md); the cal fi
 come from that rerun. Every block of the macro's benches is simulated from its extracted layout
 except cas_bias, cal_comp and rep_switch, which are not drawn. The corners are tt (1.5/2.5/1.2 V
 at 27 °C), slow_hot (ss, wcs, −5 %, 85 °C), slow_cold (ss, wcs, −5 %, −20 °C) and fast_cold
-(ff, bcs, +5 %, −20 °C). Every large-signal figure is read in steady state, where the output
-moves by less than 0.005 dB/ns. doc/datasheet.md gives every figure with its corner and source.
+(ff, bcs, +5 %, −20 °C). Every large-signal figure of power28 and top is read in steady state,
+where the output moves by less than 0.005 dB/ns. doc/datasheet.md gives every figure with its
+corner and source.
 
 | row | bench.figure | limit | tt | worst (corner) | state |
 |---|---|---|---|---|---|

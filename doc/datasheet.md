@@ -90,7 +90,8 @@ cal-sample24-timestep.md). A figure marked extracted was simulated with the four
 and rep_switch from their schematics. The DAC and mirror are simulated there with their parallel
 unit transistors merged and their shorted dummies left out. A figure marked model comes from the
 baseband model, whose parameters the model bench simulated in the same run on the extracted
-core. Every large-signal figure is read where the output moves by less than 0.005 dB/ns.
+core. Every large-signal figure of power28 and top is read where the output moves by less than
+0.005 dB/ns; the model bench still reads drive steps of 2 ns.
 
 | figure | limit | tt | slow_hot | slow_cold | fast_cold | bench | source |
 |---|---|---|---|---|---|---|---|
