@@ -26,5 +26,5 @@ between −0.97 and +3.27 % in the high range and between −3.34 and +3.98 % in
 The same copy with the trapezoidal rule at a reltol of 1e-3 also passed all 34 runs with the same
 figures; Gear was kept because it needs no looser tolerance.
 
-The cal runs of doc/crossings.md were made before this change, with the trapezoidal rule, and
-every one of them ended.
+The crossings of doc/crossings.md were rerun with Gear's method in the cal bench, and every cal
+run there ended and met its rows.
