@@ -45,20 +45,20 @@ def check_drive(t, source, done):
     return start, end
 
 
-def measure(path):
+def measure(path, record=None):
     """Output power and available input power over the last whole periods of the record."""
-    t, out, source, done = load(path)
+    t, out, source, done = record or load(path)
     _, end = check_drive(t, source, done)
     pout = rf.power_dbm(rf.harmonic(t, out, F0, end, PERIODS))
     pin = rf.available_dbm(rf.harmonic(t, source, F0, end, PERIODS))
     return pout, pin
 
 
-def drift(path):
+def drift(path, record=None):
     """Change of the output power over the last nanosecond of the record, in dB/ns."""
-    t, out, source, done = load(path)
+    t, out, source, done = record or load(path)
     _, end = check_drive(t, source, done)
-    return rf.power_dbm(rf.harmonic(t, out, F0, end, PERIODS)) - rf.power_dbm(rf.harmonic(t, out, F0, end - 1e-9, PERIODS))
+    return rf.settling(t, out, F0, end, PERIODS)[0]
 
 
 def power_track(t, out, start, end):
@@ -85,23 +85,24 @@ def fit_settling(times, powers):
     return best[1]
 
 
-def settling(path):
+def settling(path, record=None):
     """Drift over the last nanosecond in dB/ns, and the fitted time constant in ns."""
-    t, out, source, done = load(path)
+    t, out, source, done = record or load(path)
     start, end = check_drive(t, source, done)
     times, powers = power_track(t, out, start, end)
     if times.size < 3 * PERIODS:
         raise rf.MeasureError("only %d whole periods of drive to fit" % times.size)
-    return drift(path), fit_settling(times, powers)
+    return rf.settling(t, out, F0, end, PERIODS)[0], fit_settling(times, powers)
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    record = os.path.join(folder, "top_rf.txt")
-    print("top_post: reading %s" % record, file=sys.stderr)
+    path = os.path.join(folder, "top_rf.txt")
+    print("top_post: reading %s" % path, file=sys.stderr)
     try:
-        pout, pin = measure(record)
-        moving, tau = settling(record)
+        record = load(path)
+        pout, pin = measure(path, record)
+        moving, tau = settling(path, record)
     except rf.MeasureError as error:
         print("top_post: %s" % error, file=sys.stderr)
         return 1
