@@ -5,7 +5,7 @@ kapa whole macro: supply ramp, start-up calibration, then 28 GHz drive
 .param pin_dbm = -3
 .param rf_amp = {2*sqrt(2*50*1e-3*pwr(10, pin_dbm/10))}
 .param quiet_ns = 825
-.param drive_ns = 30
+.param drive_ns = 15
 
 * supplies, vbias and vdig first and vcc last, as in the cal bench
 * With vdig ramped from 0.3 to 1.3 us and vcc from 1 to 2 us, the first 4 us at slow_hot took
@@ -43,6 +43,10 @@ ctimer drive_timer 0 1p
 rtimer drive_timer 0 1g
 
 * drive gate, quiet_ns after cal_done with a 20 ps edge
+* In the CI run of d8161e6 the output settled with a time constant of 1.2 to 1.55 ns and read
+* the same within 0.003 dB after 10, 15 and 30 ns of drive at every corner; a clock edge falls
+* 25 ns into the drive and moved the output by up to 0.012 dB/ns there, so the reading at
+* 15 ns sits between clock edges.
 * The quiet stretch holds the quiescent-current window. It is not a whole number of clock
 * periods, so that the edge falls midway between two clock edges. The bridges give the edge
 * its own breakpoints; a smooth function of the timer was stepped over in one 1 ns step.

@@ -5,7 +5,7 @@
 xdac vdig b0 b1 b2 b3 b4 b5 idac gnd bias_dac
 xmirror idac range_sel vb_out vb_drv vdig gnd bias_mirror
 xcascode vbias vcas gnd cas_bias
-xrepsw vb_out vb_rep rep_off vdig gnd rep_switch
+xrepsw vb_out vb_rep vb_drv rep_off vdig gnd rep_switch
 
 * rf chain with the class-E network
 xchain rf_in rf_out vcc vcas vb_drv vb_out vb_rep rep gnd pa_chain

@@ -39,16 +39,24 @@ cwout out gnd 4f
 
 * input DC block and match
 xcin rf_in n1 cap_cmim w=20u l=20u
-xlin n1 nbase coil l=100p
+xlin n1 npad coil l=100p
+
+* input pad, about 35 ohm in series with the driver's base
+* It steadies the chain from the input side, where it burns only the drive, so the driver's
+* load damping can be light (below): with 57 ohm of damping and no pad, 60 % of the driver's
+* 28 GHz power went into the damping. It lowers the chain's gain by about 2 dB.
+xrpad npad nbase gnd rppd w=10u l=1.07u b=0
 
 * driver with its vcc coil, resonant near 28 GHz with the interstage
 xdrv nbase ndrv vb_drv gnd pa_driver
 xld vcc ndrv coil l=130p
 
-* driver load damping, about 70 ohm across the coil
-* It flattens the gain from 22 to 30 GHz and holds K above 1; without it the chain has K < 0
-* near 22 GHz.
-xrdl vcc ndrv gnd rppd w=3.5u l=0.5u b=0
+* driver load damping, about 130 ohm across the coil
+* It flattens the gain from 22 to 30 GHz and, with the input pad, holds K above 1; without
+* either the chain has K < 0 near 22 GHz. At 57 ohm without the pad, peak PAE at slow_hot was
+* 20.2 %; 130 ohm with the pad gave 22.2 %, and 200 ohm 22.8 % but left gain_lo 0.18 dB inside
+* its limit at fast_cold (doc/notes/psat-slow-hot.md, attempt 9).
+xrdl vcc ndrv gnd rppd w=3.5u l=1.5u b=0
 
 * interstage: high-pass into the output stage's input
 * The shunt coil with the output stage's input capacitance (about 1.2 pF through the units'
@@ -71,6 +79,7 @@ xcbyp vcc gnd cap_cmim w=75u l=75u
 
 * estimated wire load
 cwn1 n1 gnd 3f
+cwpad npad gnd 2f
 cwdrv ndrv gnd 5f
 cwnin nin gnd 5f
 

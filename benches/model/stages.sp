@@ -16,7 +16,7 @@ kapa model: driver and output stage driven apart on one bias core
 xdac vdig b0 b1 b2 b3 b4 b5 idac 0 bias_dac
 xmirror idac range_sel vb_out vb_drv vdig 0 bias_mirror
 xcascode vbias vcas 0 cas_bias
-xrepsw vb_out vb_rep rep_off vdig 0 rep_switch
+xrepsw vb_out vb_rep vb_drv rep_off vdig 0 rep_switch
 xcomp vcc vdig clk_cmp rep iref range_sel dec valid 0 cal_comp
 cw_idac idac 0 15f
 cw_vbout vb_out 0 20f
@@ -37,14 +37,16 @@ bsrc1 src1 0 v = v(carrier)*v(envelope)
 vac1 src1 src1a dc 0 ac {ac1}
 rsrc1 src1a in1 50
 xcin1 in1 n1 cap_cmim w=20u l=20u
-xlin1 n1 nbase1 coil l=100p
+xlin1 n1 npad1 coil l=100p
+xrpad1 npad1 nbase1 0 rppd w=10u l=1.07u b=0
 xdrv1 nbase1 drv1 vb_drv 0 pa_driver
 vidrv drv1 ndrv1 0
 xld1 vcc ndrv1 coil l=130p
-xrdl1 vcc ndrv1 0 rppd w=3.5u l=0.5u b=0
+xrdl1 vcc ndrv1 0 rppd w=3.5u l=1.5u b=0
 xcis1 ndrv1 nin1 cap_cmim w=12u l=12u
 xlsh1 nin1 0 coil l=60p
 cwn1 n1 0 3f
+cwpad1 npad1 0 2f
 cwdrv1 ndrv1 0 5f
 cwnin1 nin1 0 5f
 rzl nin1 nzl1 {zl_r}
@@ -58,7 +60,7 @@ xblk2 src2a src2b cap_cmim w=75u l=75u
 rsrc2 src2b src2c {rnorton}
 vidrv2 src2c ndrv2 0
 xld2 vcc ndrv2 coil l=130p
-xrdl2 vcc ndrv2 0 rppd w=3.5u l=0.5u b=0
+xrdl2 vcc ndrv2 0 rppd w=3.5u l=1.5u b=0
 xcis2 ndrv2 nin2 cap_cmim w=12u l=12u
 xlsh2 nin2 0 coil l=60p
 cwdrv2 ndrv2 0 5f

@@ -26,10 +26,11 @@ the load.
      |                                                        |                  |
    coil                                                       |          cas_bias: divider,
      |                                                        |          Vbe multiplier, follower
-rf_in -C- L -[pa_driver]- C, L -[pa_out: 32 CE under CB]--TL0--+--TL1--C--TL2--Cout-- rf_out
+rf_in -C-L-R-[pa_driver]- C, L -[pa_out: 32 CE under CB]--TL0--+--TL1--C--TL2--Cout-- rf_out
                  ^ vb_drv          ^ vb_out   ^ vcas     |  rep (8 replica units on vb_rep)
            [bias_mirror: driver leg | output leg x range]  v
-                                   +--[rep_switch, open after cal_done]--> vb_rep
+                 +-----------------+--[rep_switch: vb_rep fed and vb_drv held at gnd
+                                       until cal_done]--> vb_rep
                  ^ idac                  [cal_comp: sense pair, preamplifier, StrongARM, latch] <- iref
            [bias_dac: 6-bit PMOS, steered]                 | dec, valid
                  ^ code[5:0] (kit buffers)                 v

@@ -200,3 +200,32 @@ against 8.03 dBm for the base ballast, and the average chain current now rises w
 psat_hi and psat_vbias_hi are met with about 0.5 dB to spare. pae_hi is met by 0.2 point, short
 of the 2 points aimed at: the driver's current rises from 4.6 to 9.3 mA over the sweep, and a
 lighter driver load (100 ohm of damping) brought K under 1 at fast_cold, so it was not kept.
+
+## Attempts 9 to 11: where the PAE goes at slow_hot
+
+At the peak PAE of attempt 8 (slow_hot, −6 dBm of drive, power28 record of the CI run of
+d8161e6), vcc delivered 22.6 mA: 14.6 mA to the output stage, 7.6 mA to the driver and
+0.5 mA to the rest. The driver's damping rppd measures 57 ohm at DC (an op of the kit's rppd
+at tt), not the 70 ohm that its comment gave. The interstage shows the driver about 112 ohm
+in parallel, so about 60 % of the driver's 28 GHz power went into the damping.
+
+Each run below is power28 at slow_hot alone (`signoff sim`, extracted pa_driver, pa_out,
+bias_mirror and bias_dac), with sparams for gain and K: at slow_hot and fast_cold for 9, at
+slow_hot and tt for 10, and at all four corners for 11. gain_lo is the worst over those corners.
+
+| attempt | change | Psat (dBm) | peak PAE (%) | gain_lo worst (dB) | K fast_cold | outcome |
+|---|---|---|---|---|---|---|
+| 8 | as landed (CI run of d8161e6) | 8.55 | 20.19 | −5.52 (tt) | 4.36 | |
+| 9a | driver leg of the mirror at 75 % (PMOS 300 um) | 8.49 | 20.29 | −5.48 (fast_cold) | 7.13 | no gain: the PAE peak moves to a higher drive, where the driver draws as much |
+| 9b | driver leg at 60 % | 8.43 | 20.28 | −5.46 (fast_cold) | 9.67 | as 9a |
+| 9c | driver leg at 50 % | 8.38 | 20.28 | −5.44 (fast_cold) | 12.03 | as 9a |
+| 10a | output-stage target at 80 % (iref 80 uA) | 8.22 | 19.15 | −5.96 (slow_hot) | | worse: the stage starts lower and does not gain the current back |
+| 10b | output-stage target at 65 % | 7.73 | 17.83 | −6.47 (tt) | | fails gain_lo, and the tt code falls to 0 |
+| 11a | damping 200 ohm, 35 ohm pad in series at the driver's base | 8.70 | 22.77 | −5.82 (fast_cold) | 5.35 | more PAE, but gain_lo keeps 0.18 dB |
+| 11b | damping 130 ohm, 35 ohm pad | 8.63 | 22.16 | −5.71 (fast_cold) | 7.99 | kept |
+
+The pad steadies the chain from its input, where it burns only the drive, so the damping at the
+driver's output can be light; without the pad, 200 ohm of damping left K at −2.3 at fast_cold.
+Attempt 11b meets pae_hi by 2.16 points and psat_hi by 0.63 dB at slow_hot, and costs about
+1.5 dB of small-signal gain (gain_min_hi 18.3 dB at slow_hot against the 8 dB limit). The
+driver's current now rises from 4.5 to 7.0 mA over the sweep, against 4.5 to 9.1 mA before.
