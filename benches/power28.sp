@@ -14,11 +14,14 @@ kapa 28 GHz drive sweep, high range, at the trimmed code
 
 .param code=32 rsel=1 roff=0
 
-* pivots down to 1e-5 of their column's largest entry
-* At fast_cold the sparse solver's default (1e-3) refused pivots in the extracted output stage
-* and reordered the matrix at every step: a 3 ns run took 110 s against 32 s with 1e-5, over
-* the same 4202 time points and 13663 iterations, and the two records agree within 1e-8.
-.option pivrel=1e-5
+* KLU, the sparse direct solver that orders the matrix once for its fill-in
+* At fast_cold ngspice's own sparse solver first refused pivots in the extracted output stage
+* (pivrel 1e-3, cured by 1e-5), and then, with the 35 ohm pad at the driver's input, chose an
+* order with 35566 fill-ins against 8854: a 3 ns piece took 92 s against 17 s before the pad,
+* and the whole run passed signoff's 50 minutes. KLU took 13 s over the same 3116 time points
+* (6636 fill-ins), and the two records agree within 1e-8. This bench runs no .noise, which KLU
+* does not serve.
+.option pivrel=1e-5 klu
 
 * supplies
 vcc_src vcc_pin 0 {vdd}
