@@ -58,7 +58,10 @@ rclk clk_src clk_cmp 50
 
 * drive: -3 dBm available from 50 ohm, switched on 1 ns into the run with a 20 ps edge
 vcarrier carrier 0 sin(0 1 28e9)
-venvelope envelope 0 pwl(0n 0 1n 0 1.02n 0.4477 6n 0.4477)
+venvelope envelope 0 pwl(0n 0 1n 0 1.02n 0.4477)
+* run time in ns: the run ends at the first time point past 6 ns, not on a stop time, where
+* power28 once failed to converge on a last step of a few fs
+brun run_ns 0 v = time*1e9
 bsource source 0 v = v(carrier)*v(envelope)
 rsource source rf_in 50
 
@@ -87,8 +90,9 @@ echo "code_hi = $codev"
 
 * the replica stays on: the search is still running when the drive arrives
 save @n.xcore.xcomp.xrh0.nr1[ibody] @n.xcore.xcomp.xrh1.nr1[ibody] @n.xcore.xcomp.xrh2.nr1[ibody]
-save v(envelope) v(rf_out) v(xcore.vb_out) v(xcore.vb_drv)
-tran 1p 6n 0 1p
+save v(envelope) v(rf_out) v(xcore.vb_out) v(xcore.vb_drv) v(run_ns)
+stop when v(run_ns) > 6
+tran 1p 7n 0 1p
 
 * replica current, drawn from vcc through the sense pair, before the drive and over the
 * last two nanoseconds of it, one nanosecond at a time

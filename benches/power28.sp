@@ -61,9 +61,15 @@ rclk clk_src clk_cmp 50
 * in the kit's model) moves the output by up to 0.008 dB/ns 5 ns into a step, so the driven
 * steps are held 6 to 8 ns. The post script prints each step's drift and time constant, and
 * withholds a figure read at a step that moves more.
+* The run ends at the first time point past 69 ns (stop when, below), not on a stop time:
+* the run at slow_hot with vbias at 2.625 V came within 4 fs of a 69 ns stop time after steps
+* of 0.6 ps, and that last step and every cut of it failed to converge ("Timestep too small",
+* time 6.9e-08, step 1.25e-24).
 * Available power per step (dBm): -30 -24 -20 -16 -13.5 -11.5 -9.5 -7.5 -6 -4.5 -3
 vcarrier carrier 0 sin(0 1 28e9)
-venvelope envelope 0 pwl(0n 0.02 3n 0.02 3.02n 0.03991 6n 0.03991 6.02n 0.06325 10n 0.06325 10.02n 0.1002 16n 0.1002 16.02n 0.1337 22n 0.1337 22.02n 0.1683 29n 0.1683 29.02n 0.2119 37n 0.2119 37.02n 0.2667 45n 0.2667 45.02n 0.317 53n 0.317 53.02n 0.3767 61n 0.3767 61.02n 0.4477 69n 0.4477)
+* run time in ns, for the stop condition
+brun run_ns 0 v = time*1e9
+venvelope envelope 0 pwl(0n 0.02 3n 0.02 3.02n 0.03991 6n 0.03991 6.02n 0.06325 10n 0.06325 10.02n 0.1002 16n 0.1002 16.02n 0.1337 22n 0.1337 22.02n 0.1683 29n 0.1683 29.02n 0.2119 37n 0.2119 37.02n 0.2667 45n 0.2667 45.02n 0.317 53n 0.317 53.02n 0.3767 61n 0.3767 61.02n 0.4477)
 bsource source 0 v = v(carrier)*v(envelope)
 rsource source rf_in 50
 
@@ -96,7 +102,7 @@ reset
 echo "code_hi = $codev"
 
 * supply currents, output, collector, feed line and drive
-save v(rf_out) v(source) v(envelope) i(vcc_src) i(vbias_src) i(vdig_src)
+save v(rf_out) v(source) v(envelope) v(run_ns) i(vcc_src) i(vbias_src) i(vdig_src)
 save v(xcore.xchain.coll) v(xcore.vcas) v(xcore.xchain.ndrv) v(xcore.xchain.nbase)
 save l.xcore.xchain.xnet.xtl0.l1#branch
 save @q.xcore.xchain.xdrv.xq.qnpn13g2[ic]
@@ -112,7 +118,8 @@ end
 * view only.
 save @n.xcore.xcomp.xrh0.nr1[ibody] @n.xcore.xcomp.xrh1.nr1[ibody] @n.xcore.xcomp.xrh2.nr1[ibody]
 
-tran 1p 69n 0 1p
+stop when v(run_ns) > 69
+tran 1p 70n 0 1p
 
 * replica current, drawn from vcc through the sense pair
 let irep = -(@n.xcore.xcomp.xrh0.nr1[ibody] + @n.xcore.xcomp.xrh1.nr1[ibody] + @n.xcore.xcomp.xrh2.nr1[ibody])
