@@ -330,8 +330,10 @@ repair.
      - Fixed. power28 holds each drive step until the output moves by less than 0.005 dB/ns
        (3 to 8 ns, because the devices' self-heating has a time constant near 5 ns), prints
        each step's drift and time constant, and withholds every figure read at a step that
-       moves more. The top bench switches its drive on 825 ns after cal_done, holds it 30 ns
-       and withholds pout_dbm above the same bar. The model bench still reads 2 ns steps.
+       moves more. The top bench switches its drive on 825 ns after cal_done, holds it 15 ns
+       (its output settles with a time constant of 1.1 to 1.6 ns, and a clock edge falls
+       25 ns into the drive) and withholds pout_dbm above the same bar. The model bench still
+       reads 2 ns steps.
      - psat_hi, pae_hi, psat_vbias_hi, main and main_tt, with psat_drift_db_ns,
        sweep_drift_db_ns and pout_drift_db_ns printed beside them.
    * - 2
@@ -386,12 +388,12 @@ repair.
        ballast the same drive cost the replica 5.2 %. At −10 dBm the replica falls by 1.7 %,
        about two codes. (Fixed-code transients at codes 26, 36 and 63, tt, drawn pa_out.)
      - serious
-     - Open. The calibration must run with rf_in quiet, from the release of rst_n until
-       cal_done, which the README and the datasheet state and which the cal and top benches
-       follow. A follower that feeds the units' bases from vb_out (a beta helper) would take
-       the base current off the reference and also keep the bias from sagging under drive
-       after calibration. It is not built.
-     - Not covered by a row. The top bench switches its drive on only after cal_done.
+     - Fixed. rep_switch holds the driver's base at gnd through an NMOS while rep_off is low,
+       from reset until cal_done and for each new search, so the drive reaches the output
+       stage only through the off driver and vb_out stays put: −3 dBm at rf_in moves the
+       replica current by −0.005 to −0.033 % during the search (doc/notes/drive-during-search.md).
+       A beta-helper follower on vb_out, the other cure, was not built.
+     - cal_drive at every corner.
    * - 7
      - The replica switch's 48 µm pass device dropped up to 0.99 mV at slow_hot, which moved
        the replica ratio to 4.030 and, with the current shift of switching the replica off
@@ -425,6 +427,26 @@ repair.
      - serious
      - Improved, not met. The CI run of commit d8161e6 took 59 minutes and about 350
        CPU-minutes, although power28's settled steps take 69 ns against 46 ns: the model bench
-       runs in about 5 minutes against 17 and the top bench's drive starts from cal_done. The
-       aims of 30 minutes, and of 200 CPU-minutes, are not met (doc/notes/ci-run-time.md).
+       runs in about 5 minutes against 17 and the top bench's drive starts from cal_done.
+       The CI run of commit 66ac087 took 46 minutes and about 290 CPU-minutes: power28 runs
+       on KLU (8 to 16 minutes a run against 16 to 22) and top's drive lasts 15 ns (8 to 10
+       minutes a run against 12 to 19), while the input pad had first made the sparse
+       solver's order at fast_cold five times slower. The aims of 30 minutes, and of 200
+       CPU-minutes, are not met (doc/notes/ci-run-time.md).
      - The README's run time.
+   * - 11
+     - Peak PAE at slow_hot cleared pae_hi by 0.19 point with every vcc current counted, not
+       by the 2 points aimed at. At its peak the driver drew a third of the vcc current, and
+       about 60 % of its 28 GHz power went into its 57 Ω load damping (power28, CI run of
+       d8161e6).
+     - serious
+     - Fixed. A 35 Ω rppd in series at the driver's base steadies the chain from its input, so
+       the damping is 130 Ω. Lower driver bias and a lower output-stage target were tried and
+       gave no PAE or less (doc/notes/psat-slow-hot.md, attempts 9 to 11). In the CI run
+       of commit 66ac087 peak PAE at slow_hot is 22.15 % and Psat 8.63 dBm; gain_lo keeps
+       0.29 dB (−5.71 dB at fast_cold) and K is at least 8.0. At the crossing x_ff_wcs
+       (doc/crossings.md) gain_lo keeps only 0.05 dB (−5.95 dB), against 0.25 dB before the
+       pad. A higher low-range target, or damping between 57 and 130 Ω, are the ways open to
+       win it back; neither was run. The input return loss at 28 GHz rose from 2.3 to 9.1 dB
+       at tt.
+     - pae_hi, psat_hi, gain_hi, gain_lo, k_hi and k_lo at every corner.

@@ -10,6 +10,7 @@ RUNS = [
     ("crossings/kapa.toml", "sparams", "pa_out and the RF chain"),
     ("crossings/kapa.toml", "casbias", "cas_bias"),
     ("crossings/kapa.toml", "comp", "cal_comp"),
+    ("crossings/kapa.toml", "cal_drive", "rep_switch's driver mute, with the chain and the bias core"),
     ("crossings/kapa.toml", "cal", "bias_dac, bias_mirror, cal_comp and the search together"),
     ("crossings/pa_driver.toml", "pa_driver", "pa_driver"),
     ("crossings/bias_dac.toml", "dac_codes", "bias_dac", "dac_dnl_mc"),

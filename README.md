@@ -39,75 +39,83 @@ rf_in -C-L-R-[pa_driver]- C, L -[pa_out: 32 CE under CB]--TL0--+--TL1--C--TL2--C
 
 ## Results
 
-The figures below come from the CI run of commit d8161e6 (`.ci/run` in a clean clone on 8 cores,
-59 minutes and about 350 CPU-minutes, with other simulations sharing the machine for part of
-it). The four drawn blocks (pa_driver, pa_out, bias_mirror, bias_dac) ended in SIGNOFF PASS.
-In the macro's configuration (signoff/kapa.toml) every row was met and its three planted faults
-were caught, except cal_hi_mc and cal_lo_mc: mismatch sample 24 of the cal bench stopped at
-5.46 µs with a time step too small on a mirror reference, so the configuration ended in
-SIGNOFF FAIL. The cal bench now integrates by Gear's method, and its rows were rerun at the four
-corners and over the 30 samples (doc/notes/cal-sample24-timestep.md); the cal figures below
-come from that rerun. Every block of the macro's benches is simulated from its extracted layout
-except cas_bias, cal_comp and rep_switch, which are not drawn. The corners are tt (1.5/2.5/1.2 V
-at 27 °C), slow_hot (ss, wcs, −5 %, 85 °C), slow_cold (ss, wcs, −5 %, −20 °C) and fast_cold
-(ff, bcs, +5 %, −20 °C). Every large-signal figure of power28 and top is read in steady state,
-where the output moves by less than 0.005 dB/ns. doc/datasheet.md gives every figure with its
-corner and source.
+The figures below come from the CI run of commit 66ac087 (`.ci/run` in a clean clone on 8 cores,
+46 minutes and about 290 CPU-minutes). All five configurations ended in SIGNOFF PASS: the four drawn blocks (pa_driver, pa_out,
+bias_mirror, bias_dac) and the macro (signoff/kapa.toml), where every row was met and its three
+planted faults were caught. Every block of the macro's benches is
+simulated from its extracted layout except cas_bias, cal_comp and rep_switch, which are not
+drawn. The corners are tt (1.5/2.5/1.2 V at 27 °C), slow_hot (ss, wcs, −5 %, 85 °C), slow_cold
+(ss, wcs, −5 %, −20 °C) and fast_cold (ff, bcs, +5 %, −20 °C). Every large-signal figure of
+power28 and top is read in steady state, where the output moves by less than 0.005 dB/ns.
+doc/datasheet.md gives every figure with its corner and source.
 
 | row | bench.figure | limit | tt | worst (corner) | state |
 |---|---|---|---|---|---|
-| main_tt | top.pout_dbm at −3 dBm of drive | ≥ 8 dBm | 10.20 | | met |
-| main | top.pout_dbm at −3 dBm of drive | ≥ 8 dBm | 10.20 | 8.55 (slow_hot), drift +0.0003 dB/ns | met |
+| main_tt | top.pout_dbm at −3 dBm of drive | ≥ 8 dBm | 10.28 | | met |
+| main | top.pout_dbm at −3 dBm of drive | ≥ 8 dBm | 10.28 | 8.63 (slow_hot), drift +0.0001 dB/ns | met |
 | main_cal_tt, main_cal | top.iq_err_pct | ±6 % | +1.43 | +1.66 (slow_hot) | met |
-| psat_hi | power28.psat_dbm | ≥ 8 dBm | 10.21 | 8.55 (slow_hot) | met |
-| pae_hi | power28.pae_max_pct, every vcc current | ≥ 20 % | 25.5 | 20.19 (slow_hot) | met |
-| psat_vbias_hi | power28.psat_dbm, vbias 2.625 V | ≥ 8 dBm | | 8.72 (slow_hot) | met |
-| gain_hi | sparams.gain_min_hi_db | ≥ 8 dB | 22.7 | 19.1 (slow_hot) | met |
-| gain_lo | sparams.gain28_lo_rel_db | ±6 dB | −5.52 | −5.52 (tt) | met |
+| psat_hi | power28.psat_dbm | ≥ 8 dBm | 10.28 | 8.63 (slow_hot) | met |
+| pae_hi | power28.pae_max_pct, every vcc current | ≥ 20 % | 27.6 | 22.15 (slow_hot) | met |
+| psat_vbias_hi | power28.psat_dbm, vbias 2.625 V | ≥ 8 dBm | | 8.80 (slow_hot) | met |
+| gain_hi | sparams.gain_min_hi_db | ≥ 8 dB | 22.2 | 18.3 (slow_hot) | met |
+| gain_lo | sparams.gain28_lo_rel_db | ±6 dB | −5.70 | −5.71 (fast_cold) | met |
 | iq_ratio_lo | cal.iq_ratio_lo_pct | ≤ 50 % | 46.5 | 46.9 (fast_cold) | met |
 | cal_hi, cal_lo | cal.iq_err_*_pct | ±6 % | +1.43, +0.28 | +1.66 (slow_hot), +0.95 (slow_hot) | met |
-| cal_hi_mc, cal_lo_mc | cal.iq_err_*_pct, 30 samples | ±6 % | −0.97 to +3.27, −3.34 to +3.98 | | met in the rerun |
+| cal_hi_mc, cal_lo_mc | cal.iq_err_*_pct, 30 samples | ±6 % | −2.13 to +3.23, −3.74 to +4.52 | | met |
+| cal_drive | cal_drive.irep_change_pct, −3 dBm during the search | ±1 % | −0.006 | −0.033 (slow_hot) | met |
 | pdc_hi | cal.pdc_hi_mw | ≤ 40 mW | 31.37 | | met |
 | comp_offset | comp.offset_pct, 30 samples | ±3 % | −0.47 to +1.16 | | met |
-| k_hi, k_lo | sparams.k_min_* | > 1 | 5.96, 9.89 | 3.76, 6.74 (slow_cold) | met |
-| model_err | model.pout_err_db | ≤ 0.5 dB | 0.052 | | met |
-| vcb_peak | power28.vcb_max_v at P1dB, vcc 1.575 V | < 3.8 V | 0.88 | 0.99 (fast_cold) | met |
-| ampm (stretch) | power28.ampm_max_deg | ≤ 5° | 0.58 | 0.81 (slow_hot) | met |
+| k_hi, k_lo | sparams.k_min_* | > 1 | 11.2, 18.6 | 8.00, 12.9 (fast_cold) | met |
+| model_err | model.pout_err_db | ≤ 0.5 dB | 0.035 | | met |
+| vcb_peak | power28.vcb_max_v at P1dB, vcc 1.575 V | < 3.8 V | 1.12 | 1.12 (tt) | met |
+| ampm (stretch) | power28.ampm_max_deg | ≤ 5° | 0.55 | 0.64 (fast_cold) | met |
 | casbias_vce_cross | casbias.vce_ce, CE collector level | 0.405 to 0.505 V | | 0.413 to 0.497 | met |
 | logic, reset and flow rows | sar_tb, sar_reset, sar_flow | as locked | | | met |
 
 Each output unit carries its ballast in the emitter (220 Ω, bypassed by 0.5 pF at 28 GHz) with a
 1k base feed, so its average current rises with the drive and its bias settles within about a
-nanosecond; the base ballast it replaced held the stage short of current under drive and
-settled in about 12 ns (doc/notes/output-dc-feed.md compares four feeds). The replica is
-switched off once cal_done is asserted, so PAE counts every current that the macro draws from
-vcc; the all-supply efficiency beside it is 21.5 % at tt and 17.2 % at slow_hot. power28 holds
-each of its eleven drive steps 3 to 8 ns, because the devices' self-heating settles with a time
-constant near 5 ns, and prints each step's drift: the largest was −0.0022 dB/ns (slow_hot).
-The top bench switches its drive on 825 ns after cal_done and reads the output after 30 ns.
+nanosecond (doc/notes/output-dc-feed.md compares four feeds). A 35 Ω rppd in series at the
+driver's base steadies the chain from its input, where it burns only the drive, so the
+driver's load damping is 130 Ω; with the former 57 Ω and no pad, 60 % of the driver's 28 GHz
+power went into the damping and peak PAE at slow_hot was 20.19 % (doc/notes/psat-slow-hot.md,
+attempts 9 to 11). The replica is switched off once cal_done is asserted, so PAE counts every
+current that the macro draws from vcc; the all-supply efficiency beside it is 23.0 % at tt and
+18.6 % at slow_hot. power28 holds each of its eleven drive steps 3 to 8 ns, because the
+devices' self-heating settles with a time constant near 5 ns, and prints each step's drift: the
+largest was −0.0031 dB/ns (slow_hot). The top bench switches its drive on 825 ns after
+cal_done and reads the output after 15 ns, where it has settled with a time constant of 1.1 to
+1.5 ns.
+
+From reset until cal_done, and for each new search, rep_switch holds the driver's base at
+ground, so a drive at rf_in cannot pull the output units' shared base feed, and with it the
+replica, while the search weighs the replica: −3 dBm moves the replica current by −0.005 to
+−0.033 % (cal_drive), where without the hold it fell by 27 % and drove the search to the rail
+(doc/notes/drive-during-search.md). During the search rf_out carries the drive's leak through
+the off driver, −6.3 to −3.3 dBm at −3 dBm of drive.
 
 At saturated power the stage runs as a saturated class-AB stage (power28 in the same run): the
-collector peaks at 1.67 to 1.93 times vcc, the CE turns on with the collector at 1.54 to
-1.84 V, and the network shows 17.1 to 17.6 + j21.7 to j24.4 Ω at the collector node, so the
+collector peaks at 1.68 to 1.94 times vcc, the CE turns on with the collector at 1.55 to
+1.86 V, and the network shows 17.1 to 17.6 + j21.6 to j24.4 Ω at the collector node, so the
 devices see about 47 Ω. The trimmed codes (high/low) are 26/27 at tt, 49/48 at slow_hot, 59/59
-at slow_cold and 7/9 at fast_cold. S21 peaks at 28 to 30.5 GHz with 2.5 to 3.9 dB of ripple
-from 22 to 30 GHz. The input return loss is only about 2.3 dB at 28 GHz; the gains count the
-available power, so they include that loss.
+at slow_cold and 7/9 at fast_cold. S21 peaks at 27 to 29.5 GHz with 2.5 to 4.2 dB of ripple
+from 22 to 30 GHz. The input return loss is 9.1 dB at 28 GHz at tt in the high range (6.8 dB
+at 26 GHz, 12.9 dB at 30 GHz; the model bench's S-parameters of the extracted core), up from
+2.3 dB before the pad; the gains count the available power, so they include that loss.
 
-The peak PAE at slow_hot clears its row by 0.19 point, not by the 2 points aimed at, and the
-whole run takes 59 minutes, not the 30 that the specification aims at (doc/notes/
-ci-run-time.md). Calibrate with rf_in quiet: a −3 dBm drive during the search sags the shared
-base feed and drives the search to the rail (doc/design_review.rst).
+The whole run takes 46 minutes and about 290 CPU-minutes, not the 30 minutes that the
+specification aims at, nor the 200 CPU-minutes aimed at (doc/notes/ci-run-time.md).
 
 The baseband model (model/) is fitted on the driver and the output stage driven apart
 (benches/model/stages.sp) and judged against the whole chain at eight other drive levels; its
-output power lies within 0.052 dB of the chain's. It still reads drive steps of 2 ns. The
+output power lies within 0.035 dB of the chain's. It still reads drive steps of 2 ns. The
 planted faults are caught: the search reading the comparator the wrong way round fails
 logic_bench, the reference side's half-LSB offset drawn as one unit fails comp_offset_corners,
 the driver and interstage coils swapped in the chain fail model_err, and a missing emitter via
 in the driver's layout fails LVS. Each block's shortest bench was also run once at five
-crossing corners outside CI on the present design (doc/crossings.md), where every row judged
-was met; the closest is casbias_vce_cross at 0.408 V against 0.405 V (x_ss_bcs, 85 °C, vbias
+crossing corners outside CI (doc/crossings.md) on commit 66ac087's design, where every row
+judged was met. The closest are gain_lo at −5.95 dB against its −6 dB limit (x_ff_wcs: ff
+devices and bcs npn13G2 with wcs passives, 27 °C, nominal supplies), 0.25 dB nearer than before
+the input pad, and casbias_vce_cross at 0.408 V against 0.405 V (x_ss_bcs, 85 °C, vbias
 2.375 V).
 
 ## Getting started
@@ -128,7 +136,7 @@ make test
 ```
 
 While designing, run one bench at one corner, for example `make sim BENCH=cal CORNER=slow_cold`.
-The benches are sparams, power28, casbias, comp, cal, top, model, sar_tb and sar_reset. The corners are
+The benches are sparams, power28, casbias, comp, cal, cal_drive, top, model, sar_tb and sar_reset. The corners are
 tt, slow_hot, slow_cold and fast_cold. `make layout` builds the GDS of the drawn blocks from
 their Magic scripts into build/gds, `make plots-layout` draws their pictures into doc/, and
 `make crossings` runs each block's shortest bench at the crossing corners of crossings/ and
@@ -150,7 +158,7 @@ times the run time in the RF transients; their own configurations simulate every
 
 | port | direction | supply | function |
 |---|---|---|---|
-| rf_in | input | | 28 GHz input, 50 Ω; keep it quiet from the release of rst_n until cal_done |
+| rf_in | input | | 28 GHz input, 50 Ω; the driver is held off from reset until cal_done, so a drive here during the search only leaks to rf_out |
 | rf_out | output | | 28 GHz output into 50 Ω |
 | vcc | supply | 1.5 V ±5 % | driver, output stage, replica and sense pair |
 | vbias | supply | 2.5 V ±5 % | cascode base bias |
@@ -167,7 +175,7 @@ times the run time in the RF transients; their own configurations simulate every
 
 | folder | contents |
 |---|---|
-| blocks/ | leaf subcircuits: pa_driver, pa_out, cas_bias, bias_dac, bias_mirror, cal_comp |
+| blocks/ | leaf subcircuits: pa_driver, pa_out, cas_bias, bias_dac, bias_mirror, cal_comp, rep_switch |
 | passives/ | lumped line and coil models, Q = 15 at 28 GHz |
 | top/ | pa_chain (RF chain and class-E network), kapa_core (analog core), kapa_logic (co-simulated SAR and kit cells), kapa (the macro) |
 | rtl/ | sar_cal.sv, the calibration search |

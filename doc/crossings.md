@@ -7,23 +7,23 @@ drawn), and copies what signoff printed. These runs are not part of CI.
 
 ## sparams
 
-Blocks: pa_out and the RF chain. Run: `signoff sim crossings/kapa.toml sparams`, 25 s.
+Blocks: pa_out and the RF chain. Run: `signoff sim crossings/kapa.toml sparams`, 30 s.
 
 ```
-sparams x_slow_cold_high: zcoll_f1_re=18.317, zcoll_f1_im=24.126, zcoll_f2_re=28.997, zcoll_f2_im=168.99, zcoll_f3_re=152.18, zcoll_f3_im=-392.31, zcoll_f4_re=6.7589, zcoll_f4_im=-95.383, code_hi=35, gain_min_hi_db=24.334, gain28_hi_db=26.911, k_min_hi=3.8545, mu_min_hi=1.0001, f_peak_hi_ghz=28, ripple_hi_db=2.5776, gain_out_hi_db=14.928, code_lo=37, gain28_lo_db=21.926, k_min_lo=6.6684, mu_min_lo=1.0001, f_peak_lo_ghz=28.5, ripple_lo_db=2.676, gain28_lo_rel_db=-4.9858
-sparams x_fast_hot_low: zcoll_f1_re=17.754, zcoll_f1_im=21.633, zcoll_f2_re=29.498, zcoll_f2_im=169.46, zcoll_f3_re=289.82, zcoll_f3_im=-398.67, zcoll_f4_re=6.3326, zcoll_f4_im=-95.66, code_hi=15, gain_min_hi_db=20.002, gain28_hi_db=23.356, k_min_hi=10.487, mu_min_hi=1.0001, f_peak_hi_ghz=30.5, ripple_hi_db=4.1544, gain_out_hi_db=11.975, code_lo=17, gain28_lo_db=17.724, k_min_lo=15.935, mu_min_lo=1.0001, f_peak_lo_ghz=30.5, ripple_lo_db=4.3288, gain28_lo_rel_db=-5.6319
-sparams x_ff_wcs: zcoll_f1_re=18.317, zcoll_f1_im=24.128, zcoll_f2_re=28.997, zcoll_f2_im=168.99, zcoll_f3_re=152.1, zcoll_f3_im=-392.28, zcoll_f4_re=6.7592, zcoll_f4_im=-95.383, code_hi=24, gain_min_hi_db=25.978, gain28_hi_db=29.348, k_min_hi=2.9329, mu_min_hi=1.0001, f_peak_hi_ghz=29.5, ripple_hi_db=3.6071, gain_out_hi_db=15.481, code_lo=26, gain28_lo_db=23.594, k_min_lo=5.293, mu_min_lo=1.0001, f_peak_lo_ghz=29.5, ripple_lo_db=3.7273, gain28_lo_rel_db=-5.7535
-sparams x_ss_bcs: zcoll_f1_re=17.753, zcoll_f1_im=21.63, zcoll_f2_re=29.498, zcoll_f2_im=169.46, zcoll_f3_re=290, zcoll_f3_im=-398.62, zcoll_f4_re=6.3321, zcoll_f4_im=-95.66, code_hi=27, gain_min_hi_db=18.84, gain28_hi_db=21.864, k_min_hi=12.125, mu_min_hi=1.0001, f_peak_hi_ghz=29.5, ripple_hi_db=3.2414, gain_out_hi_db=8.3202, code_lo=28, gain28_lo_db=16.74, k_min_lo=18.659, mu_min_lo=1.0001, f_peak_lo_ghz=29.5, ripple_lo_db=3.4106, gain28_lo_rel_db=-5.1234
-sparams x_low_vcc_high_vbias: zcoll_f1_re=18.134, zcoll_f1_im=23.023, zcoll_f2_re=29.278, zcoll_f2_im=169.23, zcoll_f3_re=208.14, zcoll_f3_im=-406.16, zcoll_f4_re=6.5755, zcoll_f4_im=-95.476, code_hi=20, gain_min_hi_db=25.113, gain28_hi_db=28.124, k_min_hi=3.8634, mu_min_hi=1.0001, f_peak_hi_ghz=29, ripple_hi_db=3.1574, gain_out_hi_db=13.979, code_lo=22, gain28_lo_db=22.852, k_min_lo=6.5606, mu_min_lo=1.0001, f_peak_lo_ghz=29.5, ripple_lo_db=3.3215, gain28_lo_rel_db=-5.2725
-row gain_hi, met on the schematic: 18.84 dB (at least 8) at x_ss_bcs; 5 values from 18.84 to 25.978
-row gain_lo, met on the schematic: -5.75351 dB (at least -6, at most 6) at x_ff_wcs; 5 values from -5.7535 to -4.9858
-row k_hi, met on the schematic: 2.93292 (at least 1) at x_ff_wcs; 5 values from 2.9329 to 12.125
-row k_lo, met on the schematic: 5.29302 (at least 1) at x_ff_wcs; 5 values from 5.293 to 18.659
+sparams x_slow_cold_high: zcoll_f1_re=18.317, zcoll_f1_im=24.126, zcoll_f2_re=28.997, zcoll_f2_im=168.99, zcoll_f3_re=152.18, zcoll_f3_im=-392.31, zcoll_f4_re=6.7589, zcoll_f4_im=-95.383, code_hi=35, gain_min_hi_db=23.482, gain28_hi_db=25.976, k_min_hi=10.156, mu_min_hi=1.0001, f_peak_hi_ghz=27.5, ripple_hi_db=2.5635, gain_out_hi_db=14.016, code_lo=37, gain28_lo_db=20.87, k_min_lo=16.549, mu_min_lo=1.0001, f_peak_lo_ghz=27.5, ripple_lo_db=2.5236, gain28_lo_rel_db=-5.1059
+sparams x_fast_hot_low: zcoll_f1_re=17.754, zcoll_f1_im=21.633, zcoll_f2_re=29.498, zcoll_f2_im=169.46, zcoll_f3_re=289.82, zcoll_f3_im=-398.67, zcoll_f4_re=6.3326, zcoll_f4_im=-95.66, code_hi=15, gain_min_hi_db=19.747, gain28_hi_db=24.051, k_min_hi=13.457, mu_min_hi=1.0001, f_peak_hi_ghz=30, ripple_hi_db=4.8951, gain_out_hi_db=10.211, code_lo=17, gain28_lo_db=18.176, k_min_lo=21.659, mu_min_lo=1.0001, f_peak_lo_ghz=30, ripple_lo_db=4.7889, gain28_lo_rel_db=-5.8753
+sparams x_ff_wcs: zcoll_f1_re=18.317, zcoll_f1_im=24.128, zcoll_f2_re=28.997, zcoll_f2_im=168.99, zcoll_f3_re=152.1, zcoll_f3_im=-392.28, zcoll_f4_re=6.7592, zcoll_f4_im=-95.383, code_hi=24, gain_min_hi_db=25.218, gain28_hi_db=28.879, k_min_hi=7.4798, mu_min_hi=1.0001, f_peak_hi_ghz=28.5, ripple_hi_db=3.6912, gain_out_hi_db=14.026, code_lo=26, gain28_lo_db=22.926, k_min_lo=12.752, mu_min_lo=1.0001, f_peak_lo_ghz=29, ripple_lo_db=3.5703, gain28_lo_rel_db=-5.9526
+sparams x_ss_bcs: zcoll_f1_re=17.753, zcoll_f1_im=21.63, zcoll_f2_re=29.498, zcoll_f2_im=169.46, zcoll_f3_re=290, zcoll_f3_im=-398.62, zcoll_f4_re=6.3321, zcoll_f4_im=-95.66, code_hi=27, gain_min_hi_db=18.474, gain28_hi_db=22.106, k_min_hi=18.268, mu_min_hi=1.0001, f_peak_hi_ghz=29, ripple_hi_db=3.7176, gain_out_hi_db=7.2531, code_lo=28, gain28_lo_db=16.818, k_min_lo=28.723, mu_min_lo=1.0001, f_peak_lo_ghz=29, ripple_lo_db=3.6988, gain28_lo_rel_db=-5.2874
+sparams x_low_vcc_high_vbias: zcoll_f1_re=18.134, zcoll_f1_im=23.023, zcoll_f2_re=29.278, zcoll_f2_im=169.23, zcoll_f3_re=208.14, zcoll_f3_im=-406.16, zcoll_f4_re=6.5755, zcoll_f4_im=-95.476, code_hi=20, gain_min_hi_db=24.549, gain28_hi_db=27.835, k_min_hi=8.9002, mu_min_hi=1.0001, f_peak_hi_ghz=28, ripple_hi_db=3.2856, gain_out_hi_db=12.697, code_lo=22, gain28_lo_db=22.392, k_min_lo=14.6, mu_min_lo=1.0001, f_peak_lo_ghz=28.5, ripple_lo_db=3.2355, gain28_lo_rel_db=-5.4428
+row gain_hi, met on the schematic: 18.4735 dB (at least 8) at x_ss_bcs; 5 values from 18.474 to 25.218
+row gain_lo, met on the schematic: -5.95263 dB (at least -6, at most 6) at x_ff_wcs; 5 values from -5.9526 to -5.1059
+row k_hi, met on the schematic: 7.47981 (at least 1) at x_ff_wcs; 5 values from 7.4798 to 18.268
+row k_lo, met on the schematic: 12.7522 (at least 1) at x_ff_wcs; 5 values from 12.752 to 28.723
 ```
 
 ## casbias
 
-Blocks: cas_bias. Run: `signoff sim crossings/kapa.toml casbias`, 198 s.
+Blocks: cas_bias. Run: `signoff sim crossings/kapa.toml casbias`, 212 s.
 
 ```
 casbias x_slow_cold_high: vcas_dc=1.3656, vcas=1.3656, vce_ce=0.48986, vem1=0.075305, vce_device=0.41456, vbe_cb=0.87569, vne=1.3721, vnc=2.2097, ivbias=-0.0014411, ifol=0.0013155, vce_fol=0.83762, ifol_ma=1.3155, pvbias_mw=3.7826, vfinal=1.4606, vpeak=1.4609, vcas_step_mv=95.011, overshoot_pct=0.39574, tset=1.087e-07, settle_ns=8.6978
@@ -57,7 +57,7 @@ row casbias_vce_cross, met on the schematic: 0.4084489 V (at least 0.405, at mos
 
 ## comp
 
-Blocks: cal_comp. Run: `signoff sim crossings/kapa.toml comp`, 51 s.
+Blocks: cal_comp. Run: `signoff sim crossings/kapa.toml comp`, 70 s.
 
 ```
 comp x_slow_cold_high: t_start=1.1602e-06, t_dec=7.4622e-06, t_edge=7.4601e-06, t_prev=7.3601e-06, vdiff_trip=-0.00035898, vdiff_prev=1.2034e-05, vsense_trip=0.32924, t_valid=7.4621e-06, idig=-1.5142e-05, offset_mv=-0.17347, offset_pct=-0.05269, step_mv=0.37102, decide_ns=2.033, valid_ns=2.009, idig_ua=15.142
@@ -68,22 +68,35 @@ comp x_low_vcc_high_vbias: t_start=1.1602e-06, t_dec=7.7619e-06, t_edge=7.7601e-
 row comp_offset_corners, met on the schematic: -0.0526901 % (at least -3, at most 3) at x_slow_cold_high; 5 values from -0.05269 to -0.017081
 ```
 
-## cal
+## cal_drive
 
-Blocks: bias_dac, bias_mirror, cal_comp and the search together. Run: `signoff sim crossings/kapa.toml cal`, 265 s.
+Blocks: rep_switch's driver mute, with the chain and the bias core. Run: `signoff sim crossings/kapa.toml cal_drive`, 87 s.
 
 ```
-cal x_slow_cold_high: t_rst=2.0001e-06, b4_max_hi=1.2941, t_first_hi=5.5604e-06, iq_pre_hi_a=0.011626, iq_pre_hi_pct=-3.1148, sel_min_lo=-0.014456, t_lo=7.0604e-06, b4_max_lo=1.2941, t_first_lo=8.8604e-06, iq_pre_lo_a=0.0053808, iq_pre_lo_pct=-4.7148, done_max=1.2607, t_done=1.036e-05, req_min=-2.6444e-07, t_req=1.1375e-05, sel_min_req=-0.00012474, t_sel=1.166e-05, iq_hi=0.012082, iq_lo=0.005702, vce_ce=0.49116..0.49116, pdc_hi=0.03254, bit_hi=7.1176e-09..1.2598, bit_lo=6.7025e-09..1.2598, code_hi=35, code_lo=37, iq_err_hi_pct=0.68408, iq_err_lo_pct=0.97161, iq_ratio_lo_pct=47.194, pdc_hi_mw=32.54, t_done_us=10.36 and 2 more
-cal x_fast_hot_low: t_rst=2.0001e-06, b4_max_hi=1.159, t_first_hi=5.5603e-06, iq_pre_hi_a=0.014871, iq_pre_hi_pct=23.922, sel_min_lo=-0.0083678, t_lo=7.0604e-06, b4_max_lo=1.159, t_first_lo=8.8603e-06, iq_pre_lo_a=0.0068377, iq_pre_lo_pct=21.084, done_max=1.14, t_done=1.036e-05, req_min=3.9755e-06, t_req=1.1062e-05, sel_min_req=-0.00016189, t_sel=1.136e-05, iq_hi=0.012084, iq_lo=0.0056798, vce_ce=0.42834..0.42834, pdc_hi=0.02982, bit_hi=4.7568e-06..1.1398, bit_lo=4.6649e-06..1.1398, code_hi=15, code_lo=17, iq_err_hi_pct=0.70092, iq_err_lo_pct=0.5789, iq_ratio_lo_pct=47.002, pdc_hi_mw=29.82, t_done_us=10.36 and 2 more
-cal x_ff_wcs: t_rst=2.0001e-06, b4_max_hi=1.2234, t_first_hi=5.5603e-06, iq_pre_hi_a=0.013199, iq_pre_hi_pct=9.9896, sel_min_lo=-0.0073869, t_lo=7.0603e-06, b4_max_lo=1.2003, t_first_lo=8.8603e-06, iq_pre_lo_a=0.0060456, iq_pre_lo_pct=7.0574, done_max=1.2, t_done=1.036e-05, req_min=2.1925e-07, t_req=1.1386e-05, sel_min_req=-0.00015503, t_sel=1.166e-05, iq_hi=0.012056, iq_lo=0.0056414, vce_ce=0.46504..0.46504, pdc_hi=0.030777, bit_hi=5.4059e-07..1.1998, bit_lo=5.4059e-07..1.1998, code_hi=24, code_lo=26, iq_err_hi_pct=0.46667, iq_err_lo_pct=-0.10111, iq_ratio_lo_pct=46.793, pdc_hi_mw=30.777, t_done_us=10.36 and 2 more
-cal x_ss_bcs: t_rst=2.0001e-06, b4_max_hi=1.2351, t_first_hi=5.5604e-06, iq_pre_hi_a=0.012772, iq_pre_hi_pct=6.4323, sel_min_lo=-0.016449, t_lo=7.0604e-06, b4_max_lo=1.2002, t_first_lo=8.8604e-06, iq_pre_lo_a=0.0059778, iq_pre_lo_pct=5.8557, done_max=1.2006, t_done=1.036e-05, req_min=-3.4359e-06, t_req=1.1049e-05, sel_min_req=-0.00011914, t_sel=1.126e-05, iq_hi=0.012154, iq_lo=0.005726, vce_ce=0.45182..0.45182, pdc_hi=0.03176, bit_hi=1.1654e-08..1.1998, bit_lo=7.46e-09..1.1998, code_hi=27, code_lo=28, iq_err_hi_pct=1.2863, iq_err_lo_pct=1.398, iq_ratio_lo_pct=47.111, pdc_hi_mw=31.76, t_done_us=10.36 and 2 more
-cal x_low_vcc_high_vbias: t_rst=2.0001e-06, b4_max_hi=1.2917, t_first_hi=5.5603e-06, iq_pre_hi_a=0.013898, iq_pre_hi_pct=15.816, sel_min_lo=-0.014439, t_lo=7.0604e-06, b4_max_lo=1.26, t_first_lo=8.8603e-06, iq_pre_lo_a=0.0063848, iq_pre_lo_pct=13.063, done_max=1.2604, t_done=1.036e-05, req_min=-2.4644e-07, t_req=1.1206e-05, sel_min_req=-0.00012645, t_sel=1.146e-05, iq_hi=0.012064, iq_lo=0.005664, vce_ce=0.49845..0.49845, pdc_hi=0.030401, bit_hi=2.396e-08..1.2598, bit_lo=2.396e-08..1.2598, code_hi=20, code_lo=22, iq_err_hi_pct=0.535, iq_err_lo_pct=0.30014, iq_ratio_lo_pct=46.949, pdc_hi_mw=30.401, t_done_us=10.36 and 2 more
+cal_drive x_slow_cold_high: code_hi=35, t_on=1.0089e-09, irep_quiet=0.0030011, irep_early=0.0030006, irep_late=0.0030004, vbdrv_quiet=0.028219, out_rms=0.15282, irep_change_pct=-0.021359, irep_drift_pct_ns=-0.0064644, pout_search_dbm=-3.306
+cal_drive x_fast_hot_low: code_hi=15, t_on=1.0089e-09, irep_quiet=0.0030082, irep_early=0.0030081, irep_late=0.0030081, vbdrv_quiet=0.035848, out_rms=0.080424, irep_change_pct=-0.0048534, irep_drift_pct_ns=-0.00066485, pout_search_dbm=-8.882
+cal_drive x_ff_wcs: code_hi=24, t_on=1.0089e-09, irep_quiet=0.0030052, irep_early=0.003005, irep_late=0.003005, vbdrv_quiet=0.03042, out_rms=0.14027, irep_change_pct=-0.0083188, irep_drift_pct_ns=-0.00096498, pout_search_dbm=-4.0504
+cal_drive x_ss_bcs: code_hi=27, t_on=1.0089e-09, irep_quiet=0.003008, irep_early=0.0030076, irep_late=0.0030075, vbdrv_quiet=0.033242, out_rms=0.089244, irep_change_pct=-0.016855, irep_drift_pct_ns=-0.001629, pout_search_dbm=-7.9781
+cal_drive x_low_vcc_high_vbias: code_hi=20, t_on=1.0089e-09, irep_quiet=0.003005, irep_early=0.0030047, irep_late=0.0030046, vbdrv_quiet=0.026863, out_rms=0.13499, irep_change_pct=-0.011747, irep_drift_pct_ns=-0.0027288, pout_search_dbm=-4.3835
+row cal_drive, met on the schematic: -0.0213591 % (at least -1, at most 1) at x_slow_cold_high; 5 values from -0.021359 to -0.0048534
+```
+
+## cal
+
+Blocks: bias_dac, bias_mirror, cal_comp and the search together. Run: `signoff sim crossings/kapa.toml cal`, 324 s.
+
+```
+cal x_slow_cold_high: t_rst=2.0001e-06, b4_max_hi=1.2944, t_first_hi=5.5604e-06, iq_pre_hi_a=0.011626, iq_pre_hi_pct=-3.1157, sel_min_lo=-0.015563, t_lo=7.0604e-06, b4_max_lo=1.2944, t_first_lo=8.8604e-06, iq_pre_lo_a=0.0053808, iq_pre_lo_pct=-4.7156, done_max=1.2605, t_done=1.036e-05, req_min=-2.6444e-07, t_req=1.1375e-05, sel_min_req=-0.00012472, t_sel=1.166e-05, iq_hi=0.012082, iq_lo=0.005702, vce_ce=0.49116..0.49116, pdc_hi=0.03254, bit_hi=7.1176e-09..1.2598, bit_lo=6.7025e-09..1.2598, code_hi=35, code_lo=37, iq_err_hi_pct=0.68408, iq_err_lo_pct=0.97161, iq_ratio_lo_pct=47.194, pdc_hi_mw=32.54, t_done_us=10.36 and 2 more
+cal x_fast_hot_low: t_rst=2.0001e-06, b4_max_hi=1.159, t_first_hi=5.5603e-06, iq_pre_hi_a=0.014871, iq_pre_hi_pct=23.921, sel_min_lo=-0.0083693, t_lo=7.0604e-06, b4_max_lo=1.159, t_first_lo=8.8603e-06, iq_pre_lo_a=0.0068377, iq_pre_lo_pct=21.083, done_max=1.14, t_done=1.036e-05, req_min=3.9755e-06, t_req=1.1062e-05, sel_min_req=-0.00016189, t_sel=1.136e-05, iq_hi=0.012084, iq_lo=0.0056798, vce_ce=0.42834..0.42834, pdc_hi=0.029819, bit_hi=4.7568e-06..1.1398, bit_lo=4.6649e-06..1.1398, code_hi=15, code_lo=17, iq_err_hi_pct=0.70092, iq_err_lo_pct=0.5789, iq_ratio_lo_pct=47.002, pdc_hi_mw=29.819, t_done_us=10.36 and 2 more
+cal x_ff_wcs: t_rst=2.0001e-06, b4_max_hi=1.2234, t_first_hi=5.5603e-06, iq_pre_hi_a=0.013199, iq_pre_hi_pct=9.989, sel_min_lo=-0.0073879, t_lo=7.0603e-06, b4_max_lo=1.2003, t_first_lo=8.8603e-06, iq_pre_lo_a=0.0060456, iq_pre_lo_pct=7.0568, done_max=1.2, t_done=1.036e-05, req_min=2.1925e-07, t_req=1.1386e-05, sel_min_req=-0.00015543, t_sel=1.166e-05, iq_hi=0.012056, iq_lo=0.0056414, vce_ce=0.46504..0.46504, pdc_hi=0.030777, bit_hi=5.4059e-07..1.1998, bit_lo=5.4059e-07..1.1998, code_hi=24, code_lo=26, iq_err_hi_pct=0.46667, iq_err_lo_pct=-0.10111, iq_ratio_lo_pct=46.793, pdc_hi_mw=30.777, t_done_us=10.36 and 2 more
+cal x_ss_bcs: t_rst=2.0001e-06, b4_max_hi=1.2351, t_first_hi=5.5604e-06, iq_pre_hi_a=0.012772, iq_pre_hi_pct=6.4314, sel_min_lo=-0.016382, t_lo=7.0604e-06, b4_max_lo=1.2002, t_first_lo=8.8604e-06, iq_pre_lo_a=0.0059777, iq_pre_lo_pct=5.8548, done_max=1.2006, t_done=1.036e-05, req_min=-3.4357e-06, t_req=1.1049e-05, sel_min_req=-0.00011909, t_sel=1.126e-05, iq_hi=0.012154, iq_lo=0.005726, vce_ce=0.45182..0.45182, pdc_hi=0.03176, bit_hi=1.1654e-08..1.1998, bit_lo=7.46e-09..1.1998, code_hi=27, code_lo=28, iq_err_hi_pct=1.2863, iq_err_lo_pct=1.398, iq_ratio_lo_pct=47.111, pdc_hi_mw=31.76, t_done_us=10.36 and 2 more
+cal x_low_vcc_high_vbias: t_rst=2.0001e-06, b4_max_hi=1.2917, t_first_hi=5.5603e-06, iq_pre_hi_a=0.013898, iq_pre_hi_pct=15.815, sel_min_lo=-0.014383, t_lo=7.0604e-06, b4_max_lo=1.26, t_first_lo=8.8603e-06, iq_pre_lo_a=0.0063847, iq_pre_lo_pct=13.062, done_max=1.2603, t_done=1.036e-05, req_min=-2.4644e-07, t_req=1.1206e-05, sel_min_req=-0.00012658, t_sel=1.146e-05, iq_hi=0.012064, iq_lo=0.005664, vce_ce=0.49845..0.49845, pdc_hi=0.030401, bit_hi=2.396e-08..1.2598, bit_lo=2.396e-08..1.2598, code_hi=20, code_lo=22, iq_err_hi_pct=0.535, iq_err_lo_pct=0.30014, iq_ratio_lo_pct=46.949, pdc_hi_mw=30.401, t_done_us=10.36 and 2 more
 row iq_ratio_lo, met on the schematic: 47.1936 % (at most 50) at x_slow_cold_high; 5 values from 46.793 to 47.194
 row cal_hi, met on the schematic: 1.28633 % (at least -6, at most 6) at x_ss_bcs; 5 values from 0.46667 to 1.2863
 row cal_lo, met on the schematic: 1.39801 % (at least -6, at most 6) at x_ss_bcs; 5 values from -0.10111 to 1.398
-row precal_hi, measured on the schematic: -3.11483 % (no limit) at x_slow_cold_high; 5 values from -3.1148 to 23.922
-row precal_lo, measured on the schematic: -4.71483 % (no limit) at x_slow_cold_high; 5 values from -4.7148 to 21.084
-row pdc_hi, met on the schematic: 32.5401 mW (at most 40) at x_slow_cold_high; 5 values from 29.82 to 32.54
+row precal_hi, measured on the schematic: -3.11567 % (no limit) at x_slow_cold_high; 5 values from -3.1157 to 23.921
+row precal_lo, measured on the schematic: -4.71562 % (no limit) at x_slow_cold_high; 5 values from -4.7156 to 21.083
+row pdc_hi, met on the schematic: 32.5401 mW (at most 40) at x_slow_cold_high; 5 values from 29.819 to 32.54
 ```
 
 ## pa_driver

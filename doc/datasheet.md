@@ -7,13 +7,15 @@ quiescent current is set at start-up by a successive-approximation search over a
 DAC, which trims the current of a 1/4 replica of the output stage against your reference
 current. The replica is switched off once the search is done. Two ranges are offered: the high
 range for full output power, and a low range at 47.1 % of the high range's quiescent current
-for about 5.5 dB less gain.
+for about 5.7 dB less gain.
 
 ## Function
 
-The input feeds the driver's base through a series MIM capacitor and a 100 pH coil. It is not
-matched to 50 Ω: S11 is about −2.3 dB at 28 GHz. The driver's collector
-carries a 130 pH coil to vcc with about 70 Ω of damping across it, and a high-pass interstage
+The input feeds the driver's base through a series MIM capacitor, a 100 pH coil and a 35 Ω
+rppd pad, which steadies the chain from its input. It is not designed as a 50 Ω match: the
+input return loss is 9.1 dB at 28 GHz at tt in the high range, 6.8 dB at 26 GHz and 12.9 dB
+at 30 GHz (the model bench's S-parameters of the extracted core, CI run of 66ac087). The
+driver's collector carries a 130 pH coil to vcc with 130 Ω of damping across it, and a high-pass interstage
 (a series MIM capacitor and a 60 pH shunt coil) feeds the output stage's input. The output
 network has a series line (TL0) that resonates out the collector capacitance, a quarter-wave
 line from the TL0 node to the vcc bypass that shorts the second and fourth harmonics, and a
@@ -41,7 +43,7 @@ the search logic.
 
 | port | direction | supply | function |
 |---|---|---|---|
-| rf_in | input | | 28 GHz input, 50 Ω; keep it quiet from the release of rst_n until cal_done |
+| rf_in | input | | 28 GHz input, 50 Ω; the driver is held off from reset until cal_done, so a drive here during the search only leaks to rf_out |
 | rf_out | output | | 28 GHz output into 50 Ω |
 | vcc | supply | 1.5 V ±5 % | driver, output stage, replica and sense pair |
 | vbias | supply | 2.5 V ±5 % | cascode base bias |
@@ -57,10 +59,13 @@ the search logic.
 ## Supplies and start-up
 
 Bring vbias and vdig up first and vcc after them, and hold rst_n low until every supply is
-within its range. Keep rf_in quiet from the release of rst_n until cal_done: a drive of −3 dBm
-during the search sags the shared base feed and drives the search to the rail (doc/
-design_review.rst, the review of the output stage under a held drive, row 6). The benches ramp vbias and vdig from 0 to 1 µs and vcc from 0.5 to 1.5 µs,
-and release rst_n at 2 µs. Note that another order (vdig from 0.3 to 1.3 µs, vcc from 1 to
+within its range. From reset until cal_done, and again for each new search, the driver's base
+is held at ground, so a drive at rf_in does not reach the output stage's bias while the search
+weighs the replica: a drive of −3 dBm moves the replica current by −0.005 to −0.033 % (cal_drive, at the
+four corners), where without the hold it fell by 27 % at tt and drove the search to the rail
+(doc/notes/drive-during-search.md). During the search rf_out carries the drive's leak through
+the off driver: −6.3 to −3.3 dBm at −3 dBm of drive. The benches ramp vbias and vdig from 0 to 1 µs
+and vcc from 0.5 to 1.5 µs, and release rst_n at 2 µs. Note that another order (vdig from 0.3 to 1.3 µs, vcc from 1 to
 2 µs) made the whole-macro simulation at slow_hot about 30 times slower over its first 4 µs,
 and the cause of that was not found (doc/notes/top-ramp-order.md).
 
@@ -75,75 +80,80 @@ With a 10 MHz clock, cal_done rises about 8.4 µs after rst_n is released (cal b
 
 | range | range_hi | quiescent current of the output stage | gain at 28 GHz |
 |---|---|---|---|
-| high | 1 | 12.0 mA at iref = 100 µA: the 1/4 replica is trimmed to 3.0 mA, the reference side's 302.7 mV over the 100 Ω tap, and then switched off | 25.8 dB |
-| low | 0 | 47.1 % of the high range's (the whole 212.5 Ω string) | 20.3 dB |
+| high | 1 | 12.0 mA at iref = 100 µA: the 1/4 replica is trimmed to 3.0 mA, the reference side's 302.7 mV over the 100 Ω tap, and then switched off | 25.7 dB |
+| low | 0 | 47.1 % of the high range's (the whole 212.5 Ω string) | 20.0 dB |
 
 The quiescent current follows iref in proportion. The gains are S21 at 28 GHz at tt from the
 model bench's small-signal run of the extracted core.
 
 ## Results
 
-Every figure below comes from the CI run of commit d8161e6 unless its run says otherwise; the
-cal bench's figures come from its rerun with Gear integration on the same design (doc/notes/
-cal-sample24-timestep.md). A figure marked extracted was simulated with the four drawn blocks
-(pa_driver, pa_out, bias_mirror, bias_dac) from their extracted layouts and cas_bias, cal_comp
-and rep_switch from their schematics. The DAC and mirror are simulated there with their parallel
-unit transistors merged and their shorted dummies left out. A figure marked model comes from the
-baseband model, whose parameters the model bench simulated in the same run on the extracted
-core. Every large-signal figure of power28 and top is read where the output moves by less than
-0.005 dB/ns; the model bench still reads drive steps of 2 ns.
+Every figure below comes from the CI run of commit 66ac087. A figure marked extracted was
+simulated with the four drawn blocks (pa_driver, pa_out, bias_mirror, bias_dac) from their
+extracted layouts and cas_bias, cal_comp and rep_switch from their schematics. The DAC and
+mirror are simulated there with their parallel unit transistors merged and their shorted
+dummies left out. A figure marked model comes from the baseband model, whose parameters the
+model bench simulated in the same run on the extracted core. Every large-signal figure of
+power28 and top is read where the output moves by less than 0.005 dB/ns; the model bench still
+reads drive steps of 2 ns.
 
 | figure | limit | tt | slow_hot | slow_cold | fast_cold | bench | source |
 |---|---|---|---|---|---|---|---|
-| output power after calibration, −3 dBm of drive (dBm) | ≥ 8 | 10.20 | 8.55 | 9.21 | 11.71 | top | extracted |
-| drift of that output at the reading (dB/ns) | ≤ 0.005 to count | +0.0008 | +0.0003 | −0.0008 | +0.0012 | top | extracted |
+| output power after calibration, −3 dBm of drive (dBm) | ≥ 8 | 10.28 | 8.63 | 9.26 | 11.80 | top | extracted |
+| drift of that output at the reading (dB/ns) | ≤ 0.005 to count | +0.0010 | +0.0001 | −0.0008 | −0.0006 | top | extracted |
 | quiescent-current error after calibration, whole macro (%) | ±6 | +1.43 | +1.66 | +1.48 | −0.23 | top | extracted |
-| small-signal gain, least from 22 to 30 GHz, high range (dB) | ≥ 8 | 22.7 | 19.1 | 24.2 | 25.7 | sparams | extracted |
-| gain at 28 GHz, high range (dB) | | 25.8 | 21.7 | 26.7 | 29.0 | sparams | extracted |
-| low-range gain at 28 GHz less the high range's (dB) | ±6 | −5.52 | −5.34 | −5.01 | −5.50 | sparams | extracted |
-| frequency of the gain peak (GHz) | | 29 | 28 | 28 | 30.5 | sparams | extracted |
-| ripple from 22 to 30 GHz (dB) | | 3.26 | 2.62 | 2.49 | 3.91 | sparams | extracted |
-| Rollett K, least from 1 to 60 GHz, high/low range | > 1 | 5.96/9.89 | 8.61/14.7 | 3.76/6.74 | 4.36/6.94 | sparams | extracted |
-| trimmed code, high/low range | | 26/27 | 49/48 | 59/59 | 7/9 | sparams | extracted |
-| saturated output power (dBm) | ≥ 8 | 10.21 | 8.55 | 9.22 | 11.71 | power28 | extracted |
-| peak PAE, every vcc current (%) | ≥ 20 | 25.5 | 20.2 | 24.6 | 28.9 | power28 | extracted |
-| drive at peak PAE (dBm) | | −7.5 | −6.0 | −9.5 | −9.5 | power28 | extracted |
-| efficiency of all supplies at its peak (%) | | 21.5 | 17.2 | 20.8 | 24.2 | power28 | extracted |
-| largest drift of any drive step (dB/ns) | ≤ 0.005 to count | −0.0016 | −0.0022 | −0.0018 | −0.0013 | power28 | extracted |
-| output power at 1 dB compression (dBm) | | 4.07 | 2.88 | 4.03 | 4.44 | power28 | extracted |
-| collector peak over vcc at saturated power | | 1.79 | 1.67 | 1.73 | 1.93 | power28 | extracted |
-| collector voltage where the CE turns on (V) | | 1.65 | 1.84 | 1.70 | 1.54 | power28 | extracted |
-| load at the collector node, 28 GHz (Ω) | | 17.4+j23.2 | 17.6+j24.4 | 17.6+j24.3 | 17.1+j21.7 | power28 | extracted |
-| network efficiency at saturated power (%) | | 75.0 | 75.0 | 75.2 | 74.7 | power28 | extracted |
-| AM-PM up to 1 dB compression (deg) | ≤ 5 (stretch) | 0.58 | 0.81 | 0.43 | 0.59 | power28 | extracted |
-| peak collector-base voltage at 1 dB compression, vcc 1.575 V (V) | < 3.8 | 0.88 | | | 0.99 (worst) | power28 | extracted |
-| saturated output power with vbias at 2.625 V (dBm) | ≥ 8 | | 8.72 | | | power28 | extracted |
+| small-signal gain, least from 22 to 30 GHz, high range (dB) | ≥ 8 | 22.2 | 18.3 | 23.4 | 25.5 | sparams | extracted |
+| gain at 28 GHz, high range (dB) |  | 25.7 | 21.1 | 25.8 | 29.4 | sparams | extracted |
+| low-range gain at 28 GHz less the high range's (dB) | ±6 | −5.70 | −5.48 | −5.10 | −5.71 | sparams | extracted |
+| frequency of the gain peak (GHz) |  | 28.5 | 27.5 | 27 | 29.5 | sparams | extracted |
+| ripple from 22 to 30 GHz (dB) |  | 3.54 | 2.86 | 2.45 | 4.24 | sparams | extracted |
+| Rollett K, least from 1 to 60 GHz, high/low range | > 1 | 11.24/18.58 | 16.13/27.44 | 9.97/16.68 | 8.00/12.92 | sparams | extracted |
+| trimmed code, high/low range |  | 26/27 | 49/48 | 59/59 | 7/9 | sparams | extracted |
+| saturated output power (dBm) | ≥ 8 | 10.28 | 8.63 | 9.28 | 11.80 | power28 | extracted |
+| peak PAE, every vcc current (%) | ≥ 20 | 27.58 | 22.15 | 26.18 | 30.81 | power28 | extracted |
+| drive at peak PAE (dBm) |  | −7.5 | −6.0 | −9.5 | −9.5 | power28 | extracted |
+| efficiency of all supplies at its peak (%) |  | 23.0 | 18.6 | 21.9 | 25.8 | power28 | extracted |
+| largest drift of any drive step (dB/ns) | ≤ 0.005 to count | −0.0015 | −0.0031 | +0.0020 | −0.0019 | power28 | extracted |
+| output power at 1 dB compression (dBm) |  | 4.63 | 3.92 | 4.56 | 4.84 | power28 | extracted |
+| collector peak over vcc at saturated power |  | 1.79 | 1.68 | 1.74 | 1.94 | power28 | extracted |
+| collector voltage where the CE turns on (V) |  | 1.66 | 1.86 | 1.72 | 1.55 | power28 | extracted |
+| load at the collector node, 28 GHz (Ω) |  | 17.4+j23.2 | 17.6+j24.4 | 17.6+j24.2 | 17.1+j21.6 | power28 | extracted |
+| network efficiency at saturated power (%) |  | 75.0 | 75.0 | 75.2 | 74.6 | power28 | extracted |
+| AM-PM up to 1 dB compression (deg) | ≤ 5 (stretch) | 0.55 | 0.46 | 0.38 | 0.64 | power28 | extracted |
+| peak collector-base voltage at 1 dB compression, vcc 1.575 V (V) | < 3.8 | 1.12 | 1.06 | 1.11 | 1.03 | power28 | extracted |
+| saturated output power with vbias at 2.625 V (dBm) | ≥ 8 | | 8.80 | | | power28 | extracted |
 | quiescent-current error after calibration, high/low range (%) | ±6 | +1.43/+0.28 | +1.66/+0.95 | +1.48/+0.90 | −0.23/−0.51 | cal | extracted |
-| the same over 30 mismatch samples at tt, high/low range (%) | ±6 | −0.97 to +3.27 / −3.34 to +3.98 | | | | cal | extracted |
+| the same over 30 mismatch samples at tt, high/low range (%) | ±6 | −2.13 to +3.23 / −3.74 to +4.52 | | | | cal | extracted |
 | low-range quiescent current over the high range's (%) | ≤ 50 | 46.5 | 46.7 | 46.8 | 46.9 | cal | extracted |
 | quiescent DC power, all supplies, high range, replica off (mW) | ≤ 40 | 31.37 | 29.24 | 29.20 | 33.42 | cal | extracted |
+| replica current moved by −3 dBm at rf_in during the search (%) | ±1 | −0.006 | −0.033 | −0.019 | −0.005 | cal_drive | extracted |
+| output during the search at −3 dBm of drive (dBm) |  | −5.7 | −6.3 | −3.3 | −6.1 | cal_drive | extracted |
 | comparator input offset, 30 mismatch samples at tt (%) | ±3 | −0.47 to +1.16 | | | | comp | schematic |
 | CE collector level, vbias and temperature crossed (V) | 0.405 to 0.505 | | | | 0.413 to 0.497 (all) | casbias | extracted |
 | cascode-base follower overshoot (%) | ≤ 10 | | | | 1.03 (worst) | casbias | extracted |
-| model output power against the chain, eight drive levels up to 1 dB compression (dB) | ≤ 0.5 | 0.052 | | | | model | model and extracted |
+| model output power against the chain, eight drive levels up to 1 dB compression (dB) | ≤ 0.5 | 0.035 | | | | model | model and extracted |
 | SAR bench failed checks, checks made | 0, ≥ 128 | 0, 432 | | | | sar_tb | logic |
 | routed SAR hold slack, slow and fast (ns) | ≥ 0 | 0.35, 0.12 | | | | sar_flow | logic |
 
+The cal bench's mismatch figures differ from those of earlier runs while its corner figures
+are unchanged to two decimals: rep_switch gained three devices, which moves the order of the
+fixed-seed draws (not traced device by device).
+
 The output stage runs as a harmonically tuned, saturated class-AB stage (see Function). PAE
 counts every current that the macro draws from vcc; the replica is off once cal_done is
-asserted, and power28 prints its current under drive (under 0.5 µA). The input return loss is
-about 2.3 dB at 28 GHz at tt in the high range, so most of the available power is reflected;
-the gains count the available power and include that loss.
+asserted, and power28 prints its current under drive (under 0.5 µA). The gains count the
+available power and include the input's mismatch loss.
 
 ## Open rows
 
-No row of the specification stands open. The peak PAE at slow_hot clears 20 % by 0.19 point,
-and the whole CI run takes 59 minutes against the 30 minutes that the specification aims at.
+No row of the specification stands open. The whole CI run takes 46 minutes and about 290
+CPU-minutes on 8 cores, against the 30 minutes that the specification aims at.
 
 ## What was not run
 
-- The calibration with a drive on rf_in: fixed-code runs show that −3 dBm during the search
-  drives it to the rail, so rf_in must stay quiet until cal_done.
+- The whole calibration with a drive on rf_in: cal_drive holds the trimmed code with the
+  replica on and reads how far the replica current moves; the co-simulated search has not been
+  run with a drive.
 - The model's fit and judgement on settled drive steps: it still reads steps of 2 ns.
 - The model is judged against the chain at tt, in the high range and at 28 GHz. Its records in
   the low range and across the band (make records) are not compared with transistors.
@@ -175,5 +185,5 @@ and the whole CI run takes 59 minutes against the 30 minutes that the specificat
 ![bias_dac layout](layout_bias_dac.png)
 
 The plots are drawn by scripts/datasheet_plots.py (`make plots`) from the records of the CI run
-named in the results (abff5fd), and by scripts/layout_png.py (`make plots-layout`) from the GDS that
+named in the results (66ac087), and by scripts/layout_png.py (`make plots-layout`) from the GDS that
 `make layout` builds. Both scripts' PNG files are committed as generated files.

@@ -87,3 +87,40 @@ on the emitter-ballasted stage. The aims of 60 minutes and 200 CPU-minutes on 8 
 met: without cutting the power sweep's settled steps or the mismatch samples, the runs take
 about 45 minutes of 8 fully loaded cores, and a machine with 2 cores would need about three
 hours.
+
+## The padded chain: the sparse solver's order, and KLU
+
+The first CI run of commit 76712d7 (the 35 ohm pad at the driver's input, 130 ohm of damping,
+the driver held off during the search, and top's drive cut from 30 to 15 ns) was stopped:
+power28 at fast_cold ran past its 50 minutes, where the run of d8161e6 took 20. A 3 ns piece
+of that run, with ngspice's rusage, took 92 s against 17 s for the same deck without the pad,
+over the same 3116 time points and about 10080 iterations; the factor time alone was 72 s
+against 4.6 s, because the sparse solver chose an order with 35566 fill-ins against 8854.
+With pivrel at 1e-4 the same piece had 4588 fill-ins, but the piece at slow_hot then had 37522,
+so the order of ngspice's own solver is left to chance by small changes of the circuit. KLU
+orders the matrix for its fill-in once: the piece took 13 s (6636 fill-ins) and its record
+agrees with the sparse solver's within 1e-8. power28 now runs on KLU. It runs no .noise,
+which KLU does not serve. Under KLU one operating point of the trim at slow_cold converged only
+by ngspice's transient fallback (signoff notes it); its code and every figure of that run agree
+with the sparse solver's run of the same commit (psat 9.279 against 9.28 dBm, PAE 26.18 %).
+
+Tried and not kept:
+
+| change | run time | what moved | why not kept |
+|---|---|---|---|
+| reltol 1e-3 in power28 (tt) | 5.5 min against 9.9 | psat 10.39 against 10.21 dBm, AM-PM 0.05 against 0.60 deg | an error of 0.18 dB at saturation |
+| DAC bench steps of 50 ns (tt) | 28 s of CPU against 38 s | the last codes had not settled: idac at code 63 0.11 uA lower, DNL 0.0110 against 0.0097 LSB | small gain for an unsettled reading |
+| shorter power28 holds | | read 1 to 2 ns before each step's end, the records of d8161e6 already drift by 0.002 to 0.006 dB/ns | too near the 0.005 dB/ns bar |
+
+The top bench's drive was cut from 30 to 15 ns: in the CI records of d8161e6 its output read
+the same within 0.003 dB after 10, 15 and 30 ns at every corner.
+
+The CI run of commit 66ac087 took 46 minutes on 8 cores and about 290 CPU-minutes (the
+children's user time that bash reported for `.ci/run`), with nothing else on the machine.
+power28 took 8 to 16 minutes a run on KLU against 16 to 22, and top 8 to 10 against 12 to 19.
+The largest shares were power28 (nine runs), the cal bench (34 runs of about 2.2 minutes), top
+and bias_dac's 30 samples (about 32 minutes). The aims of 30 minutes and 200 CPU-minutes are
+not met.
+
+The vcb_peak row runs power28 at vdd = 1.575 V at every corner, and at fast_cold, whose own
+vdd is 1.575 V, signoff runs the same deck twice under two names. That run is about 13 minutes.

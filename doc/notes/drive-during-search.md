@@ -18,21 +18,22 @@ current rises, and it comes out of the mirror's fixed output current, so vb_out 
 
 rep_switch holds the driver's base (vb_drv) at gnd through an NMOS while rep_off is low, that
 is from reset until cal_done and again for a new search. An inverter of two devices in
-rep_switch turns rep_off into the NMOS's gate. With the driver off, the drive reaches the output stage only through the driver's
-base-collector capacitance. A beta-helper follower on vb_out, which would also keep the bias
+rep_switch turns rep_off into the NMOS's gate. With the driver off, the drive reaches the
+output stage only through the driver's base-collector capacitance. A beta-helper follower on vb_out, which would also keep the bias
 from sagging under drive after calibration, was the other cure considered; it adds a device in
 the drawn mirror and was not built.
 
 The bench cal_drive trims the code on the operating point as power28 does, keeps the replica
 on, applies −3 dBm at rf_in and prints the replica current's change, judged by the row
-cal_drive (within ±1 %, under one code step of about 1.3 %). The same fixed-code check at tt
-(code 26, replica on) gave:
+cal_drive (within ±1 %, under one code step of about 1.3 %). A fixed-code check at tt (code
+26, replica on, 12 ns of drive), run on the chain before the input pad and with a kit inverter
+cell where rep_switch now has its own two devices, gave:
 
 | design | replica current under −3 dBm | vb_drv before the drive | output during the search |
 |---|---|---|---|
 | without the mute | −26.75 % | 0.883 V | 10.2 dBm |
 | with the mute | −0.004 % | 31 mV | −6.9 dBm |
 
-With the mute, cal_drive read −0.024 % at slow_hot, where vb_drv sat at 41 mV.
-The output still carries the drive's feedthrough during a search, about 17 dB under its
-driven level; the datasheet states it.
+The datasheet gives cal_drive at the four corners from the CI run. The output still carries
+the drive's feedthrough during a search, 12 to 18 dB under its driven level at the four
+corners; the datasheet states it.

@@ -229,3 +229,10 @@ driver's output can be light; without the pad, 200 ohm of damping left K at −2
 Attempt 11b meets pae_hi by 2.16 points and psat_hi by 0.63 dB at slow_hot, and costs about
 1.5 dB of small-signal gain (gain_min_hi 18.3 dB at slow_hot against the 8 dB limit). The
 driver's current now rises from 4.5 to 7.0 mA over the sweep, against 4.5 to 9.1 mA before.
+
+In the CI run of commit 66ac087 (attempt 11b with the driver held off during the search, which
+does not act once cal_done is asserted), power28 at slow_hot gave 8.63 dBm of saturated power
+and 22.15 % of peak PAE, psat_vbias_hi 8.80 dBm, and main 8.63 dBm after 15 ns of drive.
+At the crossing corners (doc/crossings.md, same design), gain_lo came to −5.95 dB at x_ff_wcs,
+0.05 dB inside its limit, against −5.75 dB before the pad; attempt 11b's margin on gain_lo is
+thinner there than at the four corners of CI.
