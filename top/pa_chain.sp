@@ -44,7 +44,9 @@ xlin n1 npad coil l=100p
 * input pad, about 35 ohm in series with the driver's base
 * It steadies the chain from the input side, where it burns only the drive, so the driver's
 * load damping can be light (below): with 57 ohm of damping and no pad, 60 % of the driver's
-* 28 GHz power went into the damping. It lowers the chain's gain by about 2 dB.
+* 28 GHz power went into the damping. With 200 ohm of damping it took 4.1 dB of gain at
+* 28 GHz (tt); with the damping at 130 ohm the chain's gain at 28 GHz at tt is 25.7 dB, against
+* 25.8 dB before the pad.
 xrpad npad nbase gnd rppd w=10u l=1.07u b=0
 
 * driver with its vcc coil, resonant near 28 GHz with the interstage
@@ -55,7 +57,7 @@ xld vcc ndrv coil l=130p
 * It flattens the gain from 22 to 30 GHz and, with the input pad, holds K above 1; without
 * either the chain has K < 0 near 22 GHz. At 57 ohm without the pad, peak PAE at slow_hot was
 * 20.2 %; 130 ohm with the pad gave 22.2 %, and 200 ohm 22.8 % but left gain_lo 0.18 dB inside
-* its limit at fast_cold (doc/notes/psat-slow-hot.md, attempt 9).
+* its limit at fast_cold (doc/notes/psat-slow-hot.md, attempt 11).
 xrdl vcc ndrv gnd rppd w=3.5u l=1.5u b=0
 
 * interstage: high-pass into the output stage's input

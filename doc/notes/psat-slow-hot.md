@@ -226,8 +226,8 @@ slow_hot and tt for 10, and at all four corners for 11. gain_lo is the worst ove
 
 The pad steadies the chain from its input, where it burns only the drive, so the damping at the
 driver's output can be light; without the pad, 200 ohm of damping left K at −2.3 at fast_cold.
-Attempt 11b meets pae_hi by 2.16 points and psat_hi by 0.63 dB at slow_hot, and costs about
-1.5 dB of small-signal gain (gain_min_hi 18.3 dB at slow_hot against the 8 dB limit). The
+Attempt 11b meets pae_hi by 2.16 points and psat_hi by 0.63 dB at slow_hot, and costs 0.8 dB
+of the least gain from 22 to 30 GHz at slow_hot (19.1 to 18.3 dB, against the 8 dB limit). The
 driver's current now rises from 4.5 to 7.0 mA over the sweep, against 4.5 to 9.1 mA before.
 
 In the CI run of commit 66ac087 (attempt 11b with the driver held off during the search, which
