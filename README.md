@@ -103,7 +103,9 @@ at 26 GHz, 12.9 dB at 30 GHz; the model bench's S-parameters of the extracted co
 2.3 dB before the pad; the gains count the available power, so they include that loss.
 
 The whole run takes 46 minutes and about 290 CPU-minutes, not the 30 minutes that the
-specification aims at, nor the 200 CPU-minutes aimed at (doc/notes/ci-run-time.md).
+specification aims at, nor the 200 CPU-minutes aimed at (doc/notes/ci-run-time.md). On a
+machine with 2 cores that is at least 145 minutes (290 CPU-minutes over two cores, an estimate
+not run), past CI's limit of 120 minutes.
 
 The baseband model (model/) is fitted on the driver and the output stage driven apart
 (benches/model/stages.sp) and judged against the whole chain at eight other drive levels; its
