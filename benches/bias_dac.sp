@@ -50,7 +50,10 @@ cw_range range_sel 0 3f
 .control
 * idac is the drain current of the mirror's input diode
 save v(b0) @n.xmirror.xmin.nsg13_lv_nmos[ids]
-tran 1n 6.7u
+* Steps of up to 5 ns: every 15 ns reading window still holds time points (at 10 ns some held
+* none), and three mismatch samples at tt read the same DNL within 3e-6 LSB as at the former
+* 1 ns limit, in half the CPU time.
+tran 1n 6.7u 0 5n
 
 * each code from the b0 edge that starts its step, read over the step's last 15 ns
 let idac = vector(64) * 0

@@ -6,7 +6,9 @@ kapa calibration loop: SAR in Icarus with the transistor-level core
 * The trapezoidal rule, taken for mismatch sample 6 on the base-ballasted stage
 * (doc/notes/cal-ramp-timestep.md), stopped sample 24 of the emitter-ballasted stage at 5.46 us
 * on a mirror reference as the DAC stepped. Gear passes both (doc/notes/cal-sample24-timestep.md).
-.option method=gear
+* KLU: at tt, with two mismatch samples, every figure read the same to every digit as with
+* ngspice's own sparse solver, in 22 % less CPU time.
+.option method=gear klu
 
 * supplies, vbias first and vcc last
 vbias_src vbias_pin 0 pwl(0 0 1u {vbias})

@@ -301,8 +301,9 @@ case below was measured in a run that the last column names.
        stages.sp) and judged against the whole chain at eight other drive levels, set 3 dB
        apart from its own 1 dB compression point down. The chain's own compression at the top
        level is printed beside the error. A planted slip in the chain alone (the driver and
-       interstage coils swapped) must fail model_err.
-     - model_err; the fault coils_swapped.
+       interstage coils swapped) failed model_err; it is now judged on gain_hi, which sparams
+       reads from the chain itself in seconds, where the model bench took minutes.
+     - model_err; the fault coils_swapped, judged on gain_hi.
 
 Review of the output stage under a held drive
 ---------------------------------------------

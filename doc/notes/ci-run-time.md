@@ -124,3 +124,33 @@ not met.
 
 The vcb_peak row runs power28 at vdd = 1.575 V at every corner, and at fast_cold, whose own
 vdd is 1.575 V, signoff runs the same deck twice under two names. That run is about 13 minutes.
+
+## Larger steps where nothing fast happens, KLU in the macro's co-simulations, and faults
+
+Each change below was tried on one bench at tt (the macro's configuration for all but
+dac_codes, which is bias_dac's own), against the same deck as before in the same conditions:
+
+| bench | change | CPU time | what moved |
+|---|---|---|---|
+| dac_codes, 3 samples | maximum step 5 ns, was 1 ns (the step default) | 79 s against 147 s | DNL within 3e-6 LSB |
+| dac_codes, 3 samples | maximum step 10 ns | | not kept: some 15 ns reading windows held no time point, and their measures failed |
+| casbias, 5 runs | maximum step 0.2 ns, was 0.05 ns | 61 s against 193 s | DC figures the same to every digit, overshoot within 0.004 points, settling within 0.02 ns |
+| casbias, 5 runs | maximum step 0.5 ns | 39 s | not kept: overshoot moved by 0.03 points and settling by 0.14 ns |
+| cal, nominal and 2 samples | KLU | 404 s against 516 s | every figure the same to every digit |
+| top | KLU | 356 s against 555 s | calibration the same to every digit, main 10.277 against 10.275 dBm |
+| comp, nominal and 2 samples | maximum step 5 ns, was 1 ns | 97 s against 115 s | offsets within 0.0005 points |
+| power28, tt and tt at 1.575 V | trapezoidal integration instead of Gear | not finished after 11.4 min, where Gear finished in 11 | not kept, stopped |
+
+With KLU, the cal bench's operating point at time zero (every supply at 0 V) first reports a
+singular matrix at the output stage's collector and converges by ngspice's dynamic gmin
+stepping; the figures above are those of that run.
+
+A profile of the cal run at tt with KLU (ngspice's rusage) spent 108 s of its 143 s in loading
+the devices, over 25771 time points and 78520 iterations, and 22 s in factoring and solving. The
+1 ns maximum step of the co-simulation stays (doc/notes/cosim-timestep.md), so the cal and top
+benches are set by their device count and their simulated time.
+
+The planted fault coils_swapped was judged on model_err, so its check ran the model bench once
+more, about 9 CPU-minutes. It is now judged on gain_hi from sparams, whose four runs take about
+a minute: the swapped coils move the chain's gain peak at slow_hot from 27.5 to 31.5 GHz and its least
+gain from 22 to 30 GHz from 18.3 to 5.1 dB.

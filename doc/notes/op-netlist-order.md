@@ -30,7 +30,9 @@ configuration still simulates its whole extraction with the dummies.
 The split of pa_chain and kapa_core was withdrawn before the cause was found and was not tried
 again. The model's stage decks (benches/model/stages.sp) place pa_chain's parts and values
 themselves, with a comment saying so, so a slip in pa_chain alone shows as a difference between
-the model and the chain, which the planted fault coils_swapped uses.
+the model and the chain. The planted fault coils_swapped was first judged on that difference
+(model_err); it is now judged on the chain's own gain (gain_hi, from sparams), which it moves
+from about 18 to about 5 dB at slow_hot.
 
 ## Still open
 
