@@ -76,8 +76,17 @@ plots: records plots-layout
 	$(PYTHON) scripts/datasheet_plots.py $(SPEC) build/records
 
 # whole macro at tt: start-up calibration, then 28 GHz drive
-main: setup sar layout extracted
+main:
+	@echo "main: builds the SAR logic, draws and extracts the four drawn blocks (16 s on a fresh clone here),"
+	@echo "main: then runs the whole macro at tt: supply ramp, start-up calibration and 15 ns of 28 GHz drive (about 6 minutes on one core, with signoff's extraction of pa_driver and pa_out)"
+	@$(MAKE) --no-print-directory setup sar
+	@echo "main: SAR logic built; drawing pa_driver, bias_mirror, bias_dac and pa_out"
+	@$(MAKE) --no-print-directory layout
+	@echo "main: layout done; extracting bias_dac and bias_mirror"
+	@$(MAKE) --no-print-directory extracted
+	@echo "main: extraction done; simulating the macro at tt (signoff extracts pa_driver and pa_out first, then prints its figures at the end)"
 	signoff sim $(CONFIG) top --corner tt
+	@echo "main: done; the run is in build/signoff/kapa.sim.top/spec/top/tt"
 
 # one bench at one corner
 sim:

@@ -114,11 +114,14 @@ foreach range 1 0
   let det_im = real(s_1_1)*imag(s_2_2) + imag(s_1_1)*real(s_2_2) - real(s_1_2)*imag(s_2_1) - imag(s_1_2)*real(s_2_1)
   let loop = mag(s_1_2)*mag(s_2_1)
   let k = (1 - mag(s_1_1)^2 - mag(s_2_2)^2 + det_re^2 + det_im^2)/(2*loop)
-  let mu_re = real(s_2_2) - (det_re*real(s_1_1) + det_im*imag(s_1_1))
-  let mu_im = imag(s_2_2) - (det_im*real(s_1_1) - det_re*imag(s_1_1))
-  let mu = (1 - mag(s_1_1)^2)/(sqrt(mu_re^2 + mu_im^2) + loop)
   let k_min = vecmin(k)
-  let mu_min = vecmin(mu)
+
+  * the S-parameters for sparams_post.py: return losses, mu and |Delta|
+  if $range = 1
+    wrdata sparams_hi.txt s_1_1 s_2_1 s_1_2 s_2_2
+  else
+    wrdata sparams_lo.txt s_1_1 s_2_1 s_1_2 s_2_2
+  end
 
   * least gain in the band, gain at 28 GHz
   let freq = real(frequency)
@@ -140,7 +143,6 @@ foreach range 1 0
     echo "gain_min_hi_db = $&gain_band"
     echo "gain28_hi_db = $&gain28"
     echo "k_min_hi = $&k_min"
-    echo "mu_min_hi = $&mu_min"
     echo "f_peak_hi_ghz = $&f_peak_ghz"
     echo "ripple_hi_db = $&ripple"
     echo "gain_out_hi_db = $&gain_away"
@@ -149,7 +151,6 @@ foreach range 1 0
     echo "code_lo = $codev"
     echo "gain28_lo_db = $&gain28"
     echo "k_min_lo = $&k_min"
-    echo "mu_min_lo = $&mu_min"
     echo "f_peak_lo_ghz = $&f_peak_ghz"
     echo "ripple_lo_db = $&ripple"
     let gain_rel = gain28 - $gain28_hi

@@ -432,8 +432,12 @@ repair.
        The CI run of commit 66ac087 took 46 minutes and about 290 CPU-minutes: power28 runs
        on KLU (8 to 16 minutes a run against 16 to 22) and top's drive lasts 15 ns (8 to 10
        minutes a run against 12 to 19), while the input pad had first made the sparse
-       solver's order at fast_cold five times slower. The aims of 30 minutes, and of 200
-       CPU-minutes, are not met (doc/notes/ci-run-time.md).
+       solver's order at fast_cold five times slower. The CI run of commit 70de543 took 37
+       minutes and about 230 CPU-minutes: larger maximum steps where nothing fast happens
+       (dac_codes, casbias, comp), KLU in the cal and top co-simulations, and the fault
+       coils_swapped judged on gain_hi from sparams instead of a second model bench run. The
+       aims of 30 minutes, and of 200 CPU-minutes, are not met; power28's nine settled sweeps
+       are 45 % of the CPU time (doc/notes/ci-run-time.md).
      - The README's run time.
    * - 11
      - Peak PAE at slow_hot cleared pae_hi by 0.19 point with every vcc current counted, not
@@ -451,3 +455,72 @@ repair.
        win it back; neither was run. The input return loss at 28 GHz rose from 2.3 to 9.1 dB
        at tt.
      - pae_hi, psat_hi, gain_hi, gain_lo, k_hi and k_lo at every corner.
+   * - 12
+     - The input was matched only by the pad: S11 was −9.1 dB at 28 GHz and −6.8 dB at 26 GHz
+       at tt, so the stage that drives kapa, a phase shifter in a phased array, saw up to a
+       fifth of its power come back.
+     - serious
+     - Fixed. The input's series coil is 300 pH (was 100 pH) and centres the series resonance
+       of the pad and the driver's base near 28 GHz; the spread of the base's capacitance over
+       the corners then sets the least return loss (doc/notes/input-match.md). The new row
+       rl_in_hi asks for 10 dB from 26 to 30 GHz in the high range; sparams prints the low
+       range's (rl_in_lo) and the output's from S22 (rl_out_hi) beside it. Gain, PAE and Psat
+       at slow_hot moved by less than 0.02 dB and 0.01 point (power28 at slow_hot on the
+       working tree).
+     - rl_in_hi at every corner; rl_in_lo and rl_out_hi printed.
+   * - 13
+     - benches/model/stages.sp repeated pa_chain's parts by hand, so a slip in the chain
+       reached the model only through that copy, and the model's gain against frequency was
+       the chain's own S21.
+     - serious
+     - Fixed. pa_chain is built from sections (pa_input, pa_drvload, pa_interstage) that the
+       chain, the stage deck and a new blocks deck all instance. The blocks deck measures the
+       driver (with its input and load), the interstage and the output stage with its network
+       as two-ports on one bias core, and the model's network is their cascade in
+       scikit-rf; the bench prints the cascade's largest difference from the chain's S21 from
+       22 to 30 GHz in both ranges. The planted fault coils_swapped is judged on gain_hi,
+       which the chain itself fails.
+     - model_err and model_err_lo; the fault coils_swapped.
+   * - 14
+     - The model was fitted and judged on drive steps of 2 ns, before the stages' bias had
+       settled, only the high range was judged, and five of its eight judged levels lay within
+       0.4 dB of a fit level.
+     - serious
+     - Fixed. Each drive step of the stage and chain decks is held 2.5 to 5 ns and its drift
+       over the last nanosecond is printed; a sweep with a step that moves by more than
+       0.005 dB/ns is withheld. The chain is judged in both ranges at the eight levels halfway
+       (in dB) between neighbouring fit levels up to 1 dB compression, at least 1 dB from
+       every fit level, in output power (model_err, model_err_lo) and in AM-PM against the
+       first judged level (printed).
+     - model_err, model_err_lo, and pytest for the holds, the judged levels and the drift.
+   * - 15
+     - Three slips in the model bench's parsing passed every test: the S-parameters
+       conjugated, the two EMF columns swapped, and the first judged level's error reported
+       instead of the worst.
+     - minor
+     - Fixed. Each slip, applied to a copy of model/bench.py, fails at least one test in
+       tests/test_kapa_model.py (known S-parameters with signed imaginary parts, a stage
+       record with known gains per column, and worst errors at every position).
+     - pytest.
+   * - 16
+     - comp read its offset between the comparator's inputs, inside the half-LSB offset
+       resistor, so the planted fault comp_offset_one_unit (that resistor as one unit) failed
+       its row only through a missing figure, and could have passed at fast_cold.
+     - serious
+     - Fixed. comp reads the replica current at the trip against the trip that the sense
+       pair's units set (30.27 times the reference current), with the offset resistor inside
+       the figure, over a ramp that reaches −21 % to +24 % of it. With the fault, the runs at
+       fast_cold print +8.8 to +9.4 % (doc/notes/comparator-offset.md).
+     - comp_offset and comp_offset_corners; the fault comp_offset_one_unit.
+   * - 17
+     - sparams printed mu from 1 GHz, where the DC blocks leave S21 near −80 dB and mu near 1
+       says nothing; the datasheet said that the quiescent current follows iref in proportion
+       with no run at another iref; plot_power.png drew withheld readings like settled ones;
+       and `make main` printed nothing for most of its run.
+     - minor
+     - Fixed. sparams_post.py prints the least mu and the largest |Δ| from 5 to 60 GHz in both
+       ranges (mu_hi, mu_lo). The iref sentence is replaced by the statement that the
+       figures hold at 100 µA. plot_power.png rings any withheld step in red and says so in
+       its title. `make main` says what it runs and about how long before it starts, and
+       reports each step as it ends.
+     - mu_hi and mu_lo printed; the datasheet; the plots; the Makefile.

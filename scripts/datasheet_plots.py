@@ -53,7 +53,7 @@ def sparams(records):
         axis.grid(True, alpha=0.4)
     axes[0].set_ylabel("dB")
     axes[0].legend(loc="lower right")
-    save(figure, "plot_sparams.png", "S-parameters at tt, from the model bench's small-signal run of the core")
+    save(figure, "plot_sparams.png", "S-parameters at tt: the model's cascade of the driver's, interstage's and output stage's networks (model bench)")
 
 
 def power(run):
@@ -69,9 +69,16 @@ def power(run):
     right = left.twinx()
     right.plot(pin, [row["pae"] for row in rows], "^-", color="C2", label="PAE (%)")
     right.set_ylabel("PAE (%)")
+    # a step whose output still moves is withheld by power28's rows: ring it in red
+    moving = [row for row in rows if row["drift"] is None or abs(row["drift"]) > power28_post.SETTLED_DB_NS]
+    if moving:
+        left.plot([row["pin"] for row in moving], [row["pout"] for row in moving], "o", markersize=12,
+                  markerfacecolor="none", color="red", label="withheld: drift above %g dB/ns" % power28_post.SETTLED_DB_NS)
     lines = left.get_lines() + right.get_lines()
     left.legend(lines, [line.get_label() for line in lines], loc="upper left", fontsize=8)
-    save(figure, "plot_power.png", "28 GHz, high range, tt: power28 bench on the extracted core, every step settled within 0.005 dB/ns")
+    state = ("%d of %d steps still moving, ringed" % (len(moving), len(rows)) if moving
+             else "every step settled within %g dB/ns" % power28_post.SETTLED_DB_NS)
+    save(figure, "plot_power.png", "28 GHz, high range, tt: power28 bench on the extracted core, " + state)
     return t, v, rows
 
 

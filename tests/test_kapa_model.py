@@ -146,10 +146,53 @@ def test_power_conversions():
 def test_envelope_steps_every_level():
     text, stop = bench.envelope([-30.0, -20.0])
     values = [float(word) for word in text.replace("n", "").split()]
-    assert stop == "4n"
+    # -30 dBm is held 2.5 ns and -20 dBm 4 ns
+    assert stop == "6.5n"
     assert values[1] == pytest.approx(0.02, rel=1e-4)
+    assert values[2] == pytest.approx(2.5)
+    assert values[4] == pytest.approx(2.5 + bench.EDGE_NS)
     assert values[-1] == pytest.approx(0.06325, rel=1e-3)
-    assert values[-2] == pytest.approx(2 * bench.HOLD_NS)
+    assert values[-2] == pytest.approx(6.5)
+
+
+def test_holds_lengthen_with_the_drive():
+    assert bench.hold_ns(-40) == 2.5
+    assert bench.hold_ns(-20) == 4.0
+    assert bench.hold_ns(-10) == 5.0
+
+
+def test_judged_levels_lie_between_fit_levels_up_to_compression():
+    judged = bench.judged_levels([-40, -30, -24, -20, -16, -10], -21.0)
+    assert judged == pytest.approx([-35.0, -27.0, -22.0])
+    # unsorted fit levels give the same
+    assert bench.judged_levels([-10, -20, -40, -16, -30, -24], -21.0) == pytest.approx(judged)
+    for level in bench.judged_levels(bench.FIT_DBM, -20.4):
+        assert min(abs(level - fit) for fit in bench.FIT_DBM) >= 1.0
+    with pytest.raises(bench.BenchError):
+        bench.judged_levels([-40, -30, -24], -21.0)
+
+
+def test_settled_refuses_a_moving_step():
+    assert bench.settled("case", [-30, -20], np.array([0.001, -0.004])) == pytest.approx(0.004)
+    with pytest.raises(bench.BenchError):
+        bench.settled("case", [-30, -20], np.array([0.001, -0.006]))
+    with pytest.raises(bench.BenchError):
+        bench.settled("case", [-30, -20], np.array([0.006, 0.001]))
+
+
+def test_drift_of_a_known_settling(tmp_path):
+    # a 28 GHz tone whose amplitude rises as 1 - 0.5 exp(-t/2 ns) in one 6 ns step
+    t = np.arange(0, 6e-9, 0.25e-12)
+    amplitude = 1 - 0.5 * np.exp(-t / 2e-9)
+    signal = amplitude * np.cos(2 * np.pi * bench.F0 * t)
+    drift = bench.drifts(t, np.ones_like(t), signal)
+    # d/dt of 20 log10(a) at t near 5.5 ns: 20/ln10 * (0.25 exp(-t/2)) / a per ns
+    near = 5.5e-9 - 0.5 * 20 / bench.F0
+    a = 1 - 0.5 * np.exp(-near / 2e-9)
+    expected = 20 / np.log(10) * 0.25 * np.exp(-near / 2e-9) / a
+    assert drift[0] == pytest.approx(expected, rel=0.1)
+    # a falling settling reads the other sign
+    assert bench.drifts(t, np.ones_like(t), (2 - amplitude) * np.cos(2 * np.pi * bench.F0 * t))[0] < 0
 
 
 def test_code_sweep_finds_the_target():
@@ -219,3 +262,112 @@ def test_records_refuse_a_garbled_run(tmp_path):
     (tmp_path / "model.json").write_text('{"hi": {"driver": [[1, 2], [1], []]}}')
     with pytest.raises(km.ModelError):
         records.main(tmp_path, tmp_path / "out")
+
+
+def wrdata(path, t, *vectors):
+    """A record as ngspice's wrdata writes it: each vector's abscissa, then its value."""
+    path.write_text("\n".join(" ".join("%.12e %.12e" % (t[i], vector[i]) for vector in vectors)
+                              for i in range(len(t))) + "\n")
+
+
+def test_network_keeps_the_sign_of_each_imaginary_part(tmp_path):
+    freq = np.linspace(20e9, 36e9, 5)
+    s = {"s11": 0.1 - 0.3j, "s21": 2.0 + 5.0j, "s12": 0.01 - 0.02j, "s22": -0.2 + 0.4j}
+    path = tmp_path / "sparams.txt"
+    path.write_text("\n".join(" ".join("%.6e %.6e %.6e" % (f, value.real, value.imag) for value in s.values())
+                              for f in freq) + "\n")
+    network = bench.network(path, "known")
+    assert network.s[2, 1, 0] == pytest.approx(s["s21"])
+    assert network.s[2, 0, 0] == pytest.approx(s["s11"])
+    assert network.s[2, 0, 1] == pytest.approx(s["s12"])
+    assert network.s[2, 1, 1] == pytest.approx(s["s22"])
+    # a conjugated S21 lies 2 * 68.2 degrees away
+    assert np.degrees(np.angle(network.s[0, 1, 0])) == pytest.approx(68.2, abs=0.1)
+
+
+def test_stage_sweeps_take_each_emf_from_its_own_column(tmp_path):
+    # three drive steps of 2.5 ns: the driver's gain is 10 at +30 degrees, the output's 4
+    f0, steps = bench.F0, [0.01, 0.03, 0.1]
+    t = np.arange(0, 7.5e-9, 0.25e-12)
+    level = np.array(steps)[np.minimum((t / 2.5e-9).astype(int), 2)]
+    carrier = np.exp(2j * np.pi * f0 * t)
+    driver, output = 10 * np.exp(1j * np.radians(30)), 4.0
+    source = level * carrier
+    emf1 = driver * source
+    emf2 = 0.5 * emf1
+    out = output * emf2
+    path = tmp_path / "stages.txt"
+    wrdata(path, t, level, source.real, emf1.real, emf2.real, out.real)
+    first, second, drift = bench.stage_sweeps(path)
+    assert np.allclose(first.gain, driver, rtol=2e-3)
+    assert np.allclose(second.gain, output, rtol=2e-3)
+    assert first.amplitude == pytest.approx(steps, rel=2e-3)
+    # steady tones do not drift
+    assert np.max(np.abs(drift)) < 1e-3
+
+
+@pytest.mark.parametrize("error, worst", [([0.1, -0.5, 0.2], 1), ([0.2, -0.5, 0.1], 1),
+                                          ([-0.02, 0.01, 0.3], 2), ([0.3, 0.01, -0.02], 0)])
+def test_judged_error_is_the_largest_in_magnitude(error, worst):
+    pin = np.array([-20.0, -15.0, -10.0])
+    chain = np.array([5.0, 9.0, 12.0])
+    figures = bench.judged_figures(pin, chain, chain + np.array(error))
+    assert figures["pout_err_db"] == pytest.approx(abs(error[worst]))
+    assert figures["pout_err_pin_dbm"] == pin[worst]
+    # gain 25 dB at -20 dBm and 22 dB at -10 dBm
+    assert figures["chain_comp_top_db"] == pytest.approx(3.0)
+
+
+def test_judged_figures_refuse_a_missing_or_garbled_power():
+    with pytest.raises(bench.BenchError):
+        bench.judged_figures([], [], [])
+    with pytest.raises(bench.BenchError):
+        bench.judged_figures([-20.0, -10.0], [5.0, np.nan], [5.0, 12.0])
+    with pytest.raises(bench.BenchError):
+        bench.judged_figures([-20.0, -10.0], [5.0, 12.0], [5.0])
+
+
+def test_blocks_cascade_in_their_order(tmp_path):
+    # three matched blocks of S21 2, 0.5j and 3 cascade to 3j; each block's S12 marks it
+    freq = np.linspace(1e9, 60e9, 7)
+    blocks = [(0.0, 2.0, 0.01, 0.0), (0.0, 0.5j, 0.02, 0.0), (0.0, 3.0, 0.03, 0.0)]
+    columns = []
+    for block in blocks:
+        for value in block:
+            columns += [freq, np.full(freq.shape, complex(value).real), np.full(freq.shape, complex(value).imag)]
+    path = tmp_path / "blocks.txt"
+    np.savetxt(path, np.column_stack(columns))
+    first, between, last = bench.block_networks(path)
+    assert first.s[0, 0, 1] == pytest.approx(0.01)
+    assert between.s[0, 1, 0] == pytest.approx(0.5j)
+    assert last.s[0, 0, 1] == pytest.approx(0.03)
+    cascade = first ** between ** last
+    assert cascade.s[3, 1, 0] == pytest.approx(3j)
+    np.savetxt(tmp_path / "short.txt", np.column_stack(columns[:33]))
+    with pytest.raises(bench.BenchError):
+        bench.block_networks(tmp_path / "short.txt")
+
+
+def test_cascade_error_reads_gain_and_phase_in_band():
+    freq = np.linspace(20e9, 32e9, 25)
+    s21 = np.full(freq.shape, 10.0 + 0j)
+    chain = km.network_from_columns(freq, 0 * freq, s21, 0.01 + 0 * freq, 0 * freq)
+    off = s21 * 10 ** (0.2 / 20) * np.exp(1j * np.radians(-5))
+    # outside 22 to 30 GHz the cascade is far off, which the band leaves out
+    off[freq < 21.9e9] *= 3
+    off[freq > 30.1e9] *= 3
+    cascade = km.network_from_columns(freq, 0 * freq, off, 0.01 + 0 * freq, 0 * freq)
+    error_db, error_deg = bench.cascade_error(cascade, chain)
+    assert error_db == pytest.approx(0.2, abs=1e-9)
+    assert error_deg == pytest.approx(5.0, abs=1e-9)
+
+
+def test_judged_phase_error_is_against_the_first_level():
+    pin = np.array([-40.0, -30.0, -20.0])
+    power = np.array([-15.0, -5.0, 4.0])
+    # the chain turns by 2 degrees at the top, the model by 5: the model errs by 3
+    figures = bench.judged_figures(pin, power, power, [100.0, 100.5, 102.0], [-60.0, -59.0, -55.0])
+    assert figures["ampm_err_deg"] == pytest.approx(3.0)
+    # across the +-180 degree seam
+    figures = bench.judged_figures(pin, power, power, [179.0, 179.5, -179.0], [0.0, 0.5, 2.0])
+    assert figures["ampm_err_deg"] == pytest.approx(0.0, abs=1e-9)

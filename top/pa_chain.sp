@@ -35,22 +35,33 @@ cwout out gnd 4f
 
 .ends class_e_net
 
-.subckt pa_chain rf_in rf_out vcc vcas vb_drv vb_out vb_rep rep gnd
-
-* input DC block and match
+* input section: DC block, series match and pad, from rf_in to the driver's base
+* The driver's base, behind the pad, is about 35 - j(1/wC) ohm. The series coil resonates it near
+* 28.5 GHz: with 100 pH the input return loss was 6.8 dB at 26 GHz and 9.1 dB at 28 GHz (tt);
+* 300 pH centres it, and the spread of the base's capacitance over the corners (resonance from
+* about 27 GHz at slow_cold to 28.6 GHz at fast_cold) sets the least return loss in 26 to 30 GHz
+* (doc/notes/input-match.md).
+.subckt pa_input rf_in nbase gnd
 xcin rf_in n1 cap_cmim w=20u l=20u
-xlin n1 npad coil l=100p
+xlin n1 npad coil l=300p
 
 * input pad, about 35 ohm in series with the driver's base
 * It steadies the chain from the input side, where it burns only the drive, so the driver's
-* load damping can be light (below): with 57 ohm of damping and no pad, 60 % of the driver's
-* 28 GHz power went into the damping. With 200 ohm of damping it took 4.1 dB of gain at
-* 28 GHz (tt); with the damping at 130 ohm the chain's gain at 28 GHz at tt is 25.7 dB, against
-* 25.8 dB before the pad.
+* load damping can be light (pa_drvload): with 57 ohm of damping and no pad, 60 % of the
+* driver's 28 GHz power went into the damping. With 200 ohm of damping it took 4.1 dB of gain at
+* 28 GHz (tt); with the damping at 130 ohm the chain's gain at 28 GHz at tt was 25.7 dB, against
+* 25.8 dB before the pad (with the 100 pH coil).
 xrpad npad nbase gnd rppd w=10u l=1.07u b=0
 
-* driver with its vcc coil, resonant near 28 GHz with the interstage
-xdrv nbase ndrv vb_drv gnd pa_driver
+* estimated wire load
+cwn1 n1 gnd 3f
+cwpad npad gnd 2f
+.ends pa_input
+
+* driver's load section: its vcc coil and damping, which also feed its collector
+.subckt pa_drvload ndrv vcc gnd
+
+* driver's vcc coil, resonant near 28 GHz with the interstage
 xld vcc ndrv coil l=130p
 
 * driver load damping, about 130 ohm across the coil
@@ -60,7 +71,12 @@ xld vcc ndrv coil l=130p
 * its limit at fast_cold (doc/notes/psat-slow-hot.md, attempt 11).
 xrdl vcc ndrv gnd rppd w=3.5u l=1.5u b=0
 
-* interstage: high-pass into the output stage's input
+* estimated wire load
+cwdrv ndrv gnd 5f
+.ends pa_drvload
+
+* interstage section: the high-pass from the driver's collector into the output stage's input
+.subckt pa_interstage ndrv nin gnd
 * The shunt coil with the output stage's input capacitance (about 1.2 pF through the units'
 * cmims) peaked the gain at 10 GHz with 200 pH; 100 pH and a 216 fF series cmim moved the
 * peak near 28 GHz on the schematic. The drawn stage adds about 155 fF on in, which with 100 pH
@@ -72,17 +88,21 @@ xrdl vcc ndrv gnd rppd w=3.5u l=1.5u b=0
 xcis ndrv nin cap_cmim w=12u l=12u
 xlsh nin gnd coil l=60p
 
-* output stage and network
+* estimated wire load
+cwnin nin gnd 5f
+.ends pa_interstage
+
+* The chain is its three sections, the driver, the output stage and its network. The model's
+* decks (benches/model/stages.sp and blocks.sp) instance the same sections, blocks and network,
+* so a slip in one reaches both.
+.subckt pa_chain rf_in rf_out vcc vcas vb_drv vb_out vb_rep rep gnd
+xin rf_in nbase gnd pa_input
+xdrv nbase ndrv vb_drv gnd pa_driver
+xdl ndrv vcc gnd pa_drvload
+xis ndrv nin gnd pa_interstage
 xout nin coll vcas vb_out vb_rep rep gnd pa_out
 xnet coll rf_out vcc gnd class_e_net
 
 * local vcc bypass
 xcbyp vcc gnd cap_cmim w=75u l=75u
-
-* estimated wire load
-cwn1 n1 gnd 3f
-cwpad npad gnd 2f
-cwdrv ndrv gnd 5f
-cwnin nin gnd 5f
-
 .ends pa_chain

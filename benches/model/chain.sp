@@ -1,4 +1,4 @@
-kapa model: the whole chain at the drive levels that the model is judged on
+kapa model: the whole chain at the drive levels that the model is judged on, in one range
 
 .include $ROOT/passives/tline.sp
 .include $ROOT/passives/coil.sp
@@ -7,7 +7,9 @@ kapa model: the whole chain at the drive levels that the model is judged on
 .include $ROOT/benches/model/supplies.sp
 
 .param code=32 rsel=1 roff=0
-.option pivrel=1e-5
+* KLU: ngspice's own sparse solver can choose a pivot order that costs several times the
+* factor time on this circuit (doc/notes/ci-run-time.md, power28 with the input pad).
+.option pivrel=1e-5 klu
 
 * drive: 28 GHz carrier through 50 ohm, stepped with 20 ps edges
 vcarrier carrier 0 sin(0 1 28e9)
@@ -21,6 +23,7 @@ rload rf_out 0 50
 
 .control
 set num_threads=1
+alterparam rsel = RANGE
 
 * trim the code by successive approximation on the operating point
 * A bit stays set while the replica side of the sense pair sits above the reference side, that
@@ -45,6 +48,6 @@ echo "code = $codev"
 
 save v(envelope) v(source) v(rf_out)
 tran 1p TSTOP 0 1p
-wrdata chain.txt v(envelope) v(source) v(rf_out)
+wrdata RECORD v(envelope) v(source) v(rf_out)
 .endc
 .end

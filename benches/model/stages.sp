@@ -10,45 +10,28 @@ kapa model: driver and output stage driven apart on one bias core
 * section), where i flows into the interstage.
 .param code=32 rsel=1 roff=0 rnorton=1k
 .param zl_r=1.5 zl_c=600f zl_l=1f drive2=10 ac1=0 ac2=0
-.option pivrel=1e-5
+* KLU: ngspice's own sparse solver can choose a pivot order that costs several times the
+* factor time on this circuit (doc/notes/ci-run-time.md, power28 with the input pad).
+.option pivrel=1e-5 klu
 
-* bias core as in kapa_core
-xdac vdig b0 b1 b2 b3 b4 b5 idac 0 bias_dac
-xmirror idac range_sel vb_out vb_drv vdig 0 bias_mirror
-xcascode vbias vcas 0 cas_bias
-xrepsw vb_out vb_rep vb_drv rep_off vdig 0 rep_switch
-xcomp vcc vdig clk_cmp rep iref range_sel dec valid 0 cal_comp
-cw_idac idac 0 15f
-cw_vbout vb_out 0 20f
-cw_vbdrv vb_drv 0 10f
-cw_vcas vcas 0 20f
-cw_rep rep 0 15f
-cw_vbrep vb_rep 0 10f
+.include $ROOT/benches/model/bias_core.sp
 
 * drive: 28 GHz carrier stepped with 20 ps edges
 vcarrier carrier 0 sin(0 1 28e9)
 venvelope envelope 0 pwl(ENVELOPE)
 
-* The two paths below repeat pa_chain's parts and values, so a slip in pa_chain alone shows as
-* a difference between the model and the chain.
+* The two paths below instance pa_chain's own sections (pa_input, pa_drvload, pa_interstage),
+* so a slip in the chain reaches the model too.
 
 * driver from 50 ohm into its load and the interstage, ended in the output stage's input impedance
 bsrc1 src1 0 v = v(carrier)*v(envelope)
 vac1 src1 src1a dc 0 ac {ac1}
 rsrc1 src1a in1 50
-xcin1 in1 n1 cap_cmim w=20u l=20u
-xlin1 n1 npad1 coil l=100p
-xrpad1 npad1 nbase1 0 rppd w=10u l=1.07u b=0
+xin1 in1 nbase1 0 pa_input
 xdrv1 nbase1 drv1 vb_drv 0 pa_driver
 vidrv drv1 ndrv1 0
-xld1 vcc ndrv1 coil l=130p
-xrdl1 vcc ndrv1 0 rppd w=3.5u l=1.5u b=0
-xcis1 ndrv1 nin1 cap_cmim w=12u l=12u
-xlsh1 nin1 0 coil l=60p
-cwn1 n1 0 3f
-cwpad1 npad1 0 2f
-cwdrv1 ndrv1 0 5f
-cwnin1 nin1 0 5f
+xdl1 ndrv1 vcc 0 pa_drvload
+xis1 ndrv1 nin1 0 pa_interstage
 rzl nin1 nzl1 {zl_r}
 lzl nzl1 nzl2 {zl_l}
 czl nzl2 0 {zl_c}
@@ -59,12 +42,8 @@ vac2 src2 src2a dc 0 ac {ac2}
 xblk2 src2a src2b cap_cmim w=75u l=75u
 rsrc2 src2b src2c {rnorton}
 vidrv2 src2c ndrv2 0
-xld2 vcc ndrv2 coil l=130p
-xrdl2 vcc ndrv2 0 rppd w=3.5u l=1.5u b=0
-xcis2 ndrv2 nin2 cap_cmim w=12u l=12u
-xlsh2 nin2 0 coil l=60p
-cwdrv2 ndrv2 0 5f
-cwnin2 nin2 0 5f
+xdl2 ndrv2 vcc 0 pa_drvload
+xis2 ndrv2 nin2 0 pa_interstage
 vin2 nin2 nin2a 0
 xout nin2a coll2 vcas vb_out vb_rep rep 0 pa_out
 xnet coll2 out2 vcc 0 class_e_net

@@ -102,10 +102,10 @@ from 22 to 30 GHz. The input return loss is 9.1 dB at 28 GHz at tt in the high r
 at 26 GHz, 12.9 dB at 30 GHz; the model bench's S-parameters of the extracted core), up from
 2.3 dB before the pad; the gains count the available power, so they include that loss.
 
-The whole run takes 46 minutes and about 290 CPU-minutes, not the 30 minutes that the
-specification aims at, nor the 200 CPU-minutes aimed at (doc/notes/ci-run-time.md). On a
-machine with 2 cores that is at least 145 minutes (290 CPU-minutes over two cores, an estimate
-not run), past CI's limit of 120 minutes.
+The whole run took 37 minutes and about 230 CPU-minutes on 8 cores in the CI run of commit
+70de543, not the 30 minutes that the specification aims at, nor the 200 CPU-minutes aimed at
+(doc/notes/ci-run-time.md). On a machine with 2 cores that is at least 115 minutes (230
+CPU-minutes over two cores, an estimate not run), at CI's limit of 120 minutes.
 
 The baseband model (model/) is fitted on the driver and the output stage driven apart
 (benches/model/stages.sp) and judged against the whole chain at eight other drive levels; its

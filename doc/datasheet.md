@@ -83,8 +83,9 @@ With a 10 MHz clock, cal_done rises about 8.4 µs after rst_n is released (cal b
 | high | 1 | 12.0 mA at iref = 100 µA: the 1/4 replica is trimmed to 3.0 mA, the reference side's 302.7 mV over the 100 Ω tap, and then switched off | 25.7 dB |
 | low | 0 | 47.1 % of the high range's (the whole 212.5 Ω string) | 20.0 dB |
 
-The quiescent current follows iref in proportion. The gains are S21 at 28 GHz at tt from the
-model bench's small-signal run of the extracted core.
+The calibration's target is set by iref through the sense pair's resistor ratio. No bench runs
+iref other than 100 µA, so the figures hold at 100 µA only. The gains are S21 at 28 GHz at tt
+from the model bench's small-signal run of the extracted core.
 
 ## Results
 
@@ -146,8 +147,8 @@ available power and include the input's mismatch loss.
 
 ## Open rows
 
-No row of the specification stands open. The whole CI run takes 46 minutes and about 290
-CPU-minutes on 8 cores, against the 30 minutes that the specification aims at.
+No row of the specification stands open. The whole CI run took 37 minutes and about 230
+CPU-minutes on 8 cores (commit 70de543), against the 30 minutes that the specification aims at.
 
 ## What was not run
 

@@ -153,4 +153,14 @@ benches are set by their device count and their simulated time.
 The planted fault coils_swapped was judged on model_err, so its check ran the model bench once
 more, about 9 CPU-minutes. It is now judged on gain_hi from sparams, whose four runs take about
 a minute: the swapped coils move the chain's gain peak at slow_hot from 27.5 to 31.5 GHz and its least
-gain from 22 to 30 GHz from 18.3 to 5.1 dB.
+gain from 22 to 30 GHz from 18.3 to 5.1 dB (to 5.7 dB once the input coil became 300 pH).
+
+The CI run of commit 70de543, with these changes, took 37 minutes on 8 cores and about 230
+CPU-minutes (228.5 minutes of the children's user time that bash reported for `.ci/run`), with
+nothing else on the machine, and ended in SIGNOFF PASS in all five configurations. The macro's
+rows took 35 minutes and its three planted faults 95 s, against 274 s. Summed over their runs,
+power28 took 103 minutes, cal 75, top 30, dac_codes 23, comp 16 and casbias 3. The aim of about
+200 CPU-minutes is not met: power28's nine runs are 45 % of the whole, and their drive steps are
+held only as long as the 0.005 dB/ns bar needs (read 1 ns earlier, the CI records of 66ac087
+drift by up to 0.0069 dB/ns). At fast_cold, whose own vdd is 1.575 V, the vcb_peak row makes
+signoff run the same power28 deck a second time (15.5 minutes).

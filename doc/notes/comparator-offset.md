@@ -83,3 +83,25 @@ SAR's 50 ns high phase. A run of the samples at slow_cold, stopped after 8 of 30
 +1.40 mV.
 
 The comparator's noise was not estimated, and the offset after layout is not known yet.
+
+## The offset read as the calibration sees it
+
+The figure above was read as v(inr) − v(iref), both on the comparator's side of the half-LSB
+offset resistor. Drawn as one unit (about 300 Ω) instead of eleven in parallel, that resistor
+lifts the trip by about 9 % and leaves such a figure unchanged; the planted fault
+comp_offset_one_unit failed its row only because its trip left the current ramp and no figure
+was printed, and at fast_cold the shifted trip could have stayed inside the ramp.
+
+offset_pct is now the replica current at the trip (the mirror device's drain current, halfway
+between the last two decisions) against the trip that the sense pair's unit counts set:
+3·(10 + 1/11) = 30.27 times the reference string's current. The offset resistor and every
+unit's mismatch lie inside the figure, as they do for the calibration. offset_mv still prints
+the trip read between the comparator's inputs. The ramp now rises fast from 80 to 93 µA, at the
+former 1.25 µA/µs from 93 to 109 µA, where every corner and sample trips, and fast again to
+125 µA, so a slip of up to about 20 % either way still trips inside it and prints its figure.
+
+With the planted fault, `signoff sim` of the working tree at fast_cold (the mismatch samples,
+which the command runs at the corner it is given; the first five that ended) printed +8.8 to
++9.4 % with the replica tripping at 3.29 to 3.31 mA. At tt without it, the nominal run
+printed −0.03 % (3.027 mA) and two mismatch samples −0.19 and +0.43 %. The sign is that of the
+current error: a trip at a higher replica current reads positive.
