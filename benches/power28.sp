@@ -55,7 +55,7 @@ iref_src iref 0 dc 100u
 vclk clk_src 0 0
 rclk clk_src clk_cmp 50
 
-* drive: 28 GHz carrier through 50 ohm, stepped with 20 ps edges
+* drive: 28 GHz carrier through 50 ohm, stepped with edges of about 18 ps
 * Each step is held until the output power moves by less than 0.005 dB/ns. The stage's bias
 * settles within about 1 ns, but the devices' self-heating (a thermal time constant near 5 ns
 * in the kit's model) moves the output by up to 0.008 dB/ns 5 ns into a step, so the driven
@@ -69,7 +69,21 @@ rclk clk_src clk_cmp 50
 vcarrier carrier 0 sin(0 1 28e9)
 * run time in ns, for the stop condition
 brun run_ns 0 v = time*1e9
-venvelope envelope 0 pwl(0n 0.02 3n 0.02 3.02n 0.03991 6n 0.03991 6.02n 0.06325 10n 0.06325 10.02n 0.1002 16n 0.1002 16.02n 0.1337 22n 0.1337 22.02n 0.1683 29n 0.1683 29.02n 0.2119 37n 0.2119 37.02n 0.2667 45n 0.2667 45.02n 0.317 53n 0.317 53.02n 0.3767 61n 0.3767 61.02n 0.4477)
+* The envelope is a sum of tanh steps (10 to 90 percent in about 18 ps), not a PWL source: a PWL
+* corner is a breakpoint, where ngspice restarts its integration with a first-order step, and
+* at 1.575 V at tt that restart failed to converge at the 45 ns corner ("Timestep too small",
+* step 1.25e-24, on a CB device of the output stage), with 20, 100 or 200 ps edges alike.
+benvelope envelope 0 v = 0.02 +
++ 0.009955*(1+tanh((time-3.01n)/8p)) +
++ 0.01167*(1+tanh((time-6.01n)/8p)) +
++ 0.018475*(1+tanh((time-10.01n)/8p)) +
++ 0.01675*(1+tanh((time-16.01n)/8p)) +
++ 0.0173*(1+tanh((time-22.01n)/8p)) +
++ 0.0218*(1+tanh((time-29.01n)/8p)) +
++ 0.0274*(1+tanh((time-37.01n)/8p)) +
++ 0.02515*(1+tanh((time-45.01n)/8p)) +
++ 0.02985*(1+tanh((time-53.01n)/8p)) +
++ 0.0355*(1+tanh((time-61.01n)/8p))
 bsource source 0 v = v(carrier)*v(envelope)
 rsource source rf_in 50
 

@@ -28,12 +28,15 @@ def load(path):
 
 
 def plateaus(t, envelope):
-    """End time of each drive step, from the stepped envelope."""
+    """End time of each drive step, from the stepped envelope: the start of each edge, where an
+    edge is a run of moving points with no gap over 50 ps, however long the edge lasts."""
     moving = np.nonzero(np.abs(np.diff(envelope)) > 1e-6 * np.max(np.abs(envelope)))[0]
     ends = []
+    previous = None
     for index in moving:
-        if not ends or t[index] - ends[-1] > 50e-12:
+        if previous is None or t[index] - t[previous] > 50e-12:
             ends.append(t[index])
+        previous = index
     ends.append(t[-1])
     ends = np.array(ends)
     if np.any(np.diff(np.concatenate([[t[0]], ends])) < (PERIODS + 2) / F0):

@@ -235,3 +235,16 @@ def test_post_script_fails_on_missing_or_garbled_input(tmp_path):
     short.mkdir()
     write_sweep(short / "power28.txt", [-30, -20, -10])
     assert run_post(short).returncode != 0
+
+
+@pytest.mark.parametrize("tau", [0.02e-12, 8e-12, 20e-12])
+def test_plateaus_take_each_edge_once_however_smooth(tau):
+    # three levels, the edges centred at 3 and 6 ns as tanh steps of time constant tau
+    t = np.arange(0, 9e-9, 0.5e-12)
+    envelope = 0.02 + 0.01 * (1 + np.tanh((t - 3e-9) / tau)) + 0.02 * (1 + np.tanh((t - 6e-9) / tau))
+    ends = power28_post.plateaus(t, envelope)
+    assert ends.size == 3
+    assert ends[0] == pytest.approx(3e-9, abs=0.2e-9)
+    assert ends[1] == pytest.approx(6e-9, abs=0.2e-9)
+    assert ends[0] < 3e-9 < ends[1] and ends[1] < 6e-9
+    assert ends[2] == pytest.approx(t[-1])

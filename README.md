@@ -57,16 +57,18 @@ doc/datasheet.md gives every figure with its corner and source.
 | psat_hi | power28.psat_dbm | ≥ 8 dBm | 10.28 | 8.63 (slow_hot) | met |
 | pae_hi | power28.pae_max_pct, every vcc current | ≥ 20 % | 27.6 | 22.15 (slow_hot) | met |
 | psat_vbias_hi | power28.psat_dbm, vbias 2.625 V | ≥ 8 dBm | | 8.80 (slow_hot) | met |
-| gain_hi | sparams.gain_min_hi_db | ≥ 8 dB | 22.2 | 18.3 (slow_hot) | met |
-| gain_lo | sparams.gain28_lo_rel_db | ±6 dB | −5.70 | −5.71 (fast_cold) | met |
+| gain_hi | sparams.gain_min_hi_db | ≥ 8 dB | 22.9 | 18.9 (slow_hot) | met |
+| gain_lo | sparams.gain28_lo_rel_db | ±6 dB | −5.66 | −5.74 (fast_cold) | met |
+| rl_in_hi | sparams.rl_in_min_hi_db, input return loss 26 to 30 GHz | ≥ 10 dB | 12.5 | 11.5 (fast_cold) | met |
 | iq_ratio_lo | cal.iq_ratio_lo_pct | ≤ 50 % | 46.5 | 46.9 (fast_cold) | met |
 | cal_hi, cal_lo | cal.iq_err_*_pct | ±6 % | +1.43, +0.28 | +1.66 (slow_hot), +0.95 (slow_hot) | met |
 | cal_hi_mc, cal_lo_mc | cal.iq_err_*_pct, 30 samples | ±6 % | −2.13 to +3.23, −3.74 to +4.52 | | met |
-| cal_drive | cal_drive.irep_change_pct, −3 dBm during the search | ±1 % | −0.006 | −0.033 (slow_hot) | met |
+| cal_drive | cal_drive.irep_change_pct, −3 dBm during the search | ±1 % | −0.005 | −0.034 (slow_hot) | met |
 | pdc_hi | cal.pdc_hi_mw | ≤ 40 mW | 31.37 | | met |
-| comp_offset | comp.offset_pct, 30 samples | ±3 % | −0.47 to +1.16 | | met |
-| k_hi, k_lo | sparams.k_min_* | > 1 | 11.2, 18.6 | 8.00, 12.9 (fast_cold) | met |
-| model_err | model.pout_err_db | ≤ 0.5 dB | 0.035 | | met |
+| comp_offset | comp.offset_pct, replica current at the trip, 30 samples | ±3 % | −1.25 to +0.44 | | met |
+| k_hi, k_lo | sparams.k_min_* | > 1 | 12.0, 19.8 | 8.67, 13.9 (fast_cold) | met |
+| model_err | model.pout_err_db, settled | ≤ 0.5 dB | 0.033 | | met |
+| model_err_lo | model.pout_err_lo_db, settled | ≤ 0.5 dB | 0.083 | | met |
 | vcb_peak | power28.vcb_max_v at P1dB, vcc 1.575 V | < 3.8 V | 1.12 | 1.12 (tt) | met |
 | ampm (stretch) | power28.ampm_max_deg | ≤ 5° | 0.55 | 0.64 (fast_cold) | met |
 | casbias_vce_cross | casbias.vce_ce, CE collector level | 0.405 to 0.505 V | | 0.413 to 0.497 | met |
@@ -98,9 +100,13 @@ collector peaks at 1.68 to 1.94 times vcc, the CE turns on with the collector at
 1.86 V, and the network shows 17.1 to 17.6 + j21.6 to j24.4 Ω at the collector node, so the
 devices see about 47 Ω. The trimmed codes (high/low) are 26/27 at tt, 49/48 at slow_hot, 59/59
 at slow_cold and 7/9 at fast_cold. S21 peaks at 27 to 29.5 GHz with 2.5 to 4.2 dB of ripple
-from 22 to 30 GHz. The input return loss is 9.1 dB at 28 GHz at tt in the high range (6.8 dB
-at 26 GHz, 12.9 dB at 30 GHz; the model bench's S-parameters of the extracted core), up from
-2.3 dB before the pad; the gains count the available power, so they include that loss.
+from 22 to 30 GHz. The input is matched to 50 Ω by a 300 pH series coil with the pad: the
+input return loss is at least 11.5 dB from 26 to 30 GHz in the high range at every corner
+(12.5 dB at tt, 15.9 dB at 28 GHz), and 12.2 dB or more in the low range, where it was 6.8 dB at
+26 GHz with the former 100 pH coil (doc/notes/input-match.md). The output is not matched for
+small signals: its return loss (S22) is 1.1 to 2.1 dB from 26 to 30 GHz, because the network is
+sized for the stage's large-signal load. mu, from 5 to 60 GHz, is at least 1.012 (fast_cold),
+least at 5 GHz where the output port reflects nearly all; |Δ| is at most 0.57.
 
 The whole run took 37 minutes and about 230 CPU-minutes on 8 cores in the CI run of commit
 70de543, not the 30 minutes that the specification aims at, nor the 200 CPU-minutes aimed at
@@ -108,17 +114,24 @@ The whole run took 37 minutes and about 230 CPU-minutes on 8 cores in the CI run
 CPU-minutes over two cores, an estimate not run), at CI's limit of 120 minutes.
 
 The baseband model (model/) is fitted on the driver and the output stage driven apart
-(benches/model/stages.sp) and judged against the whole chain at eight other drive levels; its
-output power lies within 0.035 dB of the chain's. It still reads drive steps of 2 ns. The
-planted faults are caught: the search reading the comparator the wrong way round fails
-logic_bench, the reference side's half-LSB offset drawn as one unit fails comp_offset_corners,
-the driver and interstage coils swapped in the chain fail model_err, and a missing emitter via
+(benches/model/stages.sp). Its network is the cascade in scikit-rf of the driver's, the
+interstage's and the output stage's own two-ports (benches/model/blocks.sp), which lies within
+0.015 dB and 0.09° of the chain's S21 from 22 to 30 GHz in both ranges. It is judged against
+the whole chain in both ranges at eight drive levels halfway between its fit levels, up to
+1 dB compression, every step held until it moves by less than 0.005 dB/ns: its output power
+lies within 0.033 dB of the chain's in the high range and 0.083 dB in the low range, and its
+AM-PM within 0.96°. The chain and the model's decks instance the same sections of pa_chain.
+The planted faults are caught: the search reading the comparator the wrong way round fails
+logic_bench, the reference side's half-LSB offset drawn as one unit fails comp_offset_corners
+by a printed figure (the replica trips about 9 % high), the driver and interstage coils
+swapped in the chain fail gain_hi (5.7 dB at slow_hot), and a missing emitter via
 in the driver's layout fails LVS. Each block's shortest bench was also run once at five
 crossing corners outside CI (doc/crossings.md) on commit 66ac087's design, where every row
-judged was met. The closest are gain_lo at −5.95 dB against its −6 dB limit (x_ff_wcs: ff
-devices and bcs npn13G2 with wcs passives, 27 °C, nominal supplies), 0.25 dB nearer than before
-the input pad, and casbias_vce_cross at 0.408 V against 0.405 V (x_ss_bcs, 85 °C, vbias
-2.375 V).
+judged was met. sparams alone was run there again on commit 7a0970f's (the 300 pH input coil),
+outside CI and not yet in doc/crossings.md: gain_lo is −5.91 dB at x_ff_wcs (ff devices and bcs
+npn13G2 with wcs passives, 27 °C, nominal supplies), against −5.95 dB before, rl_in_hi at least
+11.8 dB and k_hi at least 8.0. The closest of the other rows is casbias_vce_cross at 0.408 V
+against 0.405 V (x_ss_bcs, 85 °C, vbias 2.375 V).
 
 ## Getting started
 

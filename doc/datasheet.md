@@ -11,10 +11,10 @@ for about 5.7 dB less gain.
 
 ## Function
 
-The input feeds the driver's base through a series MIM capacitor, a 100 pH coil and a 35 Ω
-rppd pad, which steadies the chain from its input. It is not designed as a 50 Ω match: the
-input return loss is 9.1 dB at 28 GHz at tt in the high range, 6.8 dB at 26 GHz and 12.9 dB
-at 30 GHz (the model bench's S-parameters of the extracted core, CI run of 66ac087). The
+The input feeds the driver's base through a series MIM capacitor, a 300 pH coil and a 35 Ω
+rppd pad, which steadies the chain from its input. The coil resonates the base's capacitance
+near 28 GHz, so the input is matched to 50 Ω: the input return loss is at least 11.5 dB from 26
+to 30 GHz in the high range at every corner (sparams, extracted core, CI run of CIRUN). The
 driver's collector carries a 130 pH coil to vcc with 130 Ω of damping across it, and a high-pass interstage
 (a series MIM capacitor and a 60 pH shunt coil) feeds the output stage's input. The output
 network has a series line (TL0) that resonates out the collector capacitance, a quarter-wave
@@ -95,20 +95,24 @@ extracted layouts and cas_bias, cal_comp and rep_switch from their schematics. T
 mirror are simulated there with their parallel unit transistors merged and their shorted
 dummies left out. A figure marked model comes from the baseband model, whose parameters the
 model bench simulated in the same run on the extracted core. Every large-signal figure of
-power28 and top is read where the output moves by less than 0.005 dB/ns; the model bench still
-reads drive steps of 2 ns.
+power28, top and the model bench is read where the output moves by less than 0.005 dB/ns.
 
 | figure | limit | tt | slow_hot | slow_cold | fast_cold | bench | source |
 |---|---|---|---|---|---|---|---|
 | output power after calibration, −3 dBm of drive (dBm) | ≥ 8 | 10.28 | 8.63 | 9.26 | 11.80 | top | extracted |
 | drift of that output at the reading (dB/ns) | ≤ 0.005 to count | +0.0010 | +0.0001 | −0.0008 | −0.0006 | top | extracted |
 | quiescent-current error after calibration, whole macro (%) | ±6 | +1.43 | +1.66 | +1.48 | −0.23 | top | extracted |
-| small-signal gain, least from 22 to 30 GHz, high range (dB) | ≥ 8 | 22.2 | 18.3 | 23.4 | 25.5 | sparams | extracted |
-| gain at 28 GHz, high range (dB) |  | 25.7 | 21.1 | 25.8 | 29.4 | sparams | extracted |
-| low-range gain at 28 GHz less the high range's (dB) | ±6 | −5.70 | −5.48 | −5.10 | −5.71 | sparams | extracted |
-| frequency of the gain peak (GHz) |  | 28.5 | 27.5 | 27 | 29.5 | sparams | extracted |
-| ripple from 22 to 30 GHz (dB) |  | 3.54 | 2.86 | 2.45 | 4.24 | sparams | extracted |
-| Rollett K, least from 1 to 60 GHz, high/low range | > 1 | 11.24/18.58 | 16.13/27.44 | 9.97/16.68 | 8.00/12.92 | sparams | extracted |
+| small-signal gain, least from 22 to 30 GHz, high range (dB) | ≥ 8 | 22.9 | 18.9 | 24.1 | 26.2 | sparams | extracted |
+| gain at 28 GHz, high range (dB) |  | 25.9 | 21.0 | 25.7 | 30.0 | sparams | extracted |
+| low-range gain at 28 GHz less the high range's (dB) | ±6 | −5.66 | −5.40 | −5.03 | −5.74 | sparams | extracted |
+| frequency of the gain peak (GHz) |  | 27.5 | 27 | 26.5 | 28.5 | sparams | extracted |
+| ripple from 22 to 30 GHz (dB) |  | 2.95 | 2.29 | 1.93 | 3.72 | sparams | extracted |
+| Rollett K, least from 1 to 60 GHz, high/low range | > 1 | 12.02/19.76 | 17.07/28.93 | 10.29/17.71 | 8.67/13.90 | sparams | extracted |
+| mu, least from 5 to 60 GHz (at 5 GHz), high/low range | > 1 | 1.015/1.015 | 1.019/1.019 | 1.019/1.019 | 1.012/1.012 | sparams | extracted |
+| \|Δ\|, largest from 5 to 60 GHz, high/low range | < 1 | 0.563/0.563 | 0.570/0.570 | 0.572/0.572 | 0.558/0.558 | sparams | extracted |
+| input return loss, least from 26 to 30 GHz, high/low range (dB) | ≥ 10 (high) | 12.5/13.2 | 12.7/13.5 | 11.8/12.5 | 11.5/12.2 | sparams | extracted |
+| input return loss at 28 GHz, high/low range (dB) |  | 15.9/17.5 | 16.7/18.5 | 14.9/16.2 | 13.0/14.0 | sparams | extracted |
+| output return loss (S22), least from 26 to 30 GHz / at 28 GHz, high range (dB) |  | 1.5/2.6 | 2.1/3.5 | 2.0/3.4 | 1.1/1.9 | sparams | extracted |
 | trimmed code, high/low range |  | 26/27 | 49/48 | 59/59 | 7/9 | sparams | extracted |
 | saturated output power (dBm) | ≥ 8 | 10.28 | 8.63 | 9.28 | 11.80 | power28 | extracted |
 | peak PAE, every vcc current (%) | ≥ 20 | 27.58 | 22.15 | 26.18 | 30.81 | power28 | extracted |
@@ -127,12 +131,14 @@ reads drive steps of 2 ns.
 | the same over 30 mismatch samples at tt, high/low range (%) | ±6 | −2.13 to +3.23 / −3.74 to +4.52 | | | | cal | extracted |
 | low-range quiescent current over the high range's (%) | ≤ 50 | 46.5 | 46.7 | 46.8 | 46.9 | cal | extracted |
 | quiescent DC power, all supplies, high range, replica off (mW) | ≤ 40 | 31.37 | 29.24 | 29.20 | 33.42 | cal | extracted |
-| replica current moved by −3 dBm at rf_in during the search (%) | ±1 | −0.006 | −0.033 | −0.019 | −0.005 | cal_drive | extracted |
-| output during the search at −3 dBm of drive (dBm) |  | −5.7 | −6.3 | −3.3 | −6.1 | cal_drive | extracted |
-| comparator input offset, 30 mismatch samples at tt (%) | ±3 | −0.47 to +1.16 | | | | comp | schematic |
+| replica current moved by −3 dBm at rf_in during the search (%) | ±1 | −0.005 | −0.034 | −0.020 | −0.004 | cal_drive | extracted |
+| output during the search at −3 dBm of drive (dBm) |  | −5.5 | −6.0 | −3.1 | −5.9 | cal_drive | extracted |
+| comparator offset: replica current at the trip against the sense pair's ratio, 30 mismatch samples at tt (%) | ±3 | −1.25 to +0.44 | | | | comp | schematic |
 | CE collector level, vbias and temperature crossed (V) | 0.405 to 0.505 | | | | 0.413 to 0.497 (all) | casbias | extracted |
-| cascode-base follower overshoot (%) | ≤ 10 | | | | 1.03 (worst) | casbias | extracted |
-| model output power against the chain, eight drive levels up to 1 dB compression (dB) | ≤ 0.5 | 0.035 | | | | model | model and extracted |
+| cascode-base follower overshoot (%) | ≤ 10 | | | | 1.07 (worst) | casbias | extracted |
+| model output power against the chain, eight settled drive levels up to 1 dB compression, high/low range (dB) | ≤ 0.5 | 0.033/0.083 | | | | model | model and extracted |
+| model AM-PM against the chain at those levels, high/low range (deg) |  | 0.96/0.94 | | | | model | model and extracted |
+| model network (cascade of the blocks' two-ports) against the chain's S21, 22 to 30 GHz, high/low range (dB) |  | 0.014/0.014 | | | | model | model and extracted |
 | SAR bench failed checks, checks made | 0, ≥ 128 | 0, 432 | | | | sar_tb | logic |
 | routed SAR hold slack, slow and fast (ns) | ≥ 0 | 0.35, 0.12 | | | | sar_flow | logic |
 
@@ -155,9 +161,10 @@ CPU-minutes on 8 cores (commit 70de543), against the 30 minutes that the specifi
 - The whole calibration with a drive on rf_in: cal_drive holds the trimmed code with the
   replica on and reads how far the replica current moves; the co-simulated search has not been
   run with a drive.
-- The model's fit and judgement on settled drive steps: it still reads steps of 2 ns.
-- The model is judged against the chain at tt, in the high range and at 28 GHz. Its records in
-  the low range and across the band (make records) are not compared with transistors.
+- The model is judged against the chain at tt and at 28 GHz, and its network against the
+  chain's S21 from 22 to 30 GHz. Its gain at compression across the band (make records) is not
+  compared with transistors.
+- Another iref than 100 µA: the figures hold at 100 µA only.
 - Large-signal stability under mismatched loads, and noise.
 - Layout of cas_bias and cal_comp, which are simulated from their schematics.
 - The whole macro at the crossing corners. Each block's shortest bench was run there once

@@ -23,3 +23,23 @@ that carries the time in ns), with the stop time of the analysis 1 ns later, so 
 short to land on it. Removing the last pwl point at 69 ns, tried first, did not help. The
 rerun at slow_hot ended at all three of its settings and gave psat_vbias_hi 8.80 dBm; psat_hi
 and pae_hi read as before (8.631 dBm, 22.15 %).
+
+## A failed restart at an envelope corner
+
+The CI run of commit 7a0970f (the 300 pH input coil) stopped power28 at tt with vcc at
+1.575 V: "Timestep too small" at exactly 45 ns, step 1.25e-24, on a CB device of the output
+stage (xu25_xqc), so vcb_peak had no value at tt. 45 ns is a corner of the envelope's PWL
+source, the start of the step from −7.5 to −6 dBm. A PWL corner is a breakpoint, where ngspice
+cuts the step and restarts the integration at first order; that restart failed to converge.
+The same deck failed at the same time with its edges lengthened to 100 and 200 ps (the corner
+stays), and with itl4 raised from 10 to 50.
+
+The envelope is now a sum of tanh steps (time constant 8 ps, about 18 ps from 10 to 90 %),
+which sets no breakpoint. That deck ran through; its figures were psat 10.69 dBm, peak PAE
+27.98 % and vcb_max 1.131 V, every step settled within 0.0020 dB/ns.
+
+power28_post.py took the end of each step as the first moving point of each edge, but started
+a new edge whenever a moving point lay 50 ps after the edge's first one, so an edge longer than
+50 ps counted as two steps ("a drive step is shorter than the measuring window"). An edge is
+now a run of moving points with no gap over 50 ps, and a test checks edges of 0.02, 8 and
+20 ps time constant.
