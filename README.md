@@ -39,8 +39,11 @@ rf_in -C-L-R-[pa_driver]- C, L -[pa_out: 32 CE under CB]--TL0--+--TL1--C--TL2--C
 
 ## Results
 
-The figures below come from the CI run of commit 66ac087 (`.ci/run` in a clean clone on 8 cores,
-46 minutes and about 290 CPU-minutes). All five configurations ended in SIGNOFF PASS: the four drawn blocks (pa_driver, pa_out,
+The figures below come from the CI run of commit 7a0970f (`.ci/run` in a clean clone on 8 cores,
+33 minutes and about 215 CPU-minutes). Its power28 run at tt with vcc at 1.575 V stopped on a
+failed restart at an envelope corner, so vcb_peak at tt is from the run of 66ac087 and that run
+ended in SIGNOFF FAIL; commit 838fb92 cures it (doc/notes/power28-last-step.md). In the run of
+66ac087 all five configurations ended in SIGNOFF PASS: the four drawn blocks (pa_driver, pa_out,
 bias_mirror, bias_dac) and the macro (signoff/kapa.toml), where every row was met and its three
 planted faults were caught. Every block of the macro's benches is
 simulated from its extracted layout except cas_bias, cal_comp and rep_switch, which are not
@@ -51,12 +54,12 @@ doc/datasheet.md gives every figure with its corner and source.
 
 | row | bench.figure | limit | tt | worst (corner) | state |
 |---|---|---|---|---|---|
-| main_tt | top.pout_dbm at −3 dBm of drive | ≥ 8 dBm | 10.28 | | met |
-| main | top.pout_dbm at −3 dBm of drive | ≥ 8 dBm | 10.28 | 8.63 (slow_hot), drift +0.0001 dB/ns | met |
+| main_tt | top.pout_dbm at −3 dBm of drive | ≥ 8 dBm | 10.29 | | met |
+| main | top.pout_dbm at −3 dBm of drive | ≥ 8 dBm | 10.29 | 8.63 (slow_hot), drift +0.0002 dB/ns | met |
 | main_cal_tt, main_cal | top.iq_err_pct | ±6 % | +1.43 | +1.66 (slow_hot) | met |
-| psat_hi | power28.psat_dbm | ≥ 8 dBm | 10.28 | 8.63 (slow_hot) | met |
-| pae_hi | power28.pae_max_pct, every vcc current | ≥ 20 % | 27.6 | 22.15 (slow_hot) | met |
-| psat_vbias_hi | power28.psat_dbm, vbias 2.625 V | ≥ 8 dBm | | 8.80 (slow_hot) | met |
+| psat_hi | power28.psat_dbm | ≥ 8 dBm | 10.29 | 8.64 (slow_hot) | met |
+| pae_hi | power28.pae_max_pct, every vcc current | ≥ 20 % | 27.5 | 22.16 (slow_hot) | met |
+| psat_vbias_hi | power28.psat_dbm, vbias 2.625 V | ≥ 8 dBm | | 8.81 (slow_hot) | met |
 | gain_hi | sparams.gain_min_hi_db | ≥ 8 dB | 22.9 | 18.9 (slow_hot) | met |
 | gain_lo | sparams.gain28_lo_rel_db | ±6 dB | −5.66 | −5.74 (fast_cold) | met |
 | rl_in_hi | sparams.rl_in_min_hi_db, input return loss 26 to 30 GHz | ≥ 10 dB | 12.5 | 11.5 (fast_cold) | met |
@@ -69,8 +72,8 @@ doc/datasheet.md gives every figure with its corner and source.
 | k_hi, k_lo | sparams.k_min_* | > 1 | 12.0, 19.8 | 8.67, 13.9 (fast_cold) | met |
 | model_err | model.pout_err_db, settled | ≤ 0.5 dB | 0.033 | | met |
 | model_err_lo | model.pout_err_lo_db, settled | ≤ 0.5 dB | 0.083 | | met |
-| vcb_peak | power28.vcb_max_v at P1dB, vcc 1.575 V | < 3.8 V | 1.12 | 1.12 (tt) | met |
-| ampm (stretch) | power28.ampm_max_deg | ≤ 5° | 0.55 | 0.64 (fast_cold) | met |
+| vcb_peak | power28.vcb_max_v at P1dB, vcc 1.575 V | < 3.8 V | 1.12 (66ac087) | 1.12 (tt) | met |
+| ampm (stretch) | power28.ampm_max_deg | ≤ 5° | 0.33 | 0.66 (fast_cold) | met |
 | casbias_vce_cross | casbias.vce_ce, CE collector level | 0.405 to 0.505 V | | 0.413 to 0.497 | met |
 | logic, reset and flow rows | sar_tb, sar_reset, sar_flow | as locked | | | met |
 
@@ -84,7 +87,7 @@ attempts 9 to 11). The replica is switched off once cal_done is asserted, so PAE
 current that the macro draws from vcc; the all-supply efficiency beside it is 23.0 % at tt and
 18.6 % at slow_hot. power28 holds each of its eleven drive steps 3 to 8 ns, because the
 devices' self-heating settles with a time constant near 5 ns, and prints each step's drift: the
-largest was −0.0031 dB/ns (slow_hot). The top bench switches its drive on 825 ns after
+largest was −0.0032 dB/ns (slow_cold, CI run of 7a0970f). The top bench switches its drive on 825 ns after
 cal_done and reads the output after 15 ns, where it has settled with a time constant of 1.1 to
 1.5 ns.
 
