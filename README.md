@@ -42,7 +42,8 @@ rf_in -C-L-R-[pa_driver]- C, L -[pa_out: 32 CE under CB]--TL0--+--TL1--C--TL2--C
 The figures below come from the CI run of commit 7a0970f (`.ci/run` in a clean clone on 8 cores,
 33 minutes and about 215 CPU-minutes). Its power28 run at tt with vcc at 1.575 V stopped on a
 failed restart at an envelope corner, so vcb_peak at tt is from the run of 66ac087 and that run
-ended in SIGNOFF FAIL; commit 838fb92 cures it (doc/notes/power28-last-step.md). In the run of
+ended in SIGNOFF FAIL; commit 838fb92 cures it (doc/notes/power28-last-step.md), and in its CI
+run that deck ran through with vcb_max 1.131 V and psat 10.69 dBm. In the run of
 66ac087 all five configurations ended in SIGNOFF PASS: the four drawn blocks (pa_driver, pa_out,
 bias_mirror, bias_dac) and the macro (signoff/kapa.toml), where every row was met and its three
 planted faults were caught. Every block of the macro's benches is
@@ -72,7 +73,7 @@ doc/datasheet.md gives every figure with its corner and source.
 | k_hi, k_lo | sparams.k_min_* | > 1 | 12.0, 19.8 | 8.67, 13.9 (fast_cold) | met |
 | model_err | model.pout_err_db, settled | ≤ 0.5 dB | 0.033 | | met |
 | model_err_lo | model.pout_err_lo_db, settled | ≤ 0.5 dB | 0.083 | | met |
-| vcb_peak | power28.vcb_max_v at P1dB, vcc 1.575 V | < 3.8 V | 1.12 (66ac087) | 1.12 (tt) | met |
+| vcb_peak | power28.vcb_max_v at P1dB, vcc 1.575 V | < 3.8 V | 1.13 (838fb92) | 1.13 (tt) | met |
 | ampm (stretch) | power28.ampm_max_deg | ≤ 5° | 0.33 | 0.66 (fast_cold) | met |
 | casbias_vce_cross | casbias.vce_ce, CE collector level | 0.405 to 0.505 V | | 0.413 to 0.497 | met |
 | logic, reset and flow rows | sar_tb, sar_reset, sar_flow | as locked | | | met |
