@@ -41,7 +41,7 @@ rf_in -C-L-R-[pa_driver]- C, L -[pa_out: 32 CE under CB]--TL0--+--TL1--C--TL2--C
 
 The figures below come from the CI run of commit 7a0970f (`.ci/run` in a clean clone on 8 cores,
 33 minutes and about 215 CPU-minutes). Its power28 run at tt with vcc at 1.575 V stopped on a
-failed restart at an envelope corner, so vcb_peak at tt is from the run of 66ac087 and that run
+failed restart at an envelope corner, so vcb_peak at tt is from the run of 838fb92 and that run
 ended in SIGNOFF FAIL; commit 838fb92 cures it (doc/notes/power28-last-step.md), and in its CI
 run that deck ran through with vcb_max 1.131 V and psat 10.69 dBm. In the run of
 66ac087 all five configurations ended in SIGNOFF PASS: the four drawn blocks (pa_driver, pa_out,
