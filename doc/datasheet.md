@@ -89,7 +89,7 @@ from the model bench's small-signal run of the extracted core.
 
 ## Results
 
-Every figure below comes from the CI run of commit 7a0970f, except vcb_peak at tt: that run stopped power28 at tt with vcc at 1.575 V on a failed restart at an envelope corner (doc/notes/power28-last-step.md), so its figure is from the CI run of 66ac087, before the input coil became 300 pH; the cured deck gave 1.131 V outside CI. A figure marked extracted was
+Every figure below comes from the CI run of commit 7a0970f, except vcb_peak at tt: that run stopped power28 at tt with vcc at 1.575 V on a failed restart at an envelope corner (doc/notes/power28-last-step.md), so its figure is from the CI run of 838fb92, which cures that deck (1.131 V). A figure marked extracted was
 simulated with the four drawn blocks (pa_driver, pa_out, bias_mirror, bias_dac) from their
 extracted layouts and cas_bias, cal_comp and rep_switch from their schematics. The DAC and
 mirror are simulated there with their parallel unit transistors merged and their shorted
@@ -125,7 +125,7 @@ power28, top and the model bench is read where the output moves by less than 0.0
 | load at the collector node, 28 GHz (Ω) |  | 17.4+j23.2 | 17.6+j24.3 | 17.6+j24.2 | 17.1+j21.6 | power28 | extracted |
 | network efficiency at saturated power (%) |  | 75.0 | 75.0 | 75.2 | 74.6 | power28 | extracted |
 | AM-PM up to 1 dB compression (deg) | ≤ 5 (stretch) | 0.33 | 0.29 | 0.04 | 0.66 | power28 | extracted |
-| peak collector-base voltage at 1 dB compression, vcc 1.575 V (V) | < 3.8 | 1.12 | 1.06 | 1.10 | 1.06 | power28 | extracted |
+| peak collector-base voltage at 1 dB compression, vcc 1.575 V (V) | < 3.8 | 1.13 | 1.06 | 1.10 | 1.06 | power28 | extracted |
 | saturated output power with vbias at 2.625 V (dBm) | ≥ 8 | | 8.80 | | | power28 | extracted |
 | quiescent-current error after calibration, high/low range (%) | ±6 | +1.43/+0.28 | +1.66/+0.95 | +1.48/+0.90 | −0.23/−0.51 | cal | extracted |
 | the same over 30 mismatch samples at tt, high/low range (%) | ±6 | −2.13 to +3.23 / −3.74 to +4.52 | | | | cal | extracted |
