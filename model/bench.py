@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import kapa_model as km  # noqa: E402
 import rfmeasure as rf  # noqa: E402
 from power28_post import plateaus  # noqa: E402
+import sparams_post  # noqa: E402
 
 F0 = 28e9
 PERIODS = 20
@@ -168,9 +169,9 @@ def chain_sweep(path):
 
 
 def network(path, name):
-    data = columns(path, 12)
-    parts = [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(4)]
-    return km.network_from_columns(data[:, 0], *parts, name=name)
+    """The chain's two-port from a record that linear.sp writes as sparams.sp does."""
+    freq, *parts = sparams_post.load(path)
+    return km.network_from_columns(freq, *parts, name=name)
 
 
 def block_networks(path):
