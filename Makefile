@@ -40,10 +40,12 @@ build/gds/bias_mirror.gds: build/gds/npn13G2_nx1.gds build/gds/npn13G2_nx2.gds
 build/gds/pa_out.gds: build/gds/npn13G2_nx1.gds build/gds/npn13G2_nx2.gds
 
 # Magic's own npn13G2 fails the kit's DRC deck, so the drawn blocks take the kit's PCell.
+# The kit's PCell library writes its preprocessed modules under fixed names in TMPDIR, so
+# each PCell run gets a folder of its own to keep parallel runs apart.
 build/gds/npn13G2_nx%.gds: scripts/npn_pcell.py
 	@mkdir -p build/gds
 	rm -f $@
-	KLAYOUT_PATH=$(PDK_TECH)/klayout klayout -zz -r scripts/npn_pcell.py -rd nx=$* -rd out=$@
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp KLAYOUT_PATH=$(PDK_TECH)/klayout klayout -zz -r scripts/npn_pcell.py -rd nx=$* -rd out=$@; status=$$?; rm -rf $$tmp; exit $$status
 	@test -s $@ || { echo "layout: klayout wrote no $@"; exit 1; }
 
 # Magic leaves EXTBlock off the rppd, so a script adds it to the DAC's GDS.
