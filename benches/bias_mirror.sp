@@ -57,7 +57,7 @@ xrdl vcc ndrv 0 rppd w=2u l=0.5u b=0
 * comparator's sense pair.
 xcas vbias vcas 0 cas_bias
 xlsh nin 0 coil l=100p
-xout nin coll vcas vb_out vb_out rep 0 pa_out
+xout nin coll vcas vb_out vb_out rep 0 pa_stage
 xnet coll rf_out vcc 0 class_e_net
 rload rf_out 0 50
 xcomp vcc vdig clk rep iref range_sel dec valid 0 cal_comp

@@ -66,7 +66,7 @@ save l.xkapa.xcore.xchain.xnet.xtl0.l1#branch
 save v(xkapa.b0) v(xkapa.b1) v(xkapa.b2) v(xkapa.b3) v(xkapa.b4) v(xkapa.b5)
 + v(xkapa.range_sel) v(cal_done) v(cal_err) v(rst_n) v(range_hi) v(vdig) v(end_rc)
 + i(vcc_src) i(vbias_src) i(vdig_src) v(vcc_pin) v(vbias_pin) v(vdig_pin)
-+ v(xkapa.xcore.xchain.xout.e1)
++ v(xkapa.xcore.xchain.xout.xout.e1)
 
 * run until the host's end of run, or to the worst case
 * The worst case searches each range twice: 150 clock cycles after reset, done by 17.1 us.
@@ -76,7 +76,7 @@ tran 1n 21u 0 1n
 * output-stage quiescent current and CE voltage
 * TL0 carries the whole collector current of the output units, from the QWT to the collector.
 let iq = -i(l.xkapa.xcore.xchain.xnet.xtl0.l1)
-let vce = v(xkapa.xcore.xchain.xout.e1)
+let vce = v(xkapa.xcore.xchain.xout.xout.e1)
 let pdc = -(v(vcc_pin)*i(vcc_src) + v(vbias_pin)*i(vbias_src) + v(vdig_pin)*i(vdig_src))
 let half = vecmax(v(vdig))/2
 let t_end = time[length(time)-1]

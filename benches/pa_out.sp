@@ -49,7 +49,7 @@ xcas vbias vcas 0 cas_bias
 
 * device under test, its input on the interstage's shunt coil
 xlsh nin 0 coil l=100p
-xdut nin coll vcas vb_out vb_out rep 0 pa_out
+xdut nin coll vcas vb_out vb_out rep 0 pa_stage
 
 * output units into the class-E network and 50 ohm
 xnet coll rf_out vcc_out 0 class_e_net

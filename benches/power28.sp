@@ -123,7 +123,7 @@ save @q.xcore.xchain.xdrv.xq.qnpn13g2[ic]
 
 * every output unit's CE base and collector, by the names that pa_out gives them in both views
 foreach unit 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32
-  save v(xcore.xchain.xout.e{$unit}) v(xcore.xchain.xout.b{$unit})
+  save v(xcore.xchain.xout.xout.e{$unit}) v(xcore.xchain.xout.xout.b{$unit})
 end
 
 * replica current, from the body current of the sense pair's upper resistors in cal_comp
@@ -139,9 +139,9 @@ tran 1p 70n 0 1p
 let irep = -(@n.xcore.xcomp.xrh0.nr1[ibody] + @n.xcore.xcomp.xrh1.nr1[ibody] + @n.xcore.xcomp.xrh2.nr1[ibody])
 
 * largest collector-base voltage over the CE units at each instant
-let vcb_ce = v(xcore.xchain.xout.e1) - v(xcore.xchain.xout.b1)
+let vcb_ce = v(xcore.xchain.xout.xout.e1) - v(xcore.xchain.xout.xout.b1)
 foreach unit 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32
-  let vcb_unit = v(xcore.xchain.xout.e{$unit}) - v(xcore.xchain.xout.b{$unit})
+  let vcb_unit = v(xcore.xchain.xout.xout.e{$unit}) - v(xcore.xchain.xout.xout.b{$unit})
   let vcb_ce = vcb_ce + (vcb_unit - vcb_ce)*(vcb_unit gt vcb_ce)
 end
 let vcb_cb = v(xcore.xchain.coll) - v(xcore.vcas)
@@ -154,7 +154,7 @@ let ivcc = -i(vcc_src)
 let ivbias = -i(vbias_src)
 let ivdig = -i(vdig_src)
 let vcoll = v(xcore.xchain.coll)
-let vbe_ce = v(xcore.xchain.xout.b1)
+let vbe_ce = v(xcore.xchain.xout.xout.b1)
 
 wrdata power28.txt v(rf_out) v(source) v(envelope) ivcc irep idrv vcb_ce vcb_cb vcb_drv vcoll icoll vbe_ce ivbias ivdig
 .endc

@@ -15,10 +15,10 @@
 * same names, and a bench probes them alike on the schematic and on the flat extraction.
 .subckt pa_unit in out vcas vb e b em gnd
 xrb vb b gnd rppd w=0.5u l=1.7u b=0
-xcin in b cap_cmim w=14u l=14u
+xcin in b cap_cmim w=8.7u l=22.5u
 xqe e b em gnd npn13G2 Nx=2
 xre em gnd gnd rppd w=4u l=3.12u b=0
-xcem em gnd cap_cmim w=18u l=18u
+xcem em gnd cap_cmim w=8.7u l=37.3u
 xqc out vcas e gnd npn13G2 Nx=1
 .ends pa_unit
 
@@ -77,9 +77,5 @@ xr5 rep vcas vb_rep er5 br5 emr5 gnd pa_replica
 xr6 rep vcas vb_rep er6 br6 emr6 gnd pa_replica
 xr7 rep vcas vb_rep er7 br7 emr7 gnd pa_replica
 xr8 rep vcas vb_rep er8 br8 emr8 gnd pa_replica
-
-* CB base bypass, 16.9 pF in two plates
-xcas1 vcas gnd cap_cmim w=75u l=75u
-xcas2 vcas gnd cap_cmim w=75u l=75u
 
 .ends pa_out

@@ -10,13 +10,6 @@ proc rect {layers x1 y1 x2 y2} {
     foreach layer $layers {paint $layer}
 }
 
-# erase one layer of the cell's own paint over an area
-proc clear {layer x1 y1 x2 y2} {
-    box values [snap [expr {min($x1, $x2)}]]um [snap [expr {min($y1, $y2)}]]um \
-        [snap [expr {max($x1, $x2)}]]um [snap [expr {max($y1, $y2)}]]um
-    erase $layer
-}
-
 # paint one via cut centred on x y
 proc cut {via x y} {
     rect $via [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
@@ -93,9 +86,10 @@ load pa_out
 units microns
 
 # make the unit devices
-set cin [unit sg13g2::cap_cmim w 14 l 14 wmax 75 lmax 75 doports 0]
-set cem [unit sg13g2::cap_cmim w 18 l 18 wmax 75 lmax 75 doports 0]
-set cbypass [unit sg13g2::cap_cmim w 75 l 75 wmax 75 lmax 75 doports 0]
+# The cmims are narrow so that each fits its own column. At 8.7 um the Metal5 plates of
+# neighbouring input cmims, which carry different bases, stay 0.25 um apart (Mn.e asks 0.24).
+set cin [unit sg13g2::cap_cmim w 8.7 l 22.5 wmax 75 lmax 75 doports 0]
+set cem [unit sg13g2::cap_cmim w 8.7 l 37.3 wmax 75 lmax 75 doports 0]
 set feed [unit sg13g2::rppd w 0.5 l 1.7 bar 0 guard 0 vias 0 doports 0]
 set ballast [unit sg13g2::rppd w 4 l 3.12 bar 0 guard 0 vias 0 doports 0]
 
@@ -108,23 +102,34 @@ set count [string length $map]
 set right [expr {($count - 1) * $pitch}]
 
 # set the heights in the upper row, measured from the channel centre
-# The CB (collector towards the channel) sits under the CE, then the two tiers of input cmims,
-# the base feed, the vb and vb_rep buses, the emitter ballast, the ballasts' gnd bus and the two
-# tiers of emitter bypass cmims. Even units take the lower tier and odd units the upper one, so
-# the cmims sit at twice the unit pitch.
+# The input cmim covers the unit's CB and CE. The emitter bypass stands right above it and
+# covers the base feed, the bias buses, the ballast and the ballasts' gnd return bus. The input
+# cmim starts 6.8 um from the channel centre, which keeps in 6 um from the out bus and still
+# brings the emitter line to its bypass in 18.3 um.
 set cb_y 4.58
 set ce_y 13.29
-set tiers {25.6 43.8}
-set feed_y 54.2
-set vb_bus {56.4 57.4}
-set vb_rep_bus {58.0 58.8}
-set ballast_y 61.6
-set return_bus {64.2 65.7}
-set bypass_tiers {76.9 98.7}
-set islands {66.4 88.2}
-set gnd_bus {11.6 16.3}
+set cin_y 18.05
+set tie_y 17.0
+set feed_y 30.8
+set vb_bus {33.0 34.0}
+set vb_rep_bus {34.6 35.4}
+set ballast_y 38.2
+set return_bus {40.8 42.3}
 set vcas_bus {4.8 7.3}
-set top [expr {[lindex $bypass_tiers 1] + 9.6}]
+set gnd_bus {11.6 16.3}
+
+# derive the cmim edges
+# The in strap is the input cmims' own TopMetal1, 0.2 um inside the MIM. The emitter's TopVia1
+# island sits 2.3 um past the input MIM and the bypass MIM 1.3 um past the island.
+set in_strap [list [expr {$cin_y - 11.05}] [expr {$cin_y + 11.05}]]
+set island [expr {$cin_y + 13.55}]
+set cem_y [expr {$island + 19.95}]
+set plate [list [expr {$cem_y - 19.25}] [expr {$cem_y + 19.25}]]
+
+# set the port ends, a few um past the last column
+set exit [expr {$right + 4.0}]
+set vcas_join [expr {$right + 4.6}]
+set gnd_join [expr {$right + 7.5}]
 
 # draw one row, sign 1 above the channel and -1 below it
 # Units are numbered in the order drawn, output units 1 to 32 and replica units 1 to 8, and each
@@ -133,9 +138,9 @@ set top [expr {[lindex $bypass_tiers 1] + 9.6}]
 set outputs 0
 set replicas 0
 proc row {sign} {
-    global map pitch count right cin cem cbypass feed ballast cb_y ce_y tiers feed_y
-    global vb_bus vb_rep_bus ballast_y return_bus bypass_tiers islands gnd_bus vcas_bus top
-    global outputs replicas
+    global map pitch count right cin cem feed ballast cb_y ce_y cin_y tie_y island cem_y feed_y
+    global vb_bus vb_rep_bus ballast_y return_bus vcas_bus gnd_bus in_strap plate
+    global vcas_join gnd_join outputs replicas
     set flip [expr {$sign > 0 ? "v" : "0"}]
     proc y {value} "return \[expr {$sign * \$value}\]"
 
@@ -143,7 +148,6 @@ proc row {sign} {
         set x [expr {$i * $pitch}]
         set kind [string index $map $i]
         if {$kind eq "o"} {set unit [incr outputs]} else {set unit r[incr replicas]}
-        set tier [expr {$i % 2}]
 
         # place the CB under the CE, both centred on the unit
         put npn13G2_nx1 $x [y $cb_y] $flip
@@ -156,11 +160,10 @@ proc row {sign} {
         rect m2 [expr {$x - 0.5}] [y [expr {$ce_y - 3.5}]] [expr {$x + 0.5}] [y [expr {$ce_y - 3.0}]]
         label e$unit c m2
 
-        # take the CE emitter out on a Metal3 line beside the base spine
+        # take the CE emitter out on a Metal3 line beside the base spine, up to the ballast
         # The line passes under the gnd bus, which is on Metal4 alone for that reason.
         stack via2 [expr {$x - 1.6}] [y [expr {$ce_y - 0.45}]] [expr {$x + 1.6}] [y [expr {$ce_y + 0.45}]]
-        set reach [expr {$kind eq "o" ? [lindex $islands $tier] + 0.2 : $ballast_y - 1.64}]
-        rect m3 [expr {$x + 0.9}] [y $ce_y] [expr {$x + 1.9}] [y $reach]
+        rect m3 [expr {$x + 0.9}] [y $ce_y] [expr {$x + 1.9}] [y [expr {$ballast_y - 1.64}]]
         rect m3 [expr {$x + 0.9}] [y [expr {$ce_y + 3.0}]] [expr {$x + 1.9}] [y [expr {$ce_y + 3.5}]]
         label em$unit c m3
 
@@ -172,13 +175,11 @@ proc row {sign} {
         rect m2 [expr {$x - 0.5}] [y [expr {$ce_y + 3.0}]] [expr {$x + 0.5}] [y [expr {$ce_y + 3.5}]]
         label b$unit c m2
 
-        # place the input cmim of an output unit and tie its bottom plate to the spine
+        # place the input cmim over the CB and CE and tie its bottom plate to the spine
+        # The tie rises just past the gnd bus, 2.3 um from the CE base.
         if {$kind eq "o"} {
-            set cy [lindex $tiers $tier]
-            put $cin [expr {$x + ($tier ? -0.5 : 0.5) * $pitch}] [y $cy]
-            set plate [expr {$cy - 7.6}]
-            rect m5 [expr {$x - 0.5}] [y [expr {$plate - 1.2}]] [expr {$x + 0.5}] [y $plate]
-            stack {via2 via3 via4} [expr {$x - 0.2}] [y [expr {$plate - 1.0}]] [expr {$x + 0.2}] [y [expr {$plate - 0.6}]]
+            put $cin $x [y $cin_y]
+            stack {via2 via3 via4} [expr {$x - 0.2}] [y [expr {$tie_y - 0.2}]] [expr {$x + 0.2}] [y [expr {$tie_y + 0.2}]]
         }
 
         # place the base feed and the emitter ballast
@@ -204,15 +205,25 @@ proc row {sign} {
         wide $x [y $head_gnd]
         rect m2 [expr {$x - 1.98}] [y [expr {$head_gnd - 0.2}]] [expr {$x + 1.98}] [y [lindex $return_bus 1]]
 
-        # place the emitter bypass of an output unit and take the emitter line up to its top plate
-        # The Metal5 under each tier is one gnd strip, so the line rises to TopMetal1 on an
-        # island just clear of the strip's inner edge.
+        # place the emitter bypass and lift the emitter line to its top plate
+        # The TopMetal1 tab keeps 1.64 um (TM1.b) from the in strap, which sets the gap
+        # between the two cmims.
         if {$kind eq "o"} {
-            put $cem [expr {$x + ($tier ? -0.5 : 0.5) * $pitch}] [y [lindex $bypass_tiers $tier]]
-            set island [lindex $islands $tier]
+            put $cem $x [y $cem_y]
             stack {via3 via4} [expr {$x + 1.3}] [y [expr {$island - 0.1}]] [expr {$x + 1.5}] [y [expr {$island + 0.1}]]
             rect via5 [expr {$x + 1.09}] [y [expr {$island - 0.31}]] [expr {$x + 1.71}] [y [expr {$island + 0.31}]]
-            rect m6 [expr {$x + 0.58}] [y [expr {$island - 0.82}]] [expr {$x + 2.22}] [y [expr {[lindex $bypass_tiers $tier] - 8.0}]]
+            rect m6 [expr {$x + 0.58}] [y [expr {$island - 0.82}]] [expr {$x + 2.22}] [y [expr {[lindex $plate 0] + 1.3}]]
+        }
+
+        # join the input cmims' top plates on TopMetal1, a 2 um bar over a replica
+        # A full-height strap over a replica would couple in to the replica's lines, which no
+        # bottom plate screens there.
+        set xa [expr {$x - 0.5 * $pitch}]
+        set xb [expr {$x + 0.5 * $pitch}]
+        if {$kind eq "o"} {
+            rect m6 $xa [y [lindex $in_strap 0]] $xb [y [lindex $in_strap 1]]
+        } else {
+            rect m6 $xa [y [expr {$cin_y - 1.0}]] $xb [y [expr {$cin_y + 1.0}]]
         }
     }
 
@@ -226,57 +237,30 @@ proc row {sign} {
 
         # stitch the vcas bar to its Metal3 strap between the CBs
         stack {via1 via2} [expr {$x - 0.1}] [y [expr {$cb_y + 1.27}]] [expr {$x + 0.1}] [y [expr {$cb_y + 1.47}]]
+
+        # drop a Metal4 gnd strap from the bypass plates to the gnd bus
+        # It runs under the 0.25 um slot between two input cmims, so their bottom plates screen
+        # it from the in strap. It also takes the ballasts' return bus.
+        rect m4 [expr {$x - 0.4}] [y [expr {[lindex $gnd_bus 1] - 0.3}]] [expr {$x + 0.4}] [y [expr {[lindex $plate 1] - 0.2}]]
+        stack via4 [expr {$x - 0.2}] [y [expr {[lindex $plate 0] + 0.3}]] [expr {$x + 0.2}] [y [expr {[lindex $plate 1] - 0.3}]]
+        stack {via2 via3} [expr {$x - 0.2}] [y [expr {[lindex $return_bus 0] + 0.2}]] [expr {$x + 0.2}] [y [expr {[lindex $return_bus 1] - 0.2}]]
     }
 
     # draw the row's buses
-    rect m1 [expr {-0.5 * $pitch - 0.5}] [y [expr {$cb_y + 1.02}]] [expr {$right + 0.5 * $pitch + 0.5}] [y [expr {$cb_y + 1.72}]]
-    rect m3 -6.2 [y [lindex $vcas_bus 0]] [expr {$right + 10.65}] [y [lindex $vcas_bus 1]]
-    rect m4 -6.8 [y [lindex $gnd_bus 0]] [expr {$right + 12.15}] [y [lindex $gnd_bus 1]]
+    set xa [expr {-0.5 * $pitch}]
+    set xb [expr {$right + 0.5 * $pitch}]
+    rect m1 [expr {$xa - 0.5}] [y [expr {$cb_y + 1.02}]] [expr {$xb + 0.5}] [y [expr {$cb_y + 1.72}]]
+    rect m3 [expr {$xa - 0.6}] [y [lindex $vcas_bus 0]] [expr {$vcas_join + 2.0}] [y [lindex $vcas_bus 1]]
+    rect m4 -6.8 [y [lindex $gnd_bus 0]] [expr {$gnd_join + 2.0}] [y [lindex $gnd_bus 1]]
     rect m2 -22 [y [lindex $vb_bus 0]] [expr {$right + 1.0}] [y [lindex $vb_bus 1]]
     rect m1 -24.5 [y [lindex $vb_rep_bus 0]] [expr {$right + 1.0}] [y [lindex $vb_rep_bus 1]]
-    rect m2 -2.5 [y [lindex $return_bus 0]] [expr {$right + 12.5}] [y [lindex $return_bus 1]]
+    rect m2 [expr {$xa - 0.5}] [y [lindex $return_bus 0]] [expr {$xb + 0.5}] [y [lindex $return_bus 1]]
 
-    # join the cmim top plates of each tier on TopMetal1, out to the in strap
-    foreach cy $tiers {
-        rect m6 -12 [y [expr {$cy - 6.8}]] [expr {$right + 1.725}] [y [expr {$cy + 6.8}]]
-    }
+    # join the bypass bottom plates into one Metal5 plate on gnd
+    rect m5 [expr {$xa - 0.5}] [y [lindex $plate 0]] [expr {$xb + 0.5}] [y [lindex $plate 1]]
 
-    # narrow the strap to a 2 um bar over each slot that a replica leaves empty
-    # The emitter lines of the replica and of its neighbour pass under such a slot with no cmim
-    # between them and the strap, and a full-height strap there added about 0.4 fF each to in.
-    for {set i 0} {$i < $count} {incr i} {
-        if {[string index $map $i] eq "o"} continue
-        set tier [expr {$i % 2}]
-        set cx [expr {($i + ($tier ? -0.5 : 0.5)) * $pitch}]
-        set cy [lindex $tiers $tier]
-        set span [expr {2 * $pitch - 6.8}]
-        clear m6 [expr {$cx - $span}] [y [expr {$cy - 6.8}]] [expr {$cx + $span}] [y [expr {$cy + 6.8}]]
-        rect m6 [expr {$cx - $span}] [y [expr {$cy - 1.0}]] [expr {$cx + $span}] [y [expr {$cy + 1.0}]]
-    }
-
-    # join the bypass bottom plates of each tier into one Metal5 strip on gnd
-    # Both strips and the return bus meet a Metal5 bar at the right end that runs into the vcas
-    # bypass's bottom plate. Nothing joins them at the left end, where a gnd bar would run along
-    # the in strap's TopMetal1 and add to the capacitance on in.
-    foreach cy $bypass_tiers {
-        rect m5 [expr {-0.5 * $pitch + 0.55}] [y [expr {$cy - 9.6}]] [expr {$right + 12.5}] [y [expr {$cy + 9.6}]]
-    }
-    rect m5 [expr {$right + 6.0}] [y [lindex $return_bus 0]] [expr {$right + 12.5}] [y $top]
-    stack {via2 via3 via4} [expr {$right + 6.5}] [y [expr {[lindex $return_bus 0] + 0.2}]] [expr {$right + 11.0}] [y [expr {[lindex $return_bus 1] - 0.2}]]
-
-    # place the vcas bypass, top plate fed from the strap through a TopVia1 stack
-    set cx [expr {$right + 50.25}]
-    put $cbypass $cx [y 48.0]
-    set x1 [expr {$right + 6.65}]
-    set x2 [expr {$right + 10.65}]
-    stack {via3 via4} [expr {$x1 + 0.2}] [y 5.0] [expr {$x2 - 0.2}] [y 7.1]
-    rect {m5 m6} $x1 [y 4.8] $x2 [y 7.3]
-    rect via5 [expr {$x1 + 0.4}] [y 5.2] [expr {$x2 - 0.4}] [y 6.9]
-    rect m6 $x1 [y 4.8] [expr {$right + 14.15}] [y 12.0]
-
-    # take the gnd bus into the bypass's bottom plate
-    rect m5 [expr {$right + 6.15}] [y [lindex $gnd_bus 0]] [expr {$right + 12.15}] [y [lindex $gnd_bus 1]]
-    stack via4 [expr {$right + 6.35}] [y [expr {[lindex $gnd_bus 0] + 0.2}]] [expr {$right + 11.95}] [y [expr {[lindex $gnd_bus 1] - 0.2}]]
+    # run the in strap out to the left join
+    rect m6 -12 [y [lindex $in_strap 0]] $xa [y [lindex $in_strap 1]]
 }
 
 puts "pa_out: upper row"
@@ -286,7 +270,7 @@ row -1
 
 # join the rows' collectors across the channel, one Metal2 strip a column
 # Output columns rise to the TopMetal2 out bus at the centre, replica columns to the Metal4 rep
-# bus beside it. Nothing else runs in the channel, to keep out small.
+# bus beside it.
 puts "pa_out: channel"
 for {set i 0} {$i < $count} {incr i} {
     set x [expr {$i * $pitch}]
@@ -303,16 +287,25 @@ for {set i 0} {$i < $count} {incr i} {
         stack {via2 via3} [expr {$x - 0.3}] 1.8 [expr {$x + 0.3}] 2.8
     }
 }
-set exit [expr {$right + 100}]
+
+# draw the out and rep buses to their ports just past the last column
+# The out bus keeps the TopMetal2 minimum of 2 um, so its edges stay 6 um from the in strap.
 rect m7 -1.0 -1.0 $exit 1.0
 rect m4 -1.0 1.3 $exit 3.3
 
-# join the rows at the left end: vcas, gnd, the in plates, vb and vb_rep
-rect m3 -6.2 -7.3 -5.2 7.3
-rect m4 -6.8 -16.3 -4.8 16.3
-rect m6 -12 -50.6 -7 50.6
-rect m2 -22 -57.4 -21 57.4
-rect m1 -24.5 -58.8 -23.5 58.8
+# lay a Metal1 gnd strip under the out bus, tied to the gnd joins at both ends
+# It keeps 1.8 um from the CB collectors' Metal1 on either side.
+rect m1 -6.8 -1.5 [expr {$gnd_join + 2.0}] 1.5
+stack {via1 via2 via3} -6.6 -0.5 -5.0 0.5
+stack {via1 via2 via3} [expr {$gnd_join + 0.2}] -0.5 [expr {$gnd_join + 1.8}] 0.5
+
+# join the rows: vcas and gnd at the right end, gnd, the in straps, vb and vb_rep at the left
+rect m3 $vcas_join [expr {-[lindex $vcas_bus 1]}] [expr {$vcas_join + 2.0}] [lindex $vcas_bus 1]
+rect m4 $gnd_join [expr {-[lindex $gnd_bus 1]}] [expr {$gnd_join + 2.0}] [lindex $gnd_bus 1]
+rect m4 -6.8 [expr {-[lindex $gnd_bus 1]}] -4.8 [lindex $gnd_bus 1]
+rect m6 -12 [expr {-[lindex $in_strap 1]}] -7 [lindex $in_strap 1]
+rect m2 -22 [expr {-[lindex $vb_bus 1]}] -21 [lindex $vb_bus 1]
+rect m1 -24.5 [expr {-[lindex $vb_rep_bus 1]}] -23.5 [lindex $vb_rep_bus 1]
 
 # label the ports on metal
 rect m6 -10 -0.5 -9 0.5
@@ -321,7 +314,7 @@ rect m7 [expr {$exit - 2}] -1.0 $exit 1.0
 label out c m7
 rect m4 [expr {$exit - 2}] 1.3 $exit 3.3
 label rep c m4
-rect m3 -6.2 -0.5 -5.2 0.5
+rect m3 $vcas_join -0.5 [expr {$vcas_join + 2.0}] 0.5
 label vcas c m3
 rect m2 -22 -0.5 -21 0.5
 label vb c m2

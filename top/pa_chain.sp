@@ -1,17 +1,25 @@
 * kapa RF chain
 
+* long conductors of the drawn core, which its extraction leaves without inductance
+.include kapa_wiring.sp
+
 * class-E output network
 .subckt class_e_net coll out vcc gnd
+
+* collector bus of the drawn stage, from the CB collectors to its out port
+xwbus coll nbus wire_out_bus
 
 * TL0: collector tuning
 * Class-E sizing gives R = 0.5768*(Vcc - Vknee)^2/P = 35 ohm and theta0 = arctan(1.371*35/80)
 * = 31 deg for a shunt capacitance of 72 fF. The CB collectors hold about 107 fF (sparams
 * bench, tt) and the drawn stage's wiring about 61 fF more (its extraction), five times the
-* 33 fF that class-E allows at 35 ohm, so TL0 instead resonates that capacitance out: at 30 deg
-* the network shows 18 + j23 ohm and the devices see about 47 - j6 ohm, nearly real, which the
-* knee (about 1 V of swing) and the stage's fundamental current both reach. Node A is shorted
-* at 2f0 to 4f0, so the collector sees TL0's own input there.
-xtl0 coll na gnd tline z0=80 deg=30
+* 33 fF that class-E allows at 35 ohm, so TL0 instead resonates that capacitance out: with the
+* collector bus, the network shows about 17 + j24 ohm at the collectors and the devices see
+* about 47 - j6 ohm, nearly real, which the knee (about 1 V of swing) and the stage's
+* fundamental current both reach. Node A is shorted at 2f0 to 4f0, so the collector sees
+* TL0's own input and the bus there. The bus takes the place of 11 of TL0's former 30 deg;
+* at 30 deg with the bus the gain peaked at 26 GHz with 5.7 dB of ripple (tt).
+xtl0 nbus na gnd tline z0=80 deg=19
 
 * QWT to the vcc bypass: DC feed, short at 2f0 and 4f0 behind TL0
 xqwt na vcc gnd tline z0=60 deg=90
@@ -51,7 +59,10 @@ xlin n1 npad coil l=300p
 * driver's 28 GHz power went into the damping. With 200 ohm of damping it took 4.1 dB of gain at
 * 28 GHz (tt); with the damping at 130 ohm the chain's gain at 28 GHz at tt was 25.7 dB, against
 * 25.8 dB before the pad (with the 100 pH coil).
-xrpad npad nbase gnd rppd w=10u l=1.07u b=0
+xrpad npad nplate gnd rppd w=10u l=1.07u b=0
+
+* the drawn driver's base plate
+xwdb nplate nbase wire_drv_base
 
 * estimated wire load
 cwn1 n1 gnd 3f
@@ -85,12 +96,26 @@ cwdrv ndrv gnd 5f
 * then has under 0.3 dB left at slow_hot. A resistor in series here flattened the gain too, but
 * it took most of the drive, because the output stage's input is only about 1.4 ohm in series
 * with -j9.4 ohm.
-xcis ndrv nin cap_cmim w=12u l=12u
-xlsh nin gnd coil l=60p
+xcis ndrv nis cap_cmim w=12u l=12u
+xlsh nis gnd coil l=60p
+
+* in strap of the drawn stage, from its in port to the units' input cmims
+xwin nis nin wire_out_strap
 
 * estimated wire load
-cwnin nin gnd 5f
+cwnin nis gnd 5f
 .ends pa_interstage
+
+* The output stage: the drawn pa_out with its CB base bus and that bus's bypass
+* The bypass sits at pa_out's vcas port, at the right end of the rows, beside the out port: two
+* 75 um cmims, 16.9 pF, j0.34 ohm at 28 GHz, so the CB bases stay grounded for RF against their
+* own bus. The bus, Metal3 over Metal1 along both rows, is lumped at the port (kapa_wiring.sp).
+.subckt pa_stage in out vcas vb vb_rep rep gnd
+xout in out nvcas vb vb_rep rep gnd pa_out
+xwcas nvcas vcas wire_out_vcas
+xcas1 vcas gnd cap_cmim w=75u l=75u
+xcas2 vcas gnd cap_cmim w=75u l=75u
+.ends pa_stage
 
 * The chain is its three sections, the driver, the output stage and its network. The model's
 * decks (benches/model/stages.sp and blocks.sp) instance the same sections, blocks and network,
@@ -100,7 +125,7 @@ xin rf_in nbase gnd pa_input
 xdrv nbase ndrv vb_drv gnd pa_driver
 xdl ndrv vcc gnd pa_drvload
 xis ndrv nin gnd pa_interstage
-xout nin coll vcas vb_out vb_rep rep gnd pa_out
+xout nin coll vcas vb_out vb_rep rep gnd pa_stage
 xnet coll rf_out vcc gnd class_e_net
 
 * local vcc bypass

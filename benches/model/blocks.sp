@@ -26,7 +26,7 @@ vp4 b_i 0 dc 0 ac 0 portnum 4 z0 50
 
 * output stage with its network, from its input to rf_out
 vp5 nin_o 0 dc 0 ac 0 portnum 5 z0 50
-xout_o nin_o coll_o vcas vb_out vb_rep rep 0 pa_out
+xout_o nin_o coll_o vcas vb_out vb_rep rep 0 pa_stage
 xnet_o coll_o out_o vcc 0 class_e_net
 xcbyp_o vcc 0 cap_cmim w=75u l=75u
 vp6 out_o 0 dc 0 ac 0 portnum 6 z0 50

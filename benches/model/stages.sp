@@ -45,7 +45,7 @@ vidrv2 src2c ndrv2 0
 xdl2 ndrv2 vcc 0 pa_drvload
 xis2 ndrv2 nin2 0 pa_interstage
 vin2 nin2 nin2a 0
-xout nin2a coll2 vcas vb_out vb_rep rep 0 pa_out
+xout nin2a coll2 vcas vb_out vb_rep rep 0 pa_stage
 xnet coll2 out2 vcc 0 class_e_net
 xcbyp vcc 0 cap_cmim w=75u l=75u
 rload out2 0 50

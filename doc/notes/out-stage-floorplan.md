@@ -1,20 +1,31 @@
 # Output-stage floorplan
 
 layout/pa_out.tcl draws the 32 output units and the 8 replica units as two facing rows of 20
-units at a 10.15 um pitch, with the CB collectors towards the channel between the rows and the
-out bus on TopMetal2 along that channel. Each row carries the map `oorooooroooorooooroo`, in
-which r is a replica unit. The map is symmetric about the row centre and the two rows mirror
-each other about the channel, so the replicas and the output units share one centroid in x and
-in y.
+units at a 10.15 um pitch, with the CB collectors towards the channel between the rows. Each
+row carries the map `oorooooroooorooooroo`, in which r is a replica unit. The map is symmetric
+about the row centre and the two rows mirror each other about the channel, so the replicas and
+the output units share one centroid in x and in y.
 
-Each unit stacks, from the channel outwards, its CB, its CE, its 14 um input cmim, the 20 um
-ballast segment and the 287 um ballast meander, and ends on the vb bus. The cmims of even and odd
-units sit in two tiers, so that they fit at twice the unit pitch. The two 75 um CB-base bypass
-plates stand at the right end of the rows.
+Each unit stacks, from the channel outwards, its CB and its CE under an 8.7 by 22.5 um input
+cmim, then the emitter bypass cmim (8.7 by 37.3 um), which covers the 1k base feed, the vb and
+vb_rep buses, the 220 ohm emitter ballast and the ballasts' gnd return bus. The emitter runs
+18.3 um on Metal3 from the CE to the TopVia1 island of its bypass. The input cmims' TopMetal1
+plates form the in strap of each row, joined at the left end, where the in port sits.
+
+## RF wiring
+
+The rows' collectors rise in the channel to one TopMetal2 out bus, 2 um wide, which runs along
+the channel from the first column to the out port, 4 um past the last one. A Metal1 gnd strip
+under the bus, tied to the gnd joins at both ends, is its return. The bus is 197 um long, and
+the farthest unit sits 197 um from the port against 293 um before the stage was redrawn, so
+its inductance as seen from its 16 feeding columns is 36 pH (top/kapa_wiring.sp) instead of
+about 89 pH. The 75 by 75 um CB-base bypass cmims no longer stand at the end of the rows: they
+belong to the chain's pa_stage section, beside the block, on the vcas feed.
+
+The comparison of the redrawn stage with the former one is in out-stage-short-wiring.md.
 
 ## Result
 
-`signoff run signoff/pa_out.toml` ended in SIGNOFF PASS: DRC clean, LVS matched, and the
-replica ratio row (replica current over a quarter of the output current, at the tt trim code)
-lay between -3.20 % and +2.03 % over 30 fixed-seed mismatch samples at tt, on the extracted
-layout, against a window of +-4 %. The area is 74431 um2.
+The area is 32122 um2 against 68738 um2 before the redraw. DRC, LVS and PEX pass in
+`signoff run signoff/pa_out.toml`. The replica ratio row fails there, see
+signoff/pending.
