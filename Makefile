@@ -101,6 +101,13 @@ sim:
 crossings: setup sar layout extracted
 	$(PYTHON) scripts/crossings.py
 
+# EM solve of pa_out's TopMetal2 out bus over a Metal1 sheet, outside CI; solver files go to build/em
+.PHONY: em
+em: setup build/gds/pa_out.gds
+	@echo "em: needs palace-solver, gmsh and klayout from PyPI (installed now), 2 MPI ranks and a few GB"
+	$(PYTHON) -m pip install --quiet palace-solver gmsh klayout
+	$(PYTHON) scripts/em_bus.py
+
 test: pytest
 	@status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status

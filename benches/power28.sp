@@ -61,7 +61,7 @@ rclk clk_src clk_cmp 50
 * in the kit's model) moves the output by up to 0.008 dB/ns 5 ns into a step, so the driven
 * steps are held 6 to 8 ns. The post script prints each step's drift and time constant, and
 * withholds a figure read at a step that moves more.
-* The run ends at the first time point past 69 ns (stop when, below), not on a stop time:
+* The run ends at the first time point past end_ns (stop when, below), not on a stop time:
 * the run at slow_hot with vbias at 2.625 V came within 4 fs of a 69 ns stop time after steps
 * of 0.6 ps, and that last step and every cut of it failed to converge ("Timestep too small",
 * time 6.9e-08, step 1.25e-24).
@@ -69,6 +69,17 @@ rclk clk_src clk_cmp 50
 vcarrier carrier 0 sin(0 1 28e9)
 * run time in ns, for the stop condition
 brun run_ns 0 v = time*1e9
+
+* end of the sweep
+* A run with vdd above 1.25 vdig is one that the vcb_peak row adds at 1.575 V, which is read only
+* up to 1 dB compression. It ends after the -6 dBm step, 60 ps before the next edge, where the
+* envelope does not move yet. On the chain of the former drawn stage the latest step of 1 dB
+* compression was -13.5 dBm (slow_hot); the redrawn stage has up to 2 dB less gain there, so the
+* sweep keeps three more steps. Every corner moves vdd and vdig together and no row sets vdig. At
+* fast_cold, whose own vdd is 1.575 V, both runs keep the whole sweep.
+.param cut_sweep = {vdd > 1.25*vdig + 0.001}
+bend end_ns 0 v = {cut_sweep ? 52.95 : 69}
+bwhole whole_sweep 0 v = {1 - cut_sweep}
 * The envelope is a sum of tanh steps (10 to 90 percent in about 18 ps), not a PWL source: a PWL
 * corner is a breakpoint, where ngspice restarts its integration with a first-order step, and
 * at 1.575 V at tt that restart failed to converge at the 45 ns corner ("Timestep too small",
@@ -116,7 +127,7 @@ reset
 echo "code_hi = $codev"
 
 * supply currents, output, collector, feed line and drive
-save v(rf_out) v(source) v(envelope) v(run_ns) i(vcc_src) i(vbias_src) i(vdig_src)
+save v(rf_out) v(source) v(envelope) v(run_ns) v(end_ns) v(whole_sweep) i(vcc_src) i(vbias_src) i(vdig_src)
 save v(xcore.xchain.coll) v(xcore.vcas) v(xcore.xchain.ndrv) v(xcore.xchain.nbase)
 save l.xcore.xchain.xnet.xtl0.l1#branch
 save @q.xcore.xchain.xdrv.xq.qnpn13g2[ic]
@@ -132,7 +143,7 @@ end
 * view only.
 save @n.xcore.xcomp.xrh0.nr1[ibody] @n.xcore.xcomp.xrh1.nr1[ibody] @n.xcore.xcomp.xrh2.nr1[ibody]
 
-stop when v(run_ns) > 69
+stop when v(run_ns) > v(end_ns)
 tran 1p 70n 0 1p
 
 * replica current, drawn from vcc through the sense pair
@@ -156,6 +167,6 @@ let ivdig = -i(vdig_src)
 let vcoll = v(xcore.xchain.coll)
 let vbe_ce = v(xcore.xchain.xout.xout.b1)
 
-wrdata power28.txt v(rf_out) v(source) v(envelope) ivcc irep idrv vcb_ce vcb_cb vcb_drv vcoll icoll vbe_ce ivbias ivdig
+wrdata power28.txt v(rf_out) v(source) v(envelope) ivcc irep idrv vcb_ce vcb_cb vcb_drv vcoll icoll vbe_ce ivbias ivdig v(whole_sweep)
 .endc
 .end

@@ -13,7 +13,7 @@ PERIODS = 20
 DRIFT_NS = 1.0
 SETTLED_DB_NS = 0.005
 COLUMNS = ["rf_out", "source", "envelope", "ivcc", "irep", "idrv", "vcb_ce", "vcb_cb", "vcb_drv",
-           "vcoll", "icoll", "vbe_ce", "ivbias", "ivdig"]
+           "vcoll", "icoll", "vbe_ce", "ivbias", "ivdig", "whole_sweep"]
 
 
 def load(path):
@@ -44,7 +44,20 @@ def plateaus(t, envelope):
     return ends
 
 
+def whole_sweep(v):
+    """Whether the deck ran every drive step, or cut the sweep after its step past 1 dB compression."""
+    flag = np.unique(v["whole_sweep"])
+    if flag.size != 1 or flag[0] not in (0.0, 1.0):
+        raise rf.MeasureError("the whole_sweep column holds %s, not one value of 0 or 1" % flag[:4])
+    return bool(flag[0])
+
+
 def measure(path, vdd, vbias, vdig, temp_c):
+    """One row a drive step, read from the record of a whole sweep at path."""
+    return measure_record(*load(path), vdd, vbias, vdig, temp_c)
+
+
+def measure_record(t, v, vdd, vbias, vdig, temp_c, least_steps=8):
     """One row a drive step: powers, efficiencies, phase and the collector's waveform figures.
 
     PAE counts every current that the macro draws from vcc, the replica's and the reference's
@@ -53,10 +66,9 @@ def measure(path, vdd, vbias, vdig, temp_c):
     exp(vbe/Vt), from its base voltage: the bench cannot name the device itself on both views.
     It neglects base resistance and high injection, so the turn-on voltage is an estimate.
     """
-    t, v = load(path)
     ice = rf.diode_current_shape(v["vbe_ce"], temp_c)
     ends = plateaus(t, v["envelope"])
-    if ends.size < 8:
+    if ends.size < least_steps:
         raise rf.MeasureError("only %d drive levels in the record" % ends.size)
     rows = []
     for end in ends:
@@ -111,7 +123,9 @@ def main():
         raise rf.MeasureError("supply voltages or temperature not given: %s" % error)
     print("power28_post: reading %s at vdd %.3f V, vbias %.3f V, vdig %.3f V" % (folder, vdd, vbias, vdig),
           file=sys.stderr)
-    rows = measure(os.path.join(folder, "power28.txt"), vdd, vbias, vdig, temp_c)
+    t, v = load(os.path.join(folder, "power28.txt"))
+    whole = whole_sweep(v)
+    rows = measure_record(t, v, vdd, vbias, vdig, temp_c, 8 if whole else 2)
     pin = np.array([row["pin"] for row in rows])
     pout = np.array([row["pout"] for row in rows])
     for row in rows:
@@ -121,20 +135,25 @@ def main():
               "  all supplies %5.1f %%  phase %7.2f deg  idrv %.3f mA  vcb %.3f V  zload %5.1f%+5.1fj ohm"
               % (row["pin"], row["pout"], drift, tau, row["pae"], row["pae_all"], row["phase"], 1e3 * row["idrv"],
                  row["vcb"], row["zload"].real, row["zload"].imag), file=sys.stderr)
+    if not whole:
+        print("power28_post: the deck cut this sweep after its step past 1 dB compression, so nothing past that"
+              " step is read", file=sys.stderr)
 
     p1db_in, p1db_out = rf.compression(pin, pout, 1.0)
-    rf.compression(pin, pout, 5.0)
+    if whole:
+        rf.compression(pin, pout, 5.0)
     at_p1db = next(row for row in rows if row["pin"] >= p1db_in)
     to_p1db = [row for row in rows if row["pin"] <= at_p1db["pin"]]
     at_psat = rows[int(np.argmax(pout))]
-    if at_psat["drift"] is None:
+    if whole and at_psat["drift"] is None:
         raise rf.MeasureError("the step of saturated power is too short to read its drift")
     at_pae = max(rows, key=lambda row: row["pae"])
     worst = max((row for row in rows if row["drift"] is not None), key=lambda row: abs(row["drift"]))
 
     # report the settling before the figures that rest on it
-    print("psat_drift_db_ns = %.4g" % at_psat["drift"])
-    if at_psat["tau"] is not None:
+    if whole:
+        print("psat_drift_db_ns = %.4g" % at_psat["drift"])
+    if whole and at_psat["tau"] is not None:
         print("psat_tau_ns = %.4g" % at_psat["tau"])
     print("sweep_drift_db_ns = %.4g" % worst["drift"])
     print("sweep_drift_pin_dbm = %.4g" % worst["pin"])
@@ -142,7 +161,7 @@ def main():
     # withhold every figure read at a step that still moves
     if settled(rows[:1], "small-signal gain"):
         print("gain_ss_db = %.4g" % (pout[0] - pin[0]))
-    if settled(rows, "saturated power and peak PAE"):
+    if whole and settled(rows, "saturated power and peak PAE"):
         print("psat_dbm = %.4g" % pout.max())
         print("pae_max_pct = %.4g" % at_pae["pae"])
         print("pae_max_pin_dbm = %.4g" % at_pae["pin"])
@@ -155,6 +174,8 @@ def main():
         print("vcb_max_v = %.4g" % at_p1db["vcb"])
         print("ampm_max_deg = %.4g" % rf.ampm_deg([row["phase"] for row in rows], pin, p1db_in))
         print("idrv_p1db_pct = %.4g" % (100 * (idrv_p1db - idrv_q) / idrv_q))
+    if not whole:
+        return
     print("irep_psat_ma = %.4g" % (1e3 * at_psat["irep"]))
     if settled([at_psat], "class figures at saturated power"):
         print("vcoll_peak_rel = %.4g" % (at_psat["vpeak"] / vdd))

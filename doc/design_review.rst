@@ -524,3 +524,132 @@ repair.
        its title. `make main` says what it runs and about how long before it starts, and
        reports each step as it ends.
      - mu_hi and mu_lo printed; the datasheet; the plots; the Makefile.
+
+Review of the drawn stage's wiring
+----------------------------------
+
+The wiring of the drawn core was modelled from its geometry (doc/notes/core-wiring-model.md),
+the output stage was redrawn for short wiring, and each finding was measured with sparams and
+power28 on the extracted core with the wiring model in the chain. A helper that had no part in
+the redraw checked the wiring model against the GDS, conductor by conductor (rows 6 and 7).
+The last column names the run that covers the repair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Repair and state
+     - Covered by
+   * - 1
+     - The extraction gives capacitance only, so no bench saw the inductance of the drawn
+       core's long conductors. pa_out joined its 20 columns on one TopMetal2 line that ran
+       293 um to the out port, about 120 pH, which took 2.7 dB of Psat and 10 points of PAE at
+       slow_hot once it was added as a line.
+     - serious
+     - Fixed. scripts/wiring.py writes top/kapa_wiring.sp, a coil with its loss for each
+       conductor over 20 um that carries RF current at a port of pa_out or pa_driver, from its
+       drawn length, width and height (microstrip equations of Hammerstad and Jensen). The
+       chain's sections instance it, so power28, sparams, top, cal and the model's decks see
+       the same wiring.
+     - Every RF row; tests/test_wiring.py checks the netlist against the script and the
+       formula against known strips.
+   * - 2
+     - The out port sat at the end of the collector bus, 100 to 293 um from the units.
+     - serious
+     - Fixed. The stage is redrawn as two facing rows with the bus along the channel between
+       them: the farthest unit sits 197 um from the port and the bus stores 36 pH against
+       89 pH. Two arrangements are compared in doc/notes/out-stage-short-wiring.md. TL0 is
+       21 deg.
+     - psat_hi, pae_hi, psat_vbias_hi, flat_hi.
+   * - 3
+     - The redrawn stage made the chain unstable at fast_cold: K of -36 to -39 with |S22|
+       above 1 from 15 to 17 GHz. The out bus, 6 um from the in straps, coupled 3.6 fF into
+       in, and the interstage resonance near 16 GHz closed the loop.
+     - serious
+     - Fixed. TopMetal1 gnd strips between the riser pads and the in straps bring the coupling
+       to 1.2 fF, and 1 ohm (rsil) in series with the interstage's shunt coil damps the
+       resonance. The least K over the four corners is 7.8 (fast_cold, sparams).
+     - k_hi and k_lo at every corner.
+   * - 4
+     - With the wiring at 1.5 times its model the chain's K fell to -4.2 at fast_cold. The CB
+       base bus alone at 1.5 times gave -3.1, and the check of row 7 put it near 1.5 times its
+       model.
+     - serious
+     - Fixed. The bus is 5.7 um wide instead of 2.5 um, 7.8 pH against 11.3 pH. K at fast_cold
+       is then 10.2 with that bus at 1.5 times and -1.6 at twice its model.
+     - The sensitivity run of doc/crossings.md; k_hi.
+   * - 5
+     - The riser of each column, each unit's emitter island and each base tie were single via
+       cuts, 20 to 30 ohm a unit at Magic's typical 9 ohm a cut, which no bench sees because
+       the extraction gives capacitance only.
+     - serious
+     - Fixed. Via arrays give about 2.8, 3.7 and 1.8 ohm. Arrays as wide as the metal
+       allows cost 1.2 dB of gain at slow_hot through their capacitance, so they are drawn
+       narrower (doc/notes/out-stage-floorplan.md). The resistance of the arrays is not
+       simulated.
+     - DRC and LVS of signoff/pa_out.toml; the cut counts, read from the GDS.
+   * - 6
+     - The check of the model against the GDS found the out bus at 38 to 46 pH with its joins
+       and return (model 36 pH), the CB base bus near 17 pH (model 11.3 pH), each unit's
+       emitter line with its straps at 14 to 16 pH with no model, about 2 pH of coupling
+       between the out bus and the in strap through their shared gnd return, 3 to 5 pH in the
+       gnd port's joins, and the in strap's bar 1.5 to 2 pH high.
+     - serious
+     - Open in part. The sensitivity run at 0.5 and 1.5 times every model covers the out bus
+       and the CB base bus, which is now wider (row 4). The conductors inside pa_out have no
+       model, because an extracted netlist holds kit devices, resistors and capacitors only,
+       and stand in signoff/pending.
+     - doc/crossings.md; signoff/pending (wiring_in_block).
+   * - 7
+     - pa_driver's base plate model was not checked against the GDS.
+     - minor
+     - Open. It is 1.7 pH, and the sensitivity run scales it with the rest.
+     - doc/crossings.md.
+   * - 8
+     - The out bus's model had not been checked by an electromagnetic solve.
+     - minor
+     - Checked. Palace on a gmsh mesh of the drawn bus over a Metal1 sheet gives 128.3 pH and
+       Q 12.9 end to end against 108.6 pH and Q 12.8 from the formula, 1.18 times, inside
+       the sensitivity run.
+     - `make em`, outside CI; em/pa_out_bus.json.
+   * - 9
+     - The specification's "gain flat from 22 to 30 GHz" had no row; S21's ripple was 2.3 to
+       3.7 dB.
+     - serious
+     - Fixed. flat_hi requires at most 3 dB at every corner. The driver's vcc coil is 135 pH
+       and TL0 21 deg, for 1.7 to 2.7 dB at the four corners (sparams).
+     - flat_hi at every corner.
+   * - 10
+     - gain_lo was 0.26 dB inside its limit at fast_cold, and 0.05 to 0.09 dB at the crossing
+       of ff devices with wcs passives.
+     - minor
+     - Fixed at the corners: gain_lo lies between -4.89 and -5.47 dB, at least 0.53 dB inside.
+       The crossings were not rerun with the redrawn stage.
+     - gain_lo at every corner.
+   * - 11
+     - With the redrawn stage and its wiring, the trim search at slow_hot stopped on singular
+       matrices inside a unit's base feed in some runs and ended at a wrong code.
+     - serious
+     - Fixed. rshunt is 1e9 ohm instead of 1e12 ohm (doc/notes/op-singular-ballast.md).
+     - Every run at slow_hot.
+   * - 12
+     - The whole CI run took 217 CPU-minutes.
+     - minor
+     - Fixed in part. The runs that vcb_peak adds at 1.575 V end after the -6 dBm step. A
+       2 ps time step saved no time and moved P1dB by 0.5 dB, so it was not kept
+       (doc/notes/ci-run-time.md).
+     - The CI run named in the README.
+   * - 13
+     - doc/plot_sparams.png predated the input match.
+     - minor
+     - Fixed. Every plot is drawn from the CI run that its caption names.
+     - doc/datasheet.md.
+   * - 14
+     - The redrawn stage's 30 replica-ratio samples reach -4.13 %, against +-4 %.
+     - serious
+     - Open (signoff/pending). The extracted devices have the schematic's sizes, and over
+       120 samples sigma is 1.19 % against 1.05 % on the former drawing.
+     - replica_ratio in signoff/pa_out.toml.

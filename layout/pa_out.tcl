@@ -115,7 +115,9 @@ set vb_bus {33.0 34.0}
 set vb_rep_bus {34.6 35.4}
 set ballast_y 38.2
 set return_bus {40.8 42.3}
-set vcas_bus {4.8 7.3}
+# The CB base bus is 5.7 um wide, up to 2 um short of the substrate taps. At 2.5 um it stored
+# 11.3 pH as seen from vcas, and with 1.5 times that the chain's K fell below 1 at fast_cold.
+set vcas_bus {4.8 10.5}
 set gnd_bus {11.6 16.3}
 
 # derive the cmim edges
@@ -176,10 +178,11 @@ proc row {sign} {
         label b$unit c m2
 
         # place the input cmim over the CB and CE and tie its bottom plate to the spine
-        # The tie rises just past the gnd bus, 2.3 um from the CE base.
+        # The tie starts just past the gnd bus, 2.3 um from the CE base, and is three cuts wide,
+        # so its Metal3 keeps 0.29 um from the emitter line.
         if {$kind eq "o"} {
             put $cin $x [y $cin_y]
-            stack {via2 via3 via4} [expr {$x - 0.2}] [y [expr {$tie_y - 0.2}]] [expr {$x + 0.2}] [y [expr {$tie_y + 0.2}]]
+            stack {via2 via3 via4} [expr {$x - 0.51}] [y [expr {$tie_y - 0.3}]] [expr {$x + 0.51}] [y [expr {$tie_y + 1.7}]]
         }
 
         # place the base feed and the emitter ballast
@@ -207,10 +210,13 @@ proc row {sign} {
 
         # place the emitter bypass and lift the emitter line to its top plate
         # The TopMetal1 tab keeps 1.64 um (TM1.b) from the in strap, which sets the gap
-        # between the two cmims.
+        # between the two cmims. The island's Metal5 keeps 0.25 um from the input cmim's
+        # bottom plate and from the bypass plate, which leaves room for one row of TopVia1.
+        # The island stays as narrow as the tab: drawn as wide as the top plate, it cost 0.6 dB
+        # of gain at slow_hot through its coupling to the base and to in.
         if {$kind eq "o"} {
             put $cem $x [y $cem_y]
-            stack {via3 via4} [expr {$x + 1.3}] [y [expr {$island - 0.1}]] [expr {$x + 1.5}] [y [expr {$island + 0.1}]]
+            stack {via3 via4} [expr {$x + 0.68}] [y [expr {$island - 1.35}]] [expr {$x + 2.12}] [y [expr {$island + 0.35}]]
             rect via5 [expr {$x + 1.09}] [y [expr {$island - 0.31}]] [expr {$x + 1.71}] [y [expr {$island + 0.31}]]
             rect m6 [expr {$x + 0.58}] [y [expr {$island - 0.82}]] [expr {$x + 2.22}] [y [expr {[lindex $plate 0] + 1.3}]]
         }
@@ -276,13 +282,19 @@ for {set i 0} {$i < $count} {incr i} {
     set x [expr {$i * $pitch}]
     rect m2 [expr {$x - 0.6}] [expr {-$cb_y + 1.01}] [expr {$x + 0.6}] [expr {$cb_y - 1.01}]
     foreach sign {1 -1} {
-        rect via1 [expr {$x - 0.45}] [expr {$sign * ($cb_y - 1.23)}] [expr {$x + 0.45}] [expr {$sign * ($cb_y - 1.03)}]
+        rect via1 [expr {$x - 0.51}] [expr {$sign * ($cb_y - 1.23)}] [expr {$x + 0.51}] [expr {$sign * ($cb_y - 1.03)}]
     }
+
+    # lift output columns to the out bus through via arrays
+    # Via2 stays within the Metal2 strip. Metal4 keeps 0.6 um from the rep bus: at 0.25 um the
+    # riser coupled 36 fF from out to rep. The arrays span 3 um, because at 7.3 um the riser
+    # added 30 fF to out and cost 0.6 dB of gain at slow_hot.
     if {[string index $map $i] eq "o"} {
-        stack {via2 via3 via4} [expr {$x - 0.3}] -0.3 [expr {$x + 0.3}] 0.3
-        rect via5 [expr {$x - 0.31}] -0.31 [expr {$x + 0.31}] 0.31
-        rect m6 [expr {$x - 1.0}] -1.0 [expr {$x + 1.0}] 1.0
-        rect via6 [expr {$x - 0.95}] -0.95 [expr {$x + 0.95}] 0.95
+        stack {via3 via4} [expr {$x - 1.5}] -0.6 [expr {$x + 1.5}] 0.6
+        rect via2 [expr {$x - 0.51}] -0.6 [expr {$x + 0.51}] 0.6
+        rect via5 [expr {$x - 1.5}] -0.73 [expr {$x + 1.5}] 0.73
+        rect m6 [expr {$x - 2.0}] -1.1 [expr {$x + 2.0}] 1.1
+        rect via6 [expr {$x - 1.95}] -1.0 [expr {$x + 1.95}] 1.0
     } else {
         stack {via2 via3} [expr {$x - 0.3}] 1.8 [expr {$x + 0.3}] 2.8
     }
@@ -292,6 +304,16 @@ for {set i 0} {$i < $count} {incr i} {
 # The out bus keeps the TopMetal2 minimum of 2 um, so its edges stay 6 um from the in strap.
 rect m7 -1.0 -1.0 $exit 1.0
 rect m4 -1.0 1.3 $exit 3.3
+
+# shield the in straps from the out bus and its pads with TopMetal1 gnd strips
+# Without them the out bus coupled 3.6 fF into in, which turned the stage's output resistance
+# negative from 10 to 16 GHz and the chain unstable at fast_cold; with them 1.2 fF is left. The
+# strips keep 1.64 um (TM1.b) from the pads and from the straps, and reach gnd at the right join.
+foreach sign {1 -1} {
+    rect m6 -5.3 [expr {$sign * 2.75}] [expr {$gnd_join + 2.0}] [expr {$sign * 5.35}]
+    stack {via4} [expr {$gnd_join + 0.2}] [expr {$sign * 3.2}] [expr {$gnd_join + 1.8}] [expr {$sign * 4.9}]
+    rect via5 [expr {$gnd_join + 0.3}] [expr {$sign * 3.3}] [expr {$gnd_join + 1.7}] [expr {$sign * 4.8}]
+}
 
 # lay a Metal1 gnd strip under the out bus, tied to the gnd joins at both ends
 # It keeps 1.8 um from the CB collectors' Metal1 on either side.

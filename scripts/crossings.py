@@ -19,6 +19,7 @@ RUNS = [
 ]
 ONE_CORNER_AT_A_TIME = ["dac_codes"]
 OUT = "doc/crossings.md"
+WIRING = "crossings/wiring-sensitivity.md"
 
 
 def sim(config, bench, corners, cores, folder):
@@ -68,6 +69,10 @@ def main():
         if sampled:
             text += ["The block's row, %s, is taken over mismatch samples, which these nominal runs leave out," % sampled[0],
                      "so signoff judges no row here and the figures above are the nominal ones.", ""]
+
+    # copy the wiring sensitivity run, which is recorded by hand
+    with open(WIRING) as record:
+        text += [record.read()]
     with open(OUT, "w") as page:
         page.write("\n".join(text))
     print("crossings: wrote %s" % OUT)

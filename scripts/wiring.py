@@ -152,10 +152,10 @@ STRAP_NARROW = 2.0
 STRAP_FEED_X = -9.5
 BAR_WIDTH = 5.0
 
-# vcas bus: Metal3 2.5 um wide along each row at y 4.8 to 7.3, joined across the channel by a
+# vcas bus: Metal3 5.7 um wide along each row at y 4.8 to 10.5, joined across the channel by a
 # Metal3 bar 2 um wide at the vcas port
-VCAS_WIDTH = 2.5
-VCAS_Y = 6.05
+VCAS_WIDTH = 5.7
+VCAS_Y = 7.65
 VCAS_FEED = RIGHT + 5.6
 
 # a unit's emitter line: Metal3 1 um wide from the CE to its TopVia1 island, then a TopMetal1

@@ -92,10 +92,10 @@ ZLOAD = 30 + 20j
 VT27 = 1.380649e-23 * 300.15 / 1.602176634e-19
 
 
-def write_sweep(path, levels, gain_db=20.0, step=2.4e-9, drift_db_ns=0.0, settle_db=0.0, tau_ns=1.0):
+def write_sweep(path, levels, gain_db=20.0, step=2.4e-9, drift_db_ns=0.0, settle_db=0.0, tau_ns=1.0, whole=1.0):
     """A synthetic power28.txt: each drive compresses by 0.5 dB per dB over -20 dBm, and the
     output power moves by drift_db_ns within each step and settles from settle_db above its
-    final value with a time constant of tau_ns."""
+    final value with a time constant of tau_ns. whole is the deck's flag of a whole sweep."""
     t = np.arange(0, len(levels) * step, 1 / (F0 * 64))
     index = np.minimum((t // step).astype(int), len(levels) - 1)
     pin = np.array(levels)[index]
@@ -109,7 +109,8 @@ def write_sweep(path, levels, gain_db=20.0, step=2.4e-9, drift_db_ns=0.0, settle
                0.02 + 0.0 * t, 0.003 + 0.0 * t, 0.005 + 0.0 * t,
                0.5 + 0.0 * t, 2.0 + 0.5 * (pin > -16), 1.6 + 0.0 * t,
                1.5 + np.cos(carrier), -np.cos(carrier - np.angle(zload)) / abs(zload),
-               0.8 + VT27 * np.log(np.maximum(1e-6, np.cos(carrier - np.pi / 2))), 1.6e-3 + 0.0 * t, 2.1e-3 + 0.0 * t]
+               0.8 + VT27 * np.log(np.maximum(1e-6, np.cos(carrier - np.pi / 2))), 1.6e-3 + 0.0 * t, 2.1e-3 + 0.0 * t,
+               whole + 0.0 * t]
     data = np.column_stack([x for column in columns for x in (t, column)])
     np.savetxt(path, data)
 
@@ -148,6 +149,33 @@ def test_post_script_on_synthetic_sweep(tmp_path):
     assert figures["net_eff_pct"] == pytest.approx(100 * pout_w / pcoll_w, rel=1e-3)
     assert figures["ampm_max_deg"] == pytest.approx(0.0, abs=0.05)
     assert figures["idrv_p1db_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_post_script_reads_a_cut_sweep_up_to_compression(tmp_path):
+    print("power28_post: a sweep cut one step past 1 dB compression gives P1dB and its figures, no psat or PAE")
+    write_sweep(tmp_path / "power28.txt", [-30, -24, -20, -18, -16], whole=0.0)
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
+    assert sorted(figures) == ["ampm_max_deg", "gain_ss_db", "idrv_p1db_pct", "p1db_dbm", "sweep_drift_db_ns",
+                               "sweep_drift_pin_dbm", "vcb_max_v"]
+    assert figures["p1db_dbm"] == pytest.approx(-18 + 20 - 1, abs=0.05)
+    assert figures["vcb_max_v"] == pytest.approx(2.0, abs=1e-6)
+    assert "cut this sweep" in result.stderr
+
+
+def test_post_script_fails_a_cut_sweep_that_ends_before_compression(tmp_path):
+    print("power28_post: a cut sweep that ends before 1 dB compression, or a garbled sweep flag, exits non-zero")
+    levels = [-30, -29, -28, -27, -26, -25, -24, -23]
+    write_sweep(tmp_path / "power28.txt", levels, whole=0.0)
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "does not reach 1 dB compression" in result.stderr
+    assert "p1db_dbm" not in result.stdout and "vcb_max_v" not in result.stdout
+    write_sweep(tmp_path / "power28.txt", levels + [-20, -16, -12], whole=0.5)
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "whole_sweep" in result.stderr
 
 
 def test_post_script_withholds_power_figures_while_the_output_moves(tmp_path):

@@ -12,14 +12,16 @@ xwbus coll nbus wire_out_bus
 * TL0: collector tuning
 * Class-E sizing gives R = 0.5768*(Vcc - Vknee)^2/P = 35 ohm and theta0 = arctan(1.371*35/80)
 * = 31 deg for a shunt capacitance of 72 fF. The CB collectors hold about 107 fF (sparams
-* bench, tt) and the drawn stage's wiring about 61 fF more (its extraction), five times the
-* 33 fF that class-E allows at 35 ohm, so TL0 instead resonates that capacitance out: with the
-* collector bus, the network shows about 17 + j24 ohm at the collectors and the devices see
-* about 47 - j6 ohm, nearly real, which the knee (about 1 V of swing) and the stage's
-* fundamental current both reach. Node A is shorted at 2f0 to 4f0, so the collector sees
-* TL0's own input and the bus there. The bus takes the place of 11 of TL0's former 30 deg;
-* at 30 deg with the bus the gain peaked at 26 GHz with 5.7 dB of ripple (tt).
-xtl0 nbus na gnd tline z0=80 deg=19
+* bench, tt) and the drawn stage's out wiring about 88 fF more (its extraction, with the
+* shield strips beside the out bus), six times the 33 fF that class-E allows at 35 ohm, so
+* TL0 instead resonates that capacitance out. With the collector bus's 36 pH in front of it,
+* the network shows 16.5 + j16.6 ohm at the collectors at tt. Node A is shorted at 2f0 to 4f0,
+* so the collector sees TL0's own input and the bus there. TL0 was swept over 19 to 28 deg with
+* the wiring model on the redrawn stage before its via arrays and strips: 22 deg gave 8.65 dBm
+* of settled Psat at slow_hot and 28 deg 8.18 dBm. On the final drawing 24 deg gave 0.5 dB more
+* gain at 28 GHz at slow_hot than 22 deg, which the stage needs to reach its peak PAE at the
+* largest drive (doc/notes/out-stage-short-wiring.md).
+xtl0 nbus na gnd tline z0=80 deg=24
 
 * QWT to the vcc bypass: DC feed, short at 2f0 and 4f0 behind TL0
 xqwt na vcc gnd tline z0=60 deg=90
@@ -75,12 +77,15 @@ cwpad npad gnd 2f
 * driver's vcc coil, resonant near 28 GHz with the interstage
 xld vcc ndrv coil l=130p
 
-* driver load damping, about 130 ohm across the coil
+* driver load damping, about 160 ohm across the coil
 * It flattens the gain from 22 to 30 GHz and, with the input pad, holds K above 1; without
-* either the chain has K < 0 near 22 GHz. At 57 ohm without the pad, peak PAE at slow_hot was
-* 20.2 %; 130 ohm with the pad gave 22.2 %, and 200 ohm 22.8 % but left gain_lo 0.18 dB inside
-* its limit at fast_cold (doc/notes/psat-slow-hot.md, attempt 11).
-xrdl vcc ndrv gnd rppd w=3.5u l=1.5u b=0
+* either the chain has K < 0 near 22 GHz. With the redrawn stage, 79 ohm gave 1.4 to 2.5 dB of
+* ripple at the four corners, but at slow_hot the stage then read only 7.0 dBm and 14.7 % at
+* the largest drive (widest via arrays). On the final drawing 131 ohm read 8.11 dBm and 18.8 %
+* (TL0 21 deg, 135 pH), and 190 ohm 8.37 dBm and 20.8 % but left 10.0 dB of input return loss
+* at fast_cold. 160 ohm reads 8.33 dBm and 20.5 %, with 3.8 dB of ripple at fast_cold
+* (doc/notes/out-stage-short-wiring.md).
+xrdl vcc ndrv gnd rppd w=3.5u l=1.9u b=0
 
 * estimated wire load
 cwdrv ndrv gnd 5f
@@ -97,7 +102,15 @@ cwdrv ndrv gnd 5f
 * it took most of the drive, because the output stage's input is only about 1.4 ohm in series
 * with -j9.4 ohm.
 xcis ndrv nis cap_cmim w=12u l=12u
-xlsh nis gnd coil l=60p
+xlsh nis nrsh coil l=60p
+
+* shunt coil damping, about 1 ohm in series
+* The drawn stage's out wiring couples 1 to 4 fF into in and the bases, and the interstage
+* resonance near 16 GHz turns that into a negative output resistance: at fast_cold the chain's
+* least K was -11, with |S22| above 1 from 15 to 17 GHz. 1 ohm lifted it to 8.8 at the same
+* settings and cost 0.7 dB of the least gain from 22 to 30 GHz
+* (doc/notes/out-stage-short-wiring.md).
+xrsh nrsh gnd gnd rsil w=12u l=0.5u b=0
 
 * in strap of the drawn stage, from its in port to the units' input cmims
 xwin nis nin wire_out_strap

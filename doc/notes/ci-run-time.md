@@ -164,3 +164,39 @@ power28 took 103 minutes, cal 75, top 30, dac_codes 23, comp 16 and casbias 3. T
 held only as long as the 0.005 dB/ns bar needs (read 1 ns earlier, the CI records of 66ac087
 drift by up to 0.0069 dB/ns). At fast_cold, whose own vdd is 1.575 V, the vcb_peak row makes
 signoff run the same power28 deck a second time (15.5 minutes).
+
+## The runs at 1.575 V end after compression, and the 2 ps step
+
+The vcb_peak row reads power28 only at 1 dB compression, so its runs at 1.575 V now end after
+the −6 dBm step, at 52.95 ns, where the whole sweep runs to 69 ns. signoff gives the deck no
+name for such a run, only its parameters, and at fast_cold the corner's own vdd is 1.575 V. Every
+corner moves vdd and vdig together (vdd is 1.25 vdig) and no row sets vdig, so the deck cuts the
+sweep when vdd stands above 1.25 vdig. Both runs at fast_cold keep the whole sweep. The deck
+writes a whole_sweep column, and on a cut sweep the post script prints the drift of the sweep,
+the small-signal gain and the figures up to 1 dB compression, and no figure of saturation. A cut
+sweep that ends before 1 dB compression fails with that reason.
+
+The step of 1 dB compression at 1.575 V was read from single runs of `signoff sim` on the
+extracted core, on a machine shared with other simulations, where a whole power28 run takes
+about 30 CPU-minutes against 11 in CI:
+
+| run | step of 1 dB compression (dBm) | P1dB (dBm) | vcb_max_v (V) | AM-PM (deg) | CPU time (s) |
+|---|---|---|---|---|---|
+| tt at 1.575 V, whole sweep | −16 | 2.690 | 0.9292 | 0.842 | about 1800 |
+| tt at 1.575 V, cut at 21.95 ns | −16 | 2.689 | 0.9292 | 0.841 | 406 |
+| tt at 1.575 V, cut at 28.95 ns | −16 | 2.688 | 0.9292 | 0.841 | 558 |
+| slow_cold at 1.575 V, cut at 21.95 ns | −16 | 2.594 | 0.8414 | 0.575 | |
+| slow_hot at 1.575 V, cut at 21.95 ns | −13.5 (1.01 dB) | 2.569 | 0.9645 | 0.697 | |
+
+At slow_hot the gain had fallen by 1.01 dB at the last step of the record cut at 21.95 ns, so
+that cut left no margin. The redrawn stage has up to 2 dB less gain at slow_hot, which moves
+compression one to two steps later, so the sweep runs to the end of the −6 dBm step. The three
+cut runs (tt, slow_hot and slow_cold) save about a quarter of their time, about 8 CPU-minutes of
+a CI run.
+
+A maximum step of 2 ps in place of 1 ps was tried again on power28 at tt (whole sweep) and not
+kept. The run took 1869 s of CPU against about 1800 s, with 116322 time points against 116727, so
+the step is set by the truncation error nearly everywhere. Where it is not, at the smallest
+drives, the record moved: the small-signal gain from 21.38 to 21.25 dB, P1dB from 2.67 to
+3.17 dBm and AM-PM from 0.79 to 2.90 degrees. Psat, peak PAE and the load agreed to every
+printed digit. A step of 1.5 ps was not run to its end, because 2 ps saved no time.

@@ -22,10 +22,25 @@ its inductance as seen from its 16 feeding columns is 36 pH (top/kapa_wiring.sp)
 about 89 pH. The 75 by 75 um CB-base bypass cmims no longer stand at the end of the rows: they
 belong to the chain's pa_stage section, beside the block, on the vcas feed.
 
+Each column rises to the bus through via arrays (9 Via2, 21 each of Via3 and Via4, 6 TopVia1
+and 2 TopVia2, about 2.8 ohm), the emitter island to its bypass through 12 Via3, 12 Via4 and one
+TopVia1 (about 3.7 ohm), and each base tie through 15 cuts of each via (about 1.8 ohm), at
+Magic's typical 9 ohm a Via1 to Via4 cut, 2.2 ohm a TopVia1 and 1.1 ohm a TopVia2. With single
+cuts these paths held 20 to 30 ohm a unit. Arrays as wide as the metal allows (60 cuts in the
+riser, 72 in the island) cost 1.2 dB of gain at slow_hot through their capacitance, so both are
+drawn narrower. Two TopMetal1 strips on gnd run between the riser pads and the in straps, along
+the whole channel, and reach gnd at the right join. Without them the out bus coupled 3.6 fF
+into in, enough to make the chain unstable near 15 GHz at fast_cold
+(out-stage-short-wiring.md). The extraction gives out 88 fF of wiring capacitance, against
+63 fF with single cuts and no strips, which TL0 absorbs.
+
+The CB bases hang on a Metal3 bus 5.7 um wide along each row, joined across the channel at the
+vcas port. At 2.5 um wide the bus was the chain's most sensitive wiring (core-wiring-model.md).
+
 The comparison of the redrawn stage with the former one is in out-stage-short-wiring.md.
 
 ## Result
 
 The area is 32122 um2 against 68738 um2 before the redraw. DRC, LVS and PEX pass in
-`signoff run signoff/pa_out.toml`. The replica ratio row fails there, see
-signoff/pending.
+`signoff run signoff/pa_out.toml --only drc,lvs,pex` on the drawing with the via arrays and
+the shield strips. The replica ratio row fails in the whole run, see signoff/pending.
