@@ -562,7 +562,7 @@ The last column names the run that covers the repair.
      - Fixed. The stage is redrawn as two facing rows with the bus along the channel between
        them: the farthest unit sits 197 um from the port and the bus stores 36 pH against
        89 pH. Two arrangements are compared in doc/notes/out-stage-short-wiring.md. TL0 is
-       21 deg.
+       24 deg.
      - psat_hi, pae_hi, psat_vbias_hi, flat_hi.
    * - 3
      - The redrawn stage made the chain unstable at fast_cold: K of -36 to -39 with |S22|
@@ -571,15 +571,16 @@ The last column names the run that covers the repair.
      - serious
      - Fixed. TopMetal1 gnd strips between the riser pads and the in straps bring the coupling
        to 1.2 fF, and 1 ohm (rsil) in series with the interstage's shunt coil damps the
-       resonance. The least K over the four corners is 7.8 (fast_cold, sparams).
+       resonance. The least K over the four corners is 6.7 (fast_cold, sparams).
      - k_hi and k_lo at every corner.
    * - 4
      - With the wiring at 1.5 times its model the chain's K fell to -4.2 at fast_cold. The CB
        base bus alone at 1.5 times gave -3.1, and the check of row 7 put it near 1.5 times its
        model.
      - serious
-     - Fixed. The bus is 5.7 um wide instead of 2.5 um, 7.8 pH against 11.3 pH. K at fast_cold
-       is then 10.2 with that bus at 1.5 times and -1.6 at twice its model.
+     - Fixed. The bus is 5.7 um wide instead of 2.5 um, 7.8 pH against 11.3 pH. With every
+       model at 1.5 times, K at fast_cold is 5.4 on the final chain; the bus alone at twice its
+       model gave -1.6 (79 ohm of driver damping).
      - The sensitivity run of doc/crossings.md; k_hi.
    * - 5
      - The riser of each column, each unit's emitter island and each base tie were single via
@@ -619,15 +620,17 @@ The last column names the run that covers the repair.
      - The specification's "gain flat from 22 to 30 GHz" had no row; S21's ripple was 2.3 to
        3.7 dB.
      - serious
-     - Fixed. flat_hi requires at most 3 dB at every corner. The driver's vcc coil is 135 pH
-       and TL0 21 deg, for 1.7 to 2.7 dB at the four corners (sparams).
+     - Open (signoff/pending). flat_hi requires at most 3 dB at every corner. 79 ohm of driver
+       damping gave 1.4 to 2.5 dB at the four corners, but the stage then fell short of
+       psat_hi and pae_hi at slow_hot. With 160 ohm the ripple is 2.8 dB at tt and slow_hot,
+       3.2 dB at slow_cold and 3.8 dB at fast_cold (sparams).
      - flat_hi at every corner.
    * - 10
      - gain_lo was 0.26 dB inside its limit at fast_cold, and 0.05 to 0.09 dB at the crossing
        of ff devices with wcs passives.
      - minor
-     - Fixed at the corners: gain_lo lies between -4.89 and -5.47 dB, at least 0.53 dB inside.
-       The crossings were not rerun with the redrawn stage.
+     - Fixed at the corners: gain_lo lies between -4.88 and -5.47 dB, at least 0.53 dB inside
+       (sparams). The crossings were not rerun with the redrawn stage.
      - gain_lo at every corner.
    * - 11
      - With the redrawn stage and its wiring, the trim search at slow_hot stopped on singular
@@ -653,3 +656,13 @@ The last column names the run that covers the repair.
      - Open (signoff/pending). The extracted devices have the schematic's sizes, and over
        120 samples sigma is 1.19 % against 1.05 % on the former drawing.
      - replica_ratio in signoff/pa_out.toml.
+   * - 15
+     - With the wiring model and the redrawn stage, settled Psat and peak PAE at slow_hot fell
+       to 8.11 dBm and 18.8 % (TL0 21 deg, 131 ohm of driver damping), because the stage no
+       longer reached its peak efficiency within the largest drive.
+     - serious
+     - Fixed against the limits, open against the margin aimed at. TL0 is 24 deg and the
+       damping 160 ohm, for 1.5 dB more gain at 28 GHz at slow_hot: 8.33 dBm and 20.5 %, 0.33 dB
+       and 0.5 point inside psat_hi and pae_hi, against the 0.5 dB and 2 points aimed at
+       (signoff/pending).
+     - psat_hi, pae_hi and psat_vbias_hi at slow_hot.

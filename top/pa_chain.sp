@@ -15,7 +15,7 @@ xwbus coll nbus wire_out_bus
 * bench, tt) and the drawn stage's out wiring about 88 fF more (its extraction, with the
 * shield strips beside the out bus), six times the 33 fF that class-E allows at 35 ohm, so
 * TL0 instead resonates that capacitance out. With the collector bus's 36 pH in front of it,
-* the network shows 16.5 + j16.6 ohm at the collectors at tt. Node A is shorted at 2f0 to 4f0,
+* the network shows 17.2 + j20.8 ohm at the collectors at tt. Node A is shorted at 2f0 to 4f0,
 * so the collector sees TL0's own input and the bus there. TL0 was swept over 19 to 28 deg with
 * the wiring model on the redrawn stage before its via arrays and strips: 22 deg gave 8.65 dBm
 * of settled Psat at slow_hot and 28 deg 8.18 dBm. On the final drawing 24 deg gave 0.5 dB more

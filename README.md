@@ -13,11 +13,21 @@ reference current, weighed by a StrongARM comparator, behind a preamplifier, on 
 resistor pair. The replica is switched off once the search is done.
 
 The stage runs as a harmonically tuned, saturated class-AB stage rather than in class-E. The
-CB collectors and the drawn stage's wiring hold about 168 fF, five times the shunt capacitance
+CB collectors and the drawn stage's wiring hold about 195 fF, six times the shunt capacitance
 that class-E allows at its 35 ohm load, and a class-E peak of 3.56 times vcc would take the
-CB's collector-base junction above its breakdown. TL0 resonates that capacitance out, so the
-devices see about 47 ohm, and the quarter-wave line and the low-pass keep the harmonics off
-the load.
+CB's collector-base junction above its breakdown. TL0 resonates that capacitance out, and the
+quarter-wave line and the low-pass keep the harmonics off the load.
+
+The drawn core's extraction gives capacitance only, so top/kapa_wiring.sp models each of its
+conductors that carries 28 GHz current over more than about 20 um as a lossy coil from its drawn
+length, width and height (scripts/wiring.py, microstrip equations), and every RF bench
+instances it: the output stage's collector bus stores 36 pH as seen from its 16 columns, its CB
+base bus 7.8 pH and its in strap 11 pH. An EM solve of the collector bus (`make em`, outside CI)
+gives 1.18 times the formula's inductance with the same Q (doc/notes/core-wiring-model.md). The
+output stage is drawn as two facing rows with the collector bus along the channel between them,
+with TopMetal1 gnd strips between that bus and the in straps, and a 1 Ω rsil damps the
+interstage's shunt coil; without them the chain was unstable near 15 GHz at fast_cold
+(doc/notes/out-stage-short-wiring.md).
 
 ## Block diagram
 

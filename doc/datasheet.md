@@ -20,13 +20,16 @@ driver's collector carries a 130 pH coil to vcc with 130 Ω of damping across it
 network has a series line (TL0) that resonates out the collector capacitance, a quarter-wave
 line from the TL0 node to the vcc bypass that shorts the second and fourth harmonics, and a
 low-pass section (TL1, a shunt MIM capacitor, TL2 and a series MIM capacitor) into 50 Ω. The
-lines and coils are lumped models with a Q of 15 at 28 GHz, outside the drawn core.
+lines and coils are lumped models with a Q of 15 at 28 GHz, outside the drawn core. The drawn
+core's long conductors (the output stage's collector bus, CB base bus and in strap, and the
+driver's base plate) are coils with their loss from their drawn geometry (top/kapa_wiring.sp),
+in every RF figure below; the conductors inside the output stage have no inductance model.
 
 The output stage runs as a harmonically tuned, saturated class-AB stage, not in class-E. The
-collectors of the CB devices and the drawn stage's wiring hold about 168 fF, five times the
+collectors of the CB devices and the drawn stage's wiring hold about 195 fF, six times the
 shunt capacitance that class-E allows at its 35 Ω load, and the class-E peak of 3.56 times vcc
-would take the CB device's collector-base junction above its breakdown. The devices see about
-47 Ω at 28 GHz.
+would take the CB device's collector-base junction above its breakdown. TL0 resonates that
+capacitance out, and the collector node sees 16.3 to 16.7 + j19.5 to j22.0 Ω at 28 GHz.
 
 Each output unit has a 220 Ω emitter ballast, bypassed at 28 GHz by 0.5 pF, and a 1k base
 feed, so the emitter stays near its DC level under drive and the unit's average current rises
@@ -89,58 +92,56 @@ from the model bench's small-signal run of the extracted core.
 
 ## Results
 
-Every figure below comes from the CI run of commit 7a0970f, except vcb_peak at tt: that run stopped power28 at tt with vcc at 1.575 V on a failed restart at an envelope corner (doc/notes/power28-last-step.md), so its figure is from the CI run of 838fb92, which cures that deck (1.131 V). A figure marked extracted was
+Every figure below comes from the CI run of commit 23be879. A figure marked extracted was
 simulated with the four drawn blocks (pa_driver, pa_out, bias_mirror, bias_dac) from their
-extracted layouts and cas_bias, cal_comp and rep_switch from their schematics. The DAC and
-mirror are simulated there with their parallel unit transistors merged and their shorted
-dummies left out. A figure marked model comes from the baseband model, whose parameters the
-model bench simulated in the same run on the extracted core. Every large-signal figure of
-power28, top and the model bench is read where the output moves by less than 0.005 dB/ns.
+extracted layouts, the core's wiring models of top/kapa_wiring.sp, and cas_bias, cal_comp and
+rep_switch from their schematics. The DAC and mirror are simulated there with their parallel
+unit transistors merged and their shorted dummies left out. A figure marked model comes from
+the baseband model, whose parameters the model bench simulated in the same run on the
+extracted core. Every large-signal figure of power28, top and the model bench is read where the
+output moves by less than 0.005 dB/ns.
 
 | figure | limit | tt | slow_hot | slow_cold | fast_cold | bench | source |
 |---|---|---|---|---|---|---|---|
-| output power after calibration, −3 dBm of drive (dBm) | ≥ 8 | 10.29 | 8.63 | 9.26 | 11.81 | top | extracted |
-| drift of that output at the reading (dB/ns) | ≤ 0.005 to count | −0.0029 | +0.0002 | −0.0001 | −0.0000 | top | extracted |
+| output power after calibration, −3 dBm of drive (dBm) | ≥ 8 | 9.97 | 8.32 | 9.07 | 11.27 | top | extracted |
+| drift of that output at the reading (dB/ns) | ≤ 0.005 to count | −0.0001 | +0.0002 | +0.0006 | +0.0002 | top | extracted |
 | quiescent-current error after calibration, whole macro (%) | ±6 | +1.43 | +1.66 | +1.48 | −0.23 | top | extracted |
-| small-signal gain, least from 22 to 30 GHz, high range (dB) | ≥ 8 | 22.9 | 18.9 | 24.1 | 26.2 | sparams | extracted |
-| gain at 28 GHz, high range (dB) |  | 25.9 | 21.0 | 25.7 | 30.0 | sparams | extracted |
-| low-range gain at 28 GHz less the high range's (dB) | ±6 | −5.66 | −5.40 | −5.03 | −5.74 | sparams | extracted |
-| frequency of the gain peak (GHz) |  | 27.5 | 27 | 26.5 | 28.5 | sparams | extracted |
-| ripple from 22 to 30 GHz (dB) |  | 2.95 | 2.29 | 1.93 | 3.72 | sparams | extracted |
-| Rollett K, least from 1 to 60 GHz, high/low range | > 1 | 12.02/19.76 | 17.07/28.93 | 10.29/17.71 | 8.67/13.90 | sparams | extracted |
-| mu, least from 5 to 60 GHz (at 5 GHz), high/low range | > 1 | 1.015/1.015 | 1.019/1.019 | 1.019/1.019 | 1.012/1.012 | sparams | extracted |
-| \|Δ\|, largest from 5 to 60 GHz, high/low range | < 1 | 0.563/0.563 | 0.570/0.570 | 0.572/0.572 | 0.558/0.558 | sparams | extracted |
-| input return loss, least from 26 to 30 GHz, high/low range (dB) | ≥ 10 (high) | 12.5/13.2 | 12.7/13.5 | 11.8/12.5 | 11.5/12.2 | sparams | extracted |
-| input return loss at 28 GHz, high/low range (dB) |  | 15.9/17.5 | 16.7/18.5 | 14.9/16.2 | 13.0/14.0 | sparams | extracted |
-| output return loss (S22), least from 26 to 30 GHz / at 28 GHz, high range (dB) |  | 1.5/2.6 | 2.1/3.5 | 2.0/3.4 | 1.1/1.9 | sparams | extracted |
+| small-signal gain, least from 22 to 30 GHz, high range (dB) | ≥ 8 | 20.8 | 16.5 | 20.7 | 23.6 | sparams | extracted |
+| gain at 28 GHz, high range (dB) |  | 23.1 | 18.4 | 22.6 | 27.2 | sparams | extracted |
+| low-range gain at 28 GHz less the high range's (dB) | ±6 | −5.47 | −5.29 | −4.88 | −5.50 | sparams | extracted |
+| frequency of the gain peak (GHz) |  | 26 | 25.5 | 25 | 26.5 | sparams | extracted |
+| ripple from 22 to 30 GHz, high range (dB) | ≤ 3 | 2.80 | 2.75 | 3.24 | 3.82 | sparams | extracted |
+| Rollett K, least from 1 to 60 GHz, high/low range | > 1 | 10.07/16.84 | 14.39/25.25 | 8.82/14.69 | 6.71/11.00 | sparams | extracted |
+| mu, least from 5 to 60 GHz, high/low range | > 1 | 1.016/1.016 | 1.020/1.020 | 1.020/1.020 | 1.012/1.012 | sparams | extracted |
+| \|Δ\|, largest from 5 to 60 GHz, high/low range | < 1 | 0.562/0.562 | 0.570/0.570 | 0.572/0.572 | 0.557/0.557 | sparams | extracted |
+| input return loss, least from 26 to 30 GHz, high/low range (dB) | ≥ 10 (high) | 11.5/11.8 | 11.7/12.1 | 11.2/11.5 | 10.7/11.0 | sparams | extracted |
+| input return loss at 28 GHz, high/low range (dB) |  | 13.6/14.3 | 13.8/14.6 | 12.9/13.5 | 11.8/12.3 | sparams | extracted |
+| output return loss (S22), least from 26 to 30 GHz / at 28 GHz, high range (dB) |  | 1.7/2.8 | 2.1/3.3 | 2.1/3.3 | 1.4/2.4 | sparams | extracted |
 | trimmed code, high/low range |  | 26/27 | 49/48 | 59/59 | 7/9 | sparams | extracted |
-| saturated output power (dBm) | ≥ 8 | 10.29 | 8.64 | 9.27 | 11.82 | power28 | extracted |
-| peak PAE, every vcc current (%) | ≥ 20 | 27.52 | 22.16 | 26.17 | 30.77 | power28 | extracted |
-| drive at peak PAE (dBm) |  | −7.5 | −6.0 | −9.5 | −9.5 | power28 | extracted |
-| efficiency of all supplies at its peak (%) |  | 23.0 | 18.6 | 21.9 | 25.8 | power28 | extracted |
-| largest drift of any drive step (dB/ns) | ≤ 0.005 to count | −0.0016 | −0.0021 | −0.0032 | −0.0021 | power28 | extracted |
-| output power at 1 dB compression (dBm) |  | 4.71 | 3.92 | 4.54 | 5.03 | power28 | extracted |
-| collector peak over vcc at saturated power |  | 1.80 | 1.68 | 1.74 | 1.94 | power28 | extracted |
-| collector voltage where the CE turns on (V) |  | 1.67 | 1.86 | 1.71 | 1.55 | power28 | extracted |
-| load at the collector node, 28 GHz (Ω) |  | 17.4+j23.2 | 17.6+j24.3 | 17.6+j24.2 | 17.1+j21.6 | power28 | extracted |
-| network efficiency at saturated power (%) |  | 75.0 | 75.0 | 75.2 | 74.6 | power28 | extracted |
-| AM-PM up to 1 dB compression (deg) | ≤ 5 (stretch) | 0.33 | 0.29 | 0.04 | 0.66 | power28 | extracted |
-| peak collector-base voltage at 1 dB compression, vcc 1.575 V (V) | < 3.8 | 1.13 | 1.06 | 1.10 | 1.06 | power28 | extracted |
-| saturated output power with vbias at 2.625 V (dBm) | ≥ 8 | | 8.80 | | | power28 | extracted |
+| saturated output power (dBm) | ≥ 8 | 9.97 | 8.33 | 9.07 | 11.27 | power28 | extracted |
+| peak PAE, every vcc current (%) | ≥ 20 | 25.73 | 20.48 | 24.44 | 27.53 | power28 | extracted |
+| drive at peak PAE (dBm) |  | −6.0 | −4.5 | −6.0 | −9.5 | power28 | extracted |
+| efficiency of all supplies at its peak (%) |  | 21.6 | 17.3 | 20.6 | 23.0 | power28 | extracted |
+| largest drift of any drive step (dB/ns) | ≤ 0.005 to count | −0.0012 | −0.0021 | −0.0019 | −0.0013 | power28 | extracted |
+| small-signal gain at −30 dBm of drive (dB) |  | 22.73 | 18.01 | 22.19 | 26.76 | power28 | extracted |
+| output power at 1 dB compression (dBm) |  | 4.30 | 3.71 | 4.06 | 4.68 | power28 | extracted |
+| collector peak over vcc at saturated power |  | 1.71 | 1.60 | 1.67 | 1.81 | power28 | extracted |
+| collector voltage where the CE turns on (V) |  | 1.88 | 1.96 | 1.88 | 1.85 | power28 | extracted |
+| load at the collector node, 28 GHz (Ω) |  | 16.6+j20.9 | 16.7+j22.0 | 16.7+j21.9 | 16.3+j19.5 | power28 | extracted |
+| network efficiency at saturated power (%) |  | 75.3 | 75.4 | 75.5 | 74.9 | power28 | extracted |
+| AM-PM up to 1 dB compression (deg) | ≤ 5 (stretch) | 0.34 | 0.43 | 0.39 | 0.52 | power28 | extracted |
+| peak collector-base voltage at 1 dB compression, vcc 1.575 V (V) | < 3.8 | {VCB} | power28 | extracted |
+| saturated output power with vbias at 2.625 V (dBm) | ≥ 8 | | {VBIAS} | | | power28 | extracted |
 | quiescent-current error after calibration, high/low range (%) | ±6 | +1.43/+0.28 | +1.66/+0.95 | +1.48/+0.90 | −0.23/−0.51 | cal | extracted |
-| the same over 30 mismatch samples at tt, high/low range (%) | ±6 | −2.13 to +3.23 / −3.74 to +4.52 | | | | cal | extracted |
+| the same over 30 mismatch samples at tt, high/low range (%) | ±6 | {CALMC} | | | | cal | extracted |
 | low-range quiescent current over the high range's (%) | ≤ 50 | 46.5 | 46.7 | 46.8 | 46.9 | cal | extracted |
 | quiescent DC power, all supplies, high range, replica off (mW) | ≤ 40 | 31.37 | 29.24 | 29.20 | 33.42 | cal | extracted |
-| replica current moved by −3 dBm at rf_in during the search (%) | ±1 | −0.005 | −0.034 | −0.020 | −0.004 | cal_drive | extracted |
-| output during the search at −3 dBm of drive (dBm) |  | −5.5 | −6.0 | −3.1 | −5.9 | cal_drive | extracted |
-| comparator offset: replica current at the trip against the sense pair's ratio, 30 mismatch samples at tt (%) | ±3 | −1.25 to +0.44 | | | | comp | schematic |
-| CE collector level, vbias and temperature crossed (V) | 0.405 to 0.505 | | | | 0.413 to 0.497 (all) | casbias | extracted |
-| cascode-base follower overshoot (%) | ≤ 10 | | | | 1.07 (worst) | casbias | extracted |
-| model output power against the chain, eight settled drive levels up to 1 dB compression, high/low range (dB) | ≤ 0.5 | 0.033/0.083 | | | | model | model and extracted |
-| model AM-PM against the chain at those levels, high/low range (deg) |  | 0.96/0.94 | | | | model | model and extracted |
-| model network (cascade of the blocks' two-ports) against the chain's S21, 22 to 30 GHz, high/low range (dB) |  | 0.014/0.014 | | | | model | model and extracted |
-| SAR bench failed checks, checks made | 0, ≥ 128 | 0, 432 | | | | sar_tb | logic |
-| routed SAR hold slack, slow and fast (ns) | ≥ 0 | 0.35, 0.12 | | | | sar_flow | logic |
+| comparator offset: replica current at the trip against the sense pair's ratio, 30 mismatch samples at tt (%) | ±3 | {COMP} | | | | comp | schematic |
+| model output power against the chain, eight settled drive levels up to 1 dB compression, high/low range (dB) | ≤ 0.5 | {MODEL} | | | | model | model and extracted |
+
+Figures that this table leaves out (the cascode bias, the drive during the search, the logic
+and its flow) are in the CI run's report, build/signoff/kapa/report.json, and in the README's
+table.
 
 The cal bench's mismatch figures differ from those of earlier runs while its corner figures
 are unchanged to two decimals: rep_switch gained three devices, which moves the order of the
@@ -153,9 +154,12 @@ available power and include the input's mismatch loss.
 
 ## Open rows
 
-No row of the specification stands open. The CI run of commit 70de543 took 37 minutes and about 230 CPU-minutes on 8 cores; that of
-7a0970f, with the settled model, 33 minutes and about 215 CPU-minutes, and it ended in SIGNOFF
-FAIL on the one power28 run above, against the 30 minutes that the specification aims at.
+flat_hi is open: S21's ripple from 22 to 30 GHz is 3.82 dB at fast_cold and 3.24 dB at
+slow_cold, against 3 dB. replica_ratio of signoff/pa_out.toml is open: one of 30 samples lies at
+−4.13 %, against ±4 %. Psat and PAE at slow_hot clear their limits by 0.33 dB and 0.48 point,
+and with the wiring models at half or one and a half times their value PAE there falls to
+19.6 % and 19.8 % (doc/crossings.md). signoff/pending lists these with the conductors inside
+pa_out that have no inductance model.
 
 ## What was not run
 
@@ -169,7 +173,8 @@ FAIL on the one power28 run above, against the 30 minutes that the specification
 - Large-signal stability under mismatched loads, and noise.
 - Layout of cas_bias and cal_comp, which are simulated from their schematics.
 - The whole macro at the crossing corners. Each block's shortest bench was run there once
-  (doc/crossings.md).
+  (doc/crossings.md), on the design before the output stage was redrawn, and not since.
+- The via arrays' resistance: the extraction gives capacitance only.
 - A supply ramp other than vbias and vdig first and vcc last (see Supplies and start-up).
 - The second output network for 7 to 15 GHz.
 
