@@ -47,7 +47,7 @@ xdac vdig b0 b1 b2 b3 b4 b5 idac 0 bias_dac
 xmirror idac range_sel vb_out vb_drv vdig 0 bias_mirror
 xdrv drv_in drv_out vb_drv 0 pa_driver
 xld vcc drv_out coil l=150p
-xout nin coll vcas vb_out vb_out rep 0 pa_stage
+xstage nin coll vcas vb_out vb_out rep 0 pa_stage
 rnin nin 0 50
 xnet coll rf_out vcc 0 class_e_net
 rload rf_out 0 50
@@ -64,7 +64,7 @@ istep 0 vcas pulse(0 0.8m 100n 1n 1n 1 2)
 rstep vcas 0 20k
 
 .control
-save v(vcas) v(xout.xout.e1) v(xout.xout.em1) v(vbias) v(xdut.ne) v(xdut.nc) i(vbias_src) @q.xdut.xqf.qnpn13g2[ic]
+save v(vcas) v(xstage.xout.e1) v(xstage.xout.em1) v(vbias) v(xdut.ne) v(xdut.nc) i(vbias_src) @q.xdut.xqf.qnpn13g2[ic]
 * Steps of up to 0.2 ns: at tt the five runs read the same DC figures to every digit as at the
 * former 0.05 ns limit, the overshoot within 0.004 points and the settling within 0.02 ns, in a
 * third of the CPU time.
@@ -73,8 +73,8 @@ tran 0.05n 400n 0 0.2n
 * DC figures before the step
 meas tran vcas_dc find v(vcas) at=95n
 echo "vcas = $&vcas_dc"
-meas tran vce_ce find v(xout.xout.e1) at=95n
-meas tran vem1 find v(xout.xout.em1) at=95n
+meas tran vce_ce find v(xstage.xout.e1) at=95n
+meas tran vem1 find v(xstage.xout.em1) at=95n
 let vce_device = vce_ce - vem1
 let vbe_cb = vcas_dc - vce_ce
 echo "vce_device = $&vce_device"

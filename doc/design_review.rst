@@ -666,3 +666,17 @@ The last column names the run that covers the repair.
        and 0.5 point inside psat_hi and pae_hi, against the 0.5 dB and 2 points aimed at
        (signoff/pending).
      - psat_hi, pae_hi and psat_vbias_hi at slow_hot.
+   * - 16
+     - In the CI run of commit 23be879, casbias gave no figure: signoff read the bench's probe
+       of the CE collector inside pa_stage, v(xout.xout.e1), as a name of the flat extraction
+       (xout.xout_e1), because the section's instance and pa_out's carried the same name.
+     - serious
+     - Fixed. The bench names the section xstage; run alone at tt, casbias_vce_cross reads
+       0.415 to 0.495 V. The whole CI run was not repeated.
+     - casbias_vce_cross.
+   * - 17
+     - In the same run, mismatch sample 10 of the cal bench stopped at 0.86 µs, during the vcc
+       ramp, with a time step too small on a replica CB device of the drawn output stage.
+     - serious
+     - Open (signoff/pending). Not traced yet.
+     - cal_hi_mc and cal_lo_mc.

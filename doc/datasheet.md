@@ -130,14 +130,14 @@ output moves by less than 0.005 dB/ns.
 | load at the collector node, 28 GHz (Ω) |  | 16.6+j20.9 | 16.7+j22.0 | 16.7+j21.9 | 16.3+j19.5 | power28 | extracted |
 | network efficiency at saturated power (%) |  | 75.3 | 75.4 | 75.5 | 74.9 | power28 | extracted |
 | AM-PM up to 1 dB compression (deg) | ≤ 5 (stretch) | 0.34 | 0.43 | 0.39 | 0.52 | power28 | extracted |
-| peak collector-base voltage at 1 dB compression, vcc 1.575 V (V) | < 3.8 | {VCB} | power28 | extracted |
+| peak collector-base voltage at 1 dB compression, vcc 1.575 V (V) | < 3.8 | 0.94 | 1.03 | 0.87 | 0.88 | power28 | extracted |
 | saturated output power with vbias at 2.625 V (dBm) | ≥ 8 | | {VBIAS} | | | power28 | extracted |
 | quiescent-current error after calibration, high/low range (%) | ±6 | +1.43/+0.28 | +1.66/+0.95 | +1.48/+0.90 | −0.23/−0.51 | cal | extracted |
-| the same over 30 mismatch samples at tt, high/low range (%) | ±6 | {CALMC} | | | | cal | extracted |
+| the same over 30 mismatch samples at tt, high/low range (%) | ±6 | −1.06 to +3.42 / −1.95 to +5.29, 29 of 30 samples (sample 10 stopped) | | | | cal | extracted |
 | low-range quiescent current over the high range's (%) | ≤ 50 | 46.5 | 46.7 | 46.8 | 46.9 | cal | extracted |
 | quiescent DC power, all supplies, high range, replica off (mW) | ≤ 40 | 31.37 | 29.24 | 29.20 | 33.42 | cal | extracted |
-| comparator offset: replica current at the trip against the sense pair's ratio, 30 mismatch samples at tt (%) | ±3 | {COMP} | | | | comp | schematic |
-| model output power against the chain, eight settled drive levels up to 1 dB compression, high/low range (dB) | ≤ 0.5 | {MODEL} | | | | model | model and extracted |
+| comparator offset: replica current at the trip against the sense pair's ratio, 30 mismatch samples at tt (%) | ±3 | −1.25 to +0.44 | | | | comp | schematic |
+| model output power against the chain, eight settled drive levels up to 1 dB compression, high/low range (dB) | ≤ 0.5 | 0.038/0.051 | | | | model | model and extracted |
 
 Figures that this table leaves out (the cascode bias, the drive during the search, the logic
 and its flow) are in the CI run's report, build/signoff/kapa/report.json, and in the README's
@@ -199,5 +199,5 @@ pa_out that have no inductance model.
 ![bias_dac layout](layout_bias_dac.png)
 
 The plots are drawn by scripts/datasheet_plots.py (`make plots`) from the records of the CI run
-named in the results (66ac087), and by scripts/layout_png.py (`make plots-layout`) from the GDS that
+named in the results (23be879), and by scripts/layout_png.py (`make plots-layout`) from the GDS that
 `make layout` builds. Both scripts' PNG files are committed as generated files.
