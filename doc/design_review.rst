@@ -641,9 +641,10 @@ The last column names the run that covers the repair.
    * - 12
      - The whole CI run took 217 CPU-minutes.
      - minor
-     - Fixed in part. The runs that vcb_peak adds at 1.575 V end after the -6 dBm step. A
-       2 ps time step saved no time and moved P1dB by 0.5 dB, so it was not kept
-       (doc/notes/ci-run-time.md).
+     - Open. The runs that vcb_peak adds at 1.575 V end after the -6 dBm step. A 2 ps time
+       step saved no time and moved P1dB by 0.5 dB, so it was not kept. The CI run of 23be879
+       took 96 minutes and about 603 CPU-minutes, on a machine shared with other simulations
+       for its first hour (doc/notes/ci-run-time.md).
      - The CI run named in the README.
    * - 13
      - doc/plot_sparams.png predated the input match.

@@ -49,103 +49,97 @@ rf_in -C-L-R-[pa_driver]- C, L -[pa_out: 32 CE under CB]--TL0--+--TL1--C--TL2--C
 
 ## Results
 
-The figures below come from the CI run of commit 7a0970f (`.ci/run` in a clean clone on 8 cores,
-33 minutes and about 215 CPU-minutes). Its power28 run at tt with vcc at 1.575 V stopped on a
-failed restart at an envelope corner, so vcb_peak at tt is from the run of 838fb92 and that run
-ended in SIGNOFF FAIL; commit 838fb92 cures it (doc/notes/power28-last-step.md), and in its CI
-run that deck ran through with vcb_max 1.131 V and psat 10.69 dBm. In the run of
-66ac087 all five configurations ended in SIGNOFF PASS: the four drawn blocks (pa_driver, pa_out,
-bias_mirror, bias_dac) and the macro (signoff/kapa.toml), where every row was met and its three
-planted faults were caught. Every block of the macro's benches is
+The figures below come from the CI run of commit 23be879 (`.ci/run` in a clean clone on 8 cores,
+96 minutes and about 603 CPU-minutes, on a machine that other simulations shared for its first
+hour). The four drawn blocks' configurations ended in SIGNOFF PASS, except pa_out's, SIGNOFF
+OPEN on its replica ratio. The macro's ended in SIGNOFF FAIL on two faults that later commits
+only list or cure, with the whole run not repeated: casbias gave no figure, because signoff read
+its probe inside the output-stage section as a flat name (the section is renamed since, and
+casbias run alone at tt reads 0.415 to 0.495 V), and mismatch sample 10 of the cal bench stopped
+at 0.86 µs on a time step too small, which signoff/pending now lists. Its three planted faults
+were caught, and every other row was met or is open in signoff/pending. Every block of the macro's benches is
 simulated from its extracted layout except cas_bias, cal_comp and rep_switch, which are not
-drawn. The corners are tt (1.5/2.5/1.2 V at 27 °C), slow_hot (ss, wcs, −5 %, 85 °C), slow_cold
-(ss, wcs, −5 %, −20 °C) and fast_cold (ff, bcs, +5 %, −20 °C). Every large-signal figure of
-power28 and top is read in steady state, where the output moves by less than 0.005 dB/ns.
-doc/datasheet.md gives every figure with its corner and source.
+drawn, with the core's wiring models of top/kapa_wiring.sp in every RF bench. The corners are
+tt (1.5/2.5/1.2 V at 27 °C), slow_hot (ss, wcs, −5 %, 85 °C), slow_cold (ss, wcs, −5 %,
+−20 °C) and fast_cold (ff, bcs, +5 %, −20 °C). Every large-signal figure of power28 and top is
+read in steady state, where the output moves by less than 0.005 dB/ns. doc/datasheet.md gives
+every figure with its corner and source.
 
 | row | bench.figure | limit | tt | worst (corner) | state |
 |---|---|---|---|---|---|
-| main_tt | top.pout_dbm at −3 dBm of drive | ≥ 8 dBm | 10.29 | | met |
-| main | top.pout_dbm at −3 dBm of drive | ≥ 8 dBm | 10.29 | 8.63 (slow_hot), drift +0.0002 dB/ns | met |
+| main_tt | top.pout_dbm at −3 dBm of drive | ≥ 8 dBm | 9.97 | | met |
+| main | top.pout_dbm at −3 dBm of drive | ≥ 8 dBm | 9.97 | 8.32 (slow_hot), drift +0.0002 dB/ns | met |
 | main_cal_tt, main_cal | top.iq_err_pct | ±6 % | +1.43 | +1.66 (slow_hot) | met |
-| psat_hi | power28.psat_dbm | ≥ 8 dBm | 10.29 | 8.64 (slow_hot) | met |
-| pae_hi | power28.pae_max_pct, every vcc current | ≥ 20 % | 27.5 | 22.16 (slow_hot) | met |
-| psat_vbias_hi | power28.psat_dbm, vbias 2.625 V | ≥ 8 dBm | | 8.81 (slow_hot) | met |
-| gain_hi | sparams.gain_min_hi_db | ≥ 8 dB | 22.9 | 18.9 (slow_hot) | met |
-| gain_lo | sparams.gain28_lo_rel_db | ±6 dB | −5.66 | −5.74 (fast_cold) | met |
-| rl_in_hi | sparams.rl_in_min_hi_db, input return loss 26 to 30 GHz | ≥ 10 dB | 12.5 | 11.5 (fast_cold) | met |
+| psat_hi | power28.psat_dbm | ≥ 8 dBm | 9.97 | 8.33 (slow_hot) | met |
+| pae_hi | power28.pae_max_pct, every vcc current | ≥ 20 % | 25.7 | 20.48 (slow_hot) | met |
+| psat_vbias_hi | power28.psat_dbm, vbias 2.625 V | ≥ 8 dBm | | 8.46 (slow_hot) | met |
+| gain_hi | sparams.gain_min_hi_db | ≥ 8 dB | 20.8 | 16.5 (slow_hot) | met |
+| gain_lo | sparams.gain28_lo_rel_db | ±6 dB | −5.47 | −5.50 (fast_cold) | met |
+| flat_hi | sparams.ripple_hi_db, 22 to 30 GHz | ≤ 3 dB | 2.80 | 3.82 (fast_cold), 3.24 (slow_cold) | open |
+| rl_in_hi | sparams.rl_in_min_hi_db, input return loss 26 to 30 GHz | ≥ 10 dB | 11.5 | 10.7 (fast_cold) | met |
+| k_hi, k_lo | sparams.k_min_* | > 1 | 10.1, 16.8 | 6.7, 11.0 (fast_cold) | met |
 | iq_ratio_lo | cal.iq_ratio_lo_pct | ≤ 50 % | 46.5 | 46.9 (fast_cold) | met |
 | cal_hi, cal_lo | cal.iq_err_*_pct | ±6 % | +1.43, +0.28 | +1.66 (slow_hot), +0.95 (slow_hot) | met |
-| cal_hi_mc, cal_lo_mc | cal.iq_err_*_pct, 30 samples | ±6 % | −2.13 to +3.23, −3.74 to +4.52 | | met |
-| cal_drive | cal_drive.irep_change_pct, −3 dBm during the search | ±1 % | −0.005 | −0.034 (slow_hot) | met |
+| cal_hi_mc, cal_lo_mc | cal.iq_err_*_pct, 30 samples | ±6 % | −1.06 to +3.42, −1.95 to +5.29 (29 of 30 samples) | | open: sample 10 stopped |
+| cal_drive | cal_drive.irep_change_pct, −3 dBm during the search | ±1 % | −0.015 | −0.032 (slow_hot) | met |
 | pdc_hi | cal.pdc_hi_mw | ≤ 40 mW | 31.37 | | met |
 | comp_offset | comp.offset_pct, replica current at the trip, 30 samples | ±3 % | −1.25 to +0.44 | | met |
-| k_hi, k_lo | sparams.k_min_* | > 1 | 12.0, 19.8 | 8.67, 13.9 (fast_cold) | met |
-| model_err | model.pout_err_db, settled | ≤ 0.5 dB | 0.033 | | met |
-| model_err_lo | model.pout_err_lo_db, settled | ≤ 0.5 dB | 0.083 | | met |
-| vcb_peak | power28.vcb_max_v at P1dB, vcc 1.575 V | < 3.8 V | 1.13 (838fb92) | 1.13 (tt) | met |
-| ampm (stretch) | power28.ampm_max_deg | ≤ 5° | 0.33 | 0.66 (fast_cold) | met |
-| casbias_vce_cross | casbias.vce_ce, CE collector level | 0.405 to 0.505 V | | 0.413 to 0.497 | met |
+| model_err | model.pout_err_db, settled | ≤ 0.5 dB | 0.038 | | met |
+| model_err_lo | model.pout_err_lo_db, settled | ≤ 0.5 dB | 0.051 | | met |
+| vcb_peak | power28.vcb_max_v at P1dB, vcc 1.575 V | < 3.8 V | 0.94 | 1.03 (slow_hot) | met |
+| ampm (stretch) | power28.ampm_max_deg | ≤ 5° | 0.34 | 0.52 (fast_cold) | met |
+| casbias_vce_cross | casbias.vce_ce, CE collector level | 0.405 to 0.505 V | | 0.415 to 0.495 (tt, after the fix) | not measured in this run |
+| replica_ratio (pa_out) | pa_out.replica_err_pct, 30 samples | ±4 % | −4.13 to +2.38 | | open |
 | logic, reset and flow rows | sar_tb, sar_reset, sar_flow | as locked | | | met |
+
+flat_hi and replica_ratio stand open in signoff/pending, with the settled margins at slow_hot
+(0.33 dB of Psat and 0.48 point of PAE, against the 0.5 dB and 2 points aimed at) and the
+conductors inside pa_out that have no inductance model. The driver damping that keeps the gain
+within 3 dB at every corner (79 Ω) took the gain that the stage needs to reach its peak PAE at
+slow_hot, so the chain keeps 160 Ω, and the ripple is 3.82 dB at fast_cold and 3.24 dB at
+slow_cold (doc/notes/out-stage-short-wiring.md). With every wiring model at half or one and a
+half times its value, peak PAE at slow_hot is 19.6 % and 19.8 % (doc/crossings.md), so pae_hi
+holds only near the modelled wiring.
 
 Each output unit carries its ballast in the emitter (220 Ω, bypassed by 0.5 pF at 28 GHz) with a
 1k base feed, so its average current rises with the drive and its bias settles within about a
 nanosecond (doc/notes/output-dc-feed.md compares four feeds). A 35 Ω rppd in series at the
-driver's base steadies the chain from its input, where it burns only the drive, so the
-driver's load damping is 130 Ω; with the former 57 Ω and no pad, 60 % of the driver's 28 GHz
-power went into the damping and peak PAE at slow_hot was 20.19 % (doc/notes/psat-slow-hot.md,
-attempts 9 to 11). The replica is switched off once cal_done is asserted, so PAE counts every
-current that the macro draws from vcc; the all-supply efficiency beside it is 23.0 % at tt and
-18.6 % at slow_hot. power28 holds each of its eleven drive steps 3 to 8 ns, because the
-devices' self-heating settles with a time constant near 5 ns, and prints each step's drift: the
-largest was −0.0032 dB/ns (slow_cold, CI run of 7a0970f). The top bench switches its drive on 825 ns after
-cal_done and reads the output after 15 ns, where it has settled with a time constant of 1.1 to
-1.5 ns.
+driver's base steadies the chain from its input, where it burns only the drive. The replica is
+switched off once cal_done is asserted, so PAE counts every current that the macro draws from
+vcc; the all-supply efficiency beside it is 21.6 % at tt and 17.3 % at slow_hot. power28 holds
+each of its eleven drive steps 3 to 8 ns and prints each step's drift: the largest was
+−0.0021 dB/ns (slow_hot). The top bench switches its drive on 825 ns after cal_done and reads
+the output after 15 ns, where it has settled with a time constant of 1.8 to 2.0 ns.
 
 From reset until cal_done, and for each new search, rep_switch holds the driver's base at
 ground, so a drive at rf_in cannot pull the output units' shared base feed, and with it the
-replica, while the search weighs the replica: −3 dBm moves the replica current by −0.005 to
-−0.033 % (cal_drive), where without the hold it fell by 27 % and drove the search to the rail
-(doc/notes/drive-during-search.md). During the search rf_out carries the drive's leak through
-the off driver, −6.3 to −3.3 dBm at −3 dBm of drive.
+replica, while the search weighs the replica (cal_drive; doc/notes/drive-during-search.md).
 
 At saturated power the stage runs as a saturated class-AB stage (power28 in the same run): the
-collector peaks at 1.68 to 1.94 times vcc, the CE turns on with the collector at 1.55 to
-1.86 V, and the network shows 17.1 to 17.6 + j21.6 to j24.4 Ω at the collector node, so the
-devices see about 47 Ω. The trimmed codes (high/low) are 26/27 at tt, 49/48 at slow_hot, 59/59
-at slow_cold and 7/9 at fast_cold. S21 peaks at 27 to 29.5 GHz with 2.5 to 4.2 dB of ripple
-from 22 to 30 GHz. The input is matched to 50 Ω by a 300 pH series coil with the pad: the
-input return loss is at least 11.5 dB from 26 to 30 GHz in the high range at every corner
-(12.5 dB at tt, 15.9 dB at 28 GHz), and 12.2 dB or more in the low range, where it was 6.8 dB at
-26 GHz with the former 100 pH coil (doc/notes/input-match.md). The output is not matched for
-small signals: its return loss (S22) is 1.1 to 2.1 dB from 26 to 30 GHz, because the network is
-sized for the stage's large-signal load. mu, from 5 to 60 GHz, is at least 1.012 (fast_cold),
-least at 5 GHz where the output port reflects nearly all; |Δ| is at most 0.57.
+collector peaks at 1.60 to 1.81 times vcc, the CE turns on with the collector at 1.85 to
+1.96 V, and the network shows 16.3 to 16.7 + j19.5 to j22.0 Ω at the collector node. The trimmed
+codes (high/low) are 26/27 at tt, 49/48 at slow_hot, 59/59 at slow_cold and 7/9 at fast_cold.
+S21 peaks at 25 to 26.5 GHz. The input return loss is at least 10.7 dB from 26 to 30 GHz in the
+high range at every corner (11.5 dB at tt, 13.6 dB at 28 GHz). The output is not matched for
+small signals: its return loss (S22) is 1.4 to 2.1 dB from 26 to 30 GHz, because the network is
+sized for the stage's large-signal load. mu, from 5 to 60 GHz, is at least 1.012 (fast_cold).
 
-The whole run took 37 minutes and about 230 CPU-minutes on 8 cores in the CI run of commit
-70de543, not the 30 minutes that the specification aims at, nor the 200 CPU-minutes aimed at
-(doc/notes/ci-run-time.md). On a machine with 2 cores that is at least 115 minutes (230
-CPU-minutes over two cores, an estimate not run), at CI's limit of 120 minutes.
+The CI run took far longer than the specification's 30 minutes and the 150 CPU-minutes aimed at:
+power28's runs took 20 to 47 minutes each on a machine shared with other simulations for its
+first half, against about 11 minutes before the wiring models (doc/notes/ci-run-time.md). The
+runs at 1.575 V that vcb_peak adds end after the −6 dBm drive step.
 
 The baseband model (model/) is fitted on the driver and the output stage driven apart
 (benches/model/stages.sp). Its network is the cascade in scikit-rf of the driver's, the
-interstage's and the output stage's own two-ports (benches/model/blocks.sp), which lies within
-0.015 dB and 0.09° of the chain's S21 from 22 to 30 GHz in both ranges. It is judged against
-the whole chain in both ranges at eight drive levels halfway between its fit levels, up to
-1 dB compression, every step held until it moves by less than 0.005 dB/ns: its output power
-lies within 0.033 dB of the chain's in the high range and 0.083 dB in the low range, and its
-AM-PM within 0.96°. The chain and the model's decks instance the same sections of pa_chain.
+interstage's and the output stage's own two-ports (benches/model/blocks.sp), and it is judged
+against the whole chain in both ranges at eight settled drive levels up to 1 dB compression.
+The chain and the model's decks instance the same sections of pa_chain and the same wiring.
 The planted faults are caught: the search reading the comparator the wrong way round fails
-logic_bench, the reference side's half-LSB offset drawn as one unit fails comp_offset_corners
-by a printed figure (the replica trips about 9 % high), the driver and interstage coils
-swapped in the chain fail gain_hi (5.7 dB at slow_hot), and a missing emitter via
-in the driver's layout fails LVS. Each block's shortest bench was also run once at five
-crossing corners outside CI (doc/crossings.md) on commit 66ac087's design, where every row
-judged was met. sparams alone was run there again on commit 7a0970f's (the 300 pH input coil),
-outside CI and not yet in doc/crossings.md: gain_lo is −5.91 dB at x_ff_wcs (ff devices and bcs
-npn13G2 with wcs passives, 27 °C, nominal supplies), against −5.95 dB before, rl_in_hi at least
-11.8 dB and k_hi at least 8.0. The closest of the other rows is casbias_vce_cross at 0.408 V
-against 0.405 V (x_ss_bcs, 85 °C, vbias 2.375 V).
+logic_bench, the reference side's half-LSB offset drawn as one unit fails comp_offset_corners,
+the driver and interstage coils swapped in the chain fail gain_hi (4.3 dB at slow_hot, sparams
+before CI), and a missing emitter via in the driver's layout fails LVS. Each block's shortest
+bench was run once at five crossing corners outside CI (doc/crossings.md) on commit 66ac087's
+design, before the output stage was redrawn; they were not rerun.
 
 ## Getting started
 

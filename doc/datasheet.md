@@ -131,7 +131,7 @@ output moves by less than 0.005 dB/ns.
 | network efficiency at saturated power (%) |  | 75.3 | 75.4 | 75.5 | 74.9 | power28 | extracted |
 | AM-PM up to 1 dB compression (deg) | ≤ 5 (stretch) | 0.34 | 0.43 | 0.39 | 0.52 | power28 | extracted |
 | peak collector-base voltage at 1 dB compression, vcc 1.575 V (V) | < 3.8 | 0.94 | 1.03 | 0.87 | 0.88 | power28 | extracted |
-| saturated output power with vbias at 2.625 V (dBm) | ≥ 8 | | {VBIAS} | | | power28 | extracted |
+| saturated output power with vbias at 2.625 V (dBm) | ≥ 8 | | 8.46 | | | power28 | extracted |
 | quiescent-current error after calibration, high/low range (%) | ±6 | +1.43/+0.28 | +1.66/+0.95 | +1.48/+0.90 | −0.23/−0.51 | cal | extracted |
 | the same over 30 mismatch samples at tt, high/low range (%) | ±6 | −1.06 to +3.42 / −1.95 to +5.29, 29 of 30 samples (sample 10 stopped) | | | | cal | extracted |
 | low-range quiescent current over the high range's (%) | ≤ 50 | 46.5 | 46.7 | 46.8 | 46.9 | cal | extracted |

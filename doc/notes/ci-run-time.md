@@ -200,3 +200,11 @@ the step is set by the truncation error nearly everywhere. Where it is not, at t
 drives, the record moved: the small-signal gain from 21.38 to 21.25 dB, P1dB from 2.67 to
 3.17 dBm and AM-PM from 0.79 to 2.90 degrees. Psat, peak PAE and the load agreed to every
 printed digit. A step of 1.5 ps was not run to its end, because 2 ps saved no time.
+
+## The CI run of 23be879
+
+The CI run of commit 23be879, with the core's wiring models and the redrawn output stage, took
+96 minutes and about 603 CPU-minutes on 8 cores, on a machine where six other power28 runs
+shared the cores for its first hour. Its power28 runs took 20 to 47 minutes each, against about
+11 before. How much of that comes from the wiring models' extra reactive nodes and how much
+from the shared machine has not been measured on an idle machine.
