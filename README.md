@@ -92,7 +92,8 @@ every figure with its corner and source.
 | replica_ratio (pa_out) | pa_out.replica_err_pct, 30 samples | ±4 % | −4.13 to +2.38 | | open |
 | logic, reset and flow rows | sar_tb, sar_reset, sar_flow | as locked | | | met |
 
-flat_hi and replica_ratio stand open in signoff/pending, with the settled margins at slow_hot
+flat_hi, replica_ratio and cal_hi_mc and cal_lo_mc (one sample that stopped) stand open in
+signoff/pending, with the settled margins at slow_hot
 (0.33 dB of Psat and 0.48 point of PAE, against the 0.5 dB and 2 points aimed at) and the
 conductors inside pa_out that have no inductance model. The driver damping that keeps the gain
 within 3 dB at every corner (79 Ω) took the gain that the stage needs to reach its peak PAE at

@@ -158,8 +158,9 @@ flat_hi is open: S21's ripple from 22 to 30 GHz is 3.82 dB at fast_cold and 3.24
 slow_cold, against 3 dB. replica_ratio of signoff/pa_out.toml is open: one of 30 samples lies at
 −4.13 %, against ±4 %. Psat and PAE at slow_hot clear their limits by 0.33 dB and 0.48 point,
 and with the wiring models at half or one and a half times their value PAE there falls to
-19.6 % and 19.8 % (doc/crossings.md). signoff/pending lists these with the conductors inside
-pa_out that have no inductance model.
+19.6 % and 19.8 % (doc/crossings.md). Mismatch sample 10 of the cal bench stopped at 0.86 µs
+on a time step too small, so cal_hi_mc and cal_lo_mc are open. signoff/pending lists these
+with the conductors inside pa_out that have no inductance model.
 
 ## What was not run
 
