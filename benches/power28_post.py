@@ -140,21 +140,21 @@ def main():
               " step is read", file=sys.stderr)
 
     p1db_in, p1db_out = rf.compression(pin, pout, 1.0)
-    if whole:
-        rf.compression(pin, pout, 5.0)
     at_p1db = next(row for row in rows if row["pin"] >= p1db_in)
     to_p1db = [row for row in rows if row["pin"] <= at_p1db["pin"]]
     at_psat = rows[int(np.argmax(pout))]
-    if whole and at_psat["drift"] is None:
-        raise rf.MeasureError("the step of saturated power is too short to read its drift")
+    if whole:
+        rf.compression(pin, pout, 5.0)
+        if at_psat["drift"] is None:
+            raise rf.MeasureError("the step of saturated power is too short to read its drift")
     at_pae = max(rows, key=lambda row: row["pae"])
     worst = max((row for row in rows if row["drift"] is not None), key=lambda row: abs(row["drift"]))
 
     # report the settling before the figures that rest on it
     if whole:
         print("psat_drift_db_ns = %.4g" % at_psat["drift"])
-    if whole and at_psat["tau"] is not None:
-        print("psat_tau_ns = %.4g" % at_psat["tau"])
+        if at_psat["tau"] is not None:
+            print("psat_tau_ns = %.4g" % at_psat["tau"])
     print("sweep_drift_db_ns = %.4g" % worst["drift"])
     print("sweep_drift_pin_dbm = %.4g" % worst["pin"])
 
