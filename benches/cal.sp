@@ -155,8 +155,15 @@ if finished
   let iq_ratio_lo_pct = 100*iq_lo/iq_hi
   let pdc_hi_mw = 1000*pdc_hi
   let t_done_us = 1e6*t_done
+
+  * least distance of either trimmed code from code 0 or 63
+  let top_hi = 63 - code_hi
+  let top_lo = 63 - code_lo
+  compose margins values $&code_hi $&code_lo $&top_hi $&top_lo
+  let code_margin = vecmin(margins)
   echo "code_hi = $&code_hi"
   echo "code_lo = $&code_lo"
+  echo "code_margin = $&code_margin"
   echo "iq_err_hi_pct = $&iq_err_hi_pct"
   echo "iq_err_lo_pct = $&iq_err_lo_pct"
   echo "iq_ratio_lo_pct = $&iq_ratio_lo_pct"

@@ -2,24 +2,28 @@
 
 .subckt bias_dac vdig b0 b1 b2 b3 b4 b5 idac gnd
 
-* reference: rppd into a 16-unit PMOS diode, about 80 uA at tt
+* reference: rppd into a 12-unit PMOS diode, about 83 uA at tt
 * Not self-biased, so it needs no start-up. Its spread with process,
 * supply and temperature is removed by the calibration.
 xrref vbp gnd gnd rppd w=1u l=36u b=0
-xmref vbp vbp vdig vdig sg13_lv_pmos w=320u l=1u ng=16 as=66.8p ad=60.8p ps=366.68u pd=326.08u
+xmref vbp vbp vdig vdig sg13_lv_pmos w=240u l=1u ng=12 as=51.6p ad=45.6p ps=285.16u pd=244.56u
 
 * hold the gate line against switch kick
 xcbp vdig vbp cap_cmim w=20u l=20u
 
-* unit current source: w=20u l=1u, 5 uA at tt
+* unit current source: w=20u l=1u, 6.9 uA at tt
 * 20 um2 a unit keeps the unit current sigma near 1 % (Avt 2.2 mV um).
 * Units of a bit share one instance, because the kit scales mismatch with w*l.
 * The layout draws every unit apart in a common-centroid array, with dummy units around it and
-* two inside it. A dummy has its gate, drain and source on vdig, and LVS drops such shorted
+* 22 inside it. A dummy has its gate, drain and source on vdig, and LVS drops such shorted
 * devices, so the dummies have no instance here.
 
-* base current, 48 units, always on
-xmbase idac vbp vdig vdig sg13_lv_pmos w=960u l=1u ng=48 as=188.4p ad=182.4p ps=1018.84u pd=978.24u
+* base current, 32 units, always on
+* The corners need 2.1 times as much DAC current at one end as at the other. A base of 32 units
+* spans 32 to 95 LSB (3.0:1) and puts the slow, cold code further from the top rail than the
+* fast, hot code from the bottom, because mismatch moves the code by more LSB where the LSB is
+* the smaller share of the current.
+xmbase idac vbp vdig vdig sg13_lv_pmos w=640u l=1u ng=32 as=127.6p ad=121.6p ps=692.76u pd=652.16u
 
 * binary units, steered between idac and gnd
 * Steering keeps every source on, so the gate line sees no step when a bit moves.

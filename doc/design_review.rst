@@ -38,8 +38,8 @@ First review
      - A keep-or-clear search truncates, so its error lies between 0 and −1 LSB, and a 6-bit DAC
        with a 1.4 % LSB cannot cover the 1.7:1 spread within codes 8 to 55.
      - minor
-     - A ½-LSB offset on the reference side of the sense pair, and an LSB of about 1.8 % on a
-       base current of about 48 LSB.
+     - A ½-LSB offset on the reference side of the sense pair, and an LSB of about 1.8 % at tt
+       on a base current of 32 LSB.
      - cal_hi, cal_lo at every corner; cal prints the final codes.
    * - 4
      - One replica string tapped for both ranges drops 0.75 V in the high range and saturates
@@ -409,9 +409,10 @@ repair.
      - The trimmed codes at slow_cold are 59 in both ranges, four codes from the rail, where
        the review of the first landed design (row 9) stated at least five.
      - minor
-     - Stated. The margin is four codes at slow_cold, from the operating point and the cal
-       bench.
-     - sparams, cal and top print the codes at every corner.
+     - Fixed. The DAC's base is 32 units and its reference diode 12, a span of 3.0:1. Over 20
+       mismatch samples the codes stay 7 codes or more from either rail at slow_cold and at
+       fast_cold with 85 °C, with cal_err low (cal bench).
+     - cal_margin_cold, cal_margin_hot, cal_err_cold and cal_err_hot.
    * - 9
      - In the CI run of commit d8161e6, mismatch sample 24 of the cal bench stopped at 5.46 µs,
        while the search stepped the DAC, with a time step too small on a reference npn13G2 of

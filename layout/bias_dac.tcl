@@ -66,13 +66,14 @@ proc place {cell x y} {
 # B the base, 0 to 5 the bits and x a dummy. Each unit at (row, column) has a twin of the same
 # group at (4 - row, 44 - column), and b0 holds the centre (2, 22). Every group's centroid is then
 # the array's centre, so a linear gradient scales the reference, the base and every bit alike.
-# The pairs are dealt out over the left half column by column, each to the group furthest behind
-# its share, which spreads every group over the array. Dummy units fill rows 0 and 4 and columns
-# 0 and 44 around the map.
+# The pairs are spread over the array, and the 22 dummies inside the map stand where the
+# reference and the base had more units. A unit takes its gate from the m1 strap that it shares
+# with an active neighbour in its row, so no active unit stands between two dummies. Dummy units
+# fill rows 0 and 4 and columns 0 and 44 around the map.
 set map {
-    R5BBB54354xB5BRB543B5BRB5B245BRB5B15R245BBB
-    543R5BBBBRB543B5BRB54045BRB5B345BRBBBB5R345
-    BBB542R51B5BRB542B5BRB5B345BRB5Bx45345BBB5R
+    x5BxB54354xx5BRB543x5BRx5B245BRB5B15R245BBx
+    543R5BxBBRx543x5BxB54045BxB5x345xRBBxB5R345
+    xBB542R51B5BRB542B5xRB5x345BRB5xx45345BxB5x
 }
 set pitch 1.9
 set rowpitch 23.0
@@ -96,7 +97,7 @@ for {set row 1} {$row <= 3} {incr row} {
         }
     }
 }
-foreach {g n} {R 16 B 48 5 32 4 16 3 8 2 4 1 2 0 1 x 2} {
+foreach {g n} {R 12 B 32 5 32 4 16 3 8 2 4 1 2 0 1 x 22} {
     if {$count($g) != $n} { error "group $g has $count($g) units, not $n" }
 }
 puts "bias_dac: unit map checked"

@@ -78,11 +78,13 @@ every figure with its corner and source.
 | flat_hi | sparams.ripple_hi_db, 22 to 30 GHz | ≤ 3 dB | 2.80 | 3.82 (fast_cold), 3.24 (slow_cold) | open |
 | rl_in_hi | sparams.rl_in_min_hi_db, input return loss 26 to 30 GHz | ≥ 10 dB | 11.5 | 10.7 (fast_cold) | met |
 | k_hi, k_lo | sparams.k_min_* | > 1 | 10.1, 16.8 | 6.7, 11.0 (fast_cold) | met |
-| iq_ratio_lo | cal.iq_ratio_lo_pct | ≤ 50 % | 46.5 | 46.9 (fast_cold) | met |
-| cal_hi, cal_lo | cal.iq_err_*_pct | ±6 % | +1.43, +0.28 | +1.66 (slow_hot), +0.95 (slow_hot) | met |
+| iq_ratio_lo | cal.iq_ratio_lo_pct | ≤ 50 % | 47.4 | 47.4 (tt) | met |
+| cal_hi, cal_lo | cal.iq_err_*_pct | ±6 % | +0.21, +1.03 | +2.08 (slow_hot), +1.10 (slow_hot) | met |
 | cal_hi_mc, cal_lo_mc | cal.iq_err_*_pct, 30 samples | ±6 % | −1.06 to +3.42, −1.95 to +5.29 (29 of 30 samples) | | open: sample 10 stopped |
+| cal_margin_cold, cal_margin_hot | cal.code_margin, trimmed code's least distance from code 0 or 63, 20 samples | ≥ 4 codes | | 7 (slow_cold), 7 (fast_cold at 85 °C) | met |
+| cal_err_cold, cal_err_hot | cal.cal_err, the same samples | 0 | | 0 in all 40 samples | met |
 | cal_drive | cal_drive.irep_change_pct, −3 dBm during the search | ±1 % | −0.015 | −0.032 (slow_hot) | met |
-| pdc_hi | cal.pdc_hi_mw | ≤ 40 mW | 31.37 | | met |
+| pdc_hi | cal.pdc_hi_mw | ≤ 40 mW | 31.13 | | met |
 | comp_offset | comp.offset_pct, replica current at the trip, 30 samples | ±3 % | −1.25 to +0.44 | | met |
 | model_err | model.pout_err_db, settled | ≤ 0.5 dB | 0.038 | | met |
 | model_err_lo | model.pout_err_lo_db, settled | ≤ 0.5 dB | 0.051 | | met |
@@ -91,6 +93,12 @@ every figure with its corner and source.
 | casbias_vce_cross | casbias.vce_ce, CE collector level | 0.405 to 0.505 V | | 0.415 to 0.495 (tt, after the fix) | not measured in this run |
 | replica_ratio (pa_out) | pa_out.replica_err_pct, 30 samples | ±4 % | −4.13 to +2.38 | | open |
 | logic, reset and flow rows | sar_tb, sar_reset, sar_flow | as locked | | | met |
+
+The DAC's base and reference were resized after that run (doc/notes/dac-range-rails.md). The
+cal bench's rows other than cal_hi_mc and cal_lo_mc, and the trimmed codes below, come from
+`signoff sim` runs of the cal bench on the extracted core of the commit that resized them, at
+the four corners and, for the code-margin rows, over 20 mismatch samples at slow_cold and at
+fast_cold with 85 °C.
 
 flat_hi, replica_ratio and cal_hi_mc and cal_lo_mc (one sample that stopped) stand open in
 signoff/pending, with the settled margins at slow_hot
@@ -119,7 +127,7 @@ replica, while the search weighs the replica (cal_drive; doc/notes/drive-during-
 At saturated power the stage runs as a saturated class-AB stage (power28 in the same run): the
 collector peaks at 1.60 to 1.81 times vcc, the CE turns on with the collector at 1.85 to
 1.96 V, and the network shows 16.3 to 16.7 + j19.5 to j22.0 Ω at the collector node. The trimmed
-codes (high/low) are 26/27 at tt, 49/48 at slow_hot, 59/59 at slow_cold and 7/9 at fast_cold.
+codes (high/low) are 24/26 at tt, 43/42 at slow_hot, 50/50 at slow_cold and 10/12 at fast_cold.
 S21 peaks at 25 to 26.5 GHz. The input return loss is at least 10.7 dB from 26 to 30 GHz in the
 high range at every corner (11.5 dB at tt, 13.6 dB at 28 GHz). The output is not matched for
 small signals: its return loss (S22) is 1.4 to 2.1 dB from 26 to 30 GHz, because the network is

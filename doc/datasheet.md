@@ -77,6 +77,10 @@ three cycles from the top bit down, first in the high range and then, after 16 c
 settling, in the low range. A bit stays set while the replica current is still below its target.
 A search that ends at code 0 or 63 is repeated once, and cal_err is raised if it ends there
 again. cal_done then rises, and range_hi selects which of the two stored codes the DAC holds.
+The DAC delivers (32 + code) LSB, a span of 3.0:1 against the 2.1:1 that the corners need, so
+the trimmed code lies 8 codes or more from either rail at every corner, and 7 codes or more over
+20 mismatch samples at slow_cold and at the fast, hot, high-supply end, where no sample raises
+cal_err (cal_margin_cold, cal_margin_hot, cal_err_cold, cal_err_hot).
 With a 10 MHz clock, cal_done rises about 8.4 µs after rst_n is released (cal bench, tt).
 
 ## Ranges
@@ -117,7 +121,7 @@ output moves by less than 0.005 dB/ns.
 | input return loss, least from 26 to 30 GHz, high/low range (dB) | ≥ 10 (high) | 11.5/11.8 | 11.7/12.1 | 11.2/11.5 | 10.7/11.0 | sparams | extracted |
 | input return loss at 28 GHz, high/low range (dB) |  | 13.6/14.3 | 13.8/14.6 | 12.9/13.5 | 11.8/12.3 | sparams | extracted |
 | output return loss (S22), least from 26 to 30 GHz / at 28 GHz, high range (dB) |  | 1.7/2.8 | 2.1/3.3 | 2.1/3.3 | 1.4/2.4 | sparams | extracted |
-| trimmed code, high/low range |  | 26/27 | 49/48 | 59/59 | 7/9 | sparams | extracted |
+| trimmed code, high/low range |  | 24/26 | 43/42 | 50/50 | 10/12 | cal¹ | extracted |
 | saturated output power (dBm) | ≥ 8 | 9.97 | 8.33 | 9.07 | 11.27 | power28 | extracted |
 | peak PAE, every vcc current (%) | ≥ 20 | 25.73 | 20.48 | 24.44 | 27.53 | power28 | extracted |
 | drive at peak PAE (dBm) |  | −6.0 | −4.5 | −6.0 | −9.5 | power28 | extracted |
@@ -132,12 +136,20 @@ output moves by less than 0.005 dB/ns.
 | AM-PM up to 1 dB compression (deg) | ≤ 5 (stretch) | 0.34 | 0.43 | 0.39 | 0.52 | power28 | extracted |
 | peak collector-base voltage at 1 dB compression, vcc 1.575 V (V) | < 3.8 | 0.94 | 1.03 | 0.87 | 0.88 | power28 | extracted |
 | saturated output power with vbias at 2.625 V (dBm) | ≥ 8 | | 8.46 | | | power28 | extracted |
-| quiescent-current error after calibration, high/low range (%) | ±6 | +1.43/+0.28 | +1.66/+0.95 | +1.48/+0.90 | −0.23/−0.51 | cal | extracted |
+| quiescent-current error after calibration, high/low range (%) | ±6 | +0.21/+1.03 | +2.08/+1.10 | +1.40/+0.82 | −0.45/+0.23 | cal¹ | extracted |
 | the same over 30 mismatch samples at tt, high/low range (%) | ±6 | −1.06 to +3.42 / −1.95 to +5.29, 29 of 30 samples (sample 10 stopped) | | | | cal | extracted |
-| low-range quiescent current over the high range's (%) | ≤ 50 | 46.5 | 46.7 | 46.8 | 46.9 | cal | extracted |
-| quiescent DC power, all supplies, high range, replica off (mW) | ≤ 40 | 31.37 | 29.24 | 29.20 | 33.42 | cal | extracted |
+| trimmed code's least distance from code 0 or 63, both ranges, 20 mismatch samples | ≥ 4 | | | 7 | 7 at 85 °C | cal¹ | extracted |
+| cal_err in the same samples | 0 | | | 0 | 0 at 85 °C | cal¹ | extracted |
+| low-range quiescent current over the high range's (%) | ≤ 50 | 47.4 | 46.6 | 46.8 | 47.4 | cal¹ | extracted |
+| quiescent DC power, all supplies, high range, replica off (mW) | ≤ 40 | 31.13 | 29.41 | 29.23 | 33.46 | cal¹ | extracted |
 | comparator offset: replica current at the trip against the sense pair's ratio, 30 mismatch samples at tt (%) | ±3 | −1.25 to +0.44 | | | | comp | schematic |
 | model output power against the chain, eight settled drive levels up to 1 dB compression, high/low range (dB) | ≤ 0.5 | 0.038/0.051 | | | | model | model and extracted |
+
+¹ The DAC's base and reference were resized after that CI run (doc/notes/dac-range-rails.md).
+These figures come from `signoff sim` runs of the cal bench on the extracted core of the commit
+that resized them. The 30 mismatch samples at tt and the other benches' figures were not rerun
+before it. The calibrated current moved by at most 1.2 % of target at any corner (tt), under
+one code step.
 
 Figures that this table leaves out (the cascode bias, the drive during the search, the logic
 and its flow) are in the CI run's report, build/signoff/kapa/report.json, and in the README's
