@@ -26,14 +26,15 @@ RNORTON = 1e3
 # Each drive level is held until the output moves by less than SETTLED_DB_NS, the bar of
 # power28, read over the last DRIFT_NS of the step; a sweep that moves more is withheld. Up to
 # -27 dBm the stages' bias and temperature do not move with the drive, so 2.5 ns are enough;
-# above it the devices' self-heating needs 4 to 5 ns at tt (held 3 to 7 ns, every step of a
-# trial run at tt moved by less than 0.0013 dB/ns in the low range).
+# above it the devices' self-heating needs 4 to 5 ns at tt. Every step above -27 dBm is held
+# 5 ns, because the low range's driver output at -21.5 dBm wanders by about 0.005 dB with no
+# trend, and a 4 ns hold read it as a drift of 0.0063 dB/ns (doc/notes/model-step-wander.md).
 SETTLED_DB_NS = 0.005
 DRIFT_NS = 1.0
 
 
 def hold_ns(level_dbm):
-    return 2.5 if level_dbm <= -27 else 4.0 if level_dbm <= -17 else 5.0
+    return 2.5 if level_dbm <= -27 else 5.0
 
 
 # Drive levels (available dBm) that the stages are fitted on, to 3 dB beyond the 1 dB

@@ -146,18 +146,19 @@ def test_power_conversions():
 def test_envelope_steps_every_level():
     text, stop = bench.envelope([-30.0, -20.0])
     values = [float(word) for word in text.replace("n", "").split()]
-    # -30 dBm is held 2.5 ns and -20 dBm 4 ns
-    assert stop == "6.5n"
+    # -30 dBm is held 2.5 ns and -20 dBm 5 ns
+    assert stop == "7.5n"
     assert values[1] == pytest.approx(0.02, rel=1e-4)
     assert values[2] == pytest.approx(2.5)
     assert values[4] == pytest.approx(2.5 + bench.EDGE_NS)
     assert values[-1] == pytest.approx(0.06325, rel=1e-3)
-    assert values[-2] == pytest.approx(6.5)
+    assert values[-2] == pytest.approx(7.5)
 
 
 def test_holds_lengthen_with_the_drive():
     assert bench.hold_ns(-40) == 2.5
-    assert bench.hold_ns(-20) == 4.0
+    assert bench.hold_ns(-27) == 2.5
+    assert bench.hold_ns(-21.5) == 5.0
     assert bench.hold_ns(-10) == 5.0
 
 

@@ -80,7 +80,7 @@ every figure with its corner and source.
 | k_hi, k_lo | sparams.k_min_* | > 1 | 10.1, 16.8 | 6.7, 11.0 (fast_cold) | met |
 | iq_ratio_lo | cal.iq_ratio_lo_pct | ≤ 50 % | 47.4 | 47.4 (tt) | met |
 | cal_hi, cal_lo | cal.iq_err_*_pct | ±6 % | +0.21, +1.03 | +2.08 (slow_hot), +1.10 (slow_hot) | met |
-| cal_hi_mc, cal_lo_mc | cal.iq_err_*_pct, 30 samples | ±6 % | −1.06 to +3.42, −1.95 to +5.29 (29 of 30 samples) | | open: sample 10 stopped |
+| cal_hi_mc, cal_lo_mc | cal.iq_err_*_pct, 30 samples | ±6 % | −1.34 to +3.43, −3.14 to +5.18 (28 of 30 samples, CI run of d5dac02) | | open: samples 26 and 27 stopped |
 | cal_margin_cold, cal_margin_hot | cal.code_margin, trimmed code's least distance from code 0 or 63, 20 samples | ≥ 4 codes | | 7 (slow_cold), 7 (fast_cold at 85 °C) | met |
 | cal_err_cold, cal_err_hot | cal.cal_err, the same samples | 0 | | 0 in all 40 samples | met |
 | cal_drive | cal_drive.irep_change_pct, −3 dBm during the search | ±1 % | −0.015 | −0.032 (slow_hot) | met |
@@ -95,12 +95,12 @@ every figure with its corner and source.
 | logic, reset and flow rows | sar_tb, sar_reset, sar_flow | as locked | | | met |
 
 The DAC's base and reference were resized after that run (doc/notes/dac-range-rails.md). The
-cal bench's rows other than cal_hi_mc and cal_lo_mc, and the trimmed codes below, come from
-`signoff sim` runs of the cal bench on the extracted core of the commit that resized them, at
-the four corners and, for the code-margin rows, over 20 mismatch samples at slow_cold and at
-fast_cold with 85 °C.
+cal bench's rows, the code-margin rows and the trimmed codes below come from the extracted core
+of commit d5dac02, which resized them: from `signoff sim` runs at the four corners and over 20
+mismatch samples at slow_cold and at fast_cold with 85 °C, which its CI run repeated to every
+printed digit, and for cal_hi_mc and cal_lo_mc from that CI run.
 
-flat_hi, replica_ratio and cal_hi_mc and cal_lo_mc (one sample that stopped) stand open in
+flat_hi, replica_ratio and cal_hi_mc and cal_lo_mc (two samples that stopped) stand open in
 signoff/pending, with the settled margins at slow_hot
 (0.33 dB of Psat and 0.48 point of PAE, against the 0.5 dB and 2 points aimed at) and the
 conductors inside pa_out that have no inductance model. The driver damping that keeps the gain

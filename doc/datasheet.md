@@ -137,7 +137,9 @@ output moves by less than 0.005 dB/ns.
 | peak collector-base voltage at 1 dB compression, vcc 1.575 V (V) | < 3.8 | 0.94 | 1.03 | 0.87 | 0.88 | power28 | extracted |
 | saturated output power with vbias at 2.625 V (dBm) | ≥ 8 | | 8.46 | | | power28 | extracted |
 | quiescent-current error after calibration, high/low range (%) | ±6 | +0.21/+1.03 | +2.08/+1.10 | +1.40/+0.82 | −0.45/+0.23 | cal¹ | extracted |
-| the same over 30 mismatch samples at tt, high/low range (%) | ±6 | −1.06 to +3.42 / −1.95 to +5.29, 29 of 30 samples (sample 10 stopped) | | | | cal | extracted |
+| the same over 30 mismatch samples at tt, high/low range (%) | ±6 | −1.34 to +3.43 / −3.14 to +5.18, 28 of 30 samples (samples 26 and 27 stopped; CI run of d5dac02) | | | | cal | extracted |
+| quiescent-current error before calibration, at the reset code 32, high/low range (%) |  | +12.3/+10.2 | −12.3/−11.9 | −18.8/−19.8 | +44.2/+40.4 | cal¹ | extracted |
+| the same over 20 mismatch samples, high/low range (%) |  | | | −21.3 to −16.3 / −23.7 to −17.4 | +46.7 to +55.5 / +41.0 to +51.2 at 85 °C | cal¹ | extracted |
 | trimmed code's least distance from code 0 or 63, both ranges, 20 mismatch samples | ≥ 4 | | | 7 | 7 at 85 °C | cal¹ | extracted |
 | cal_err in the same samples | 0 | | | 0 | 0 at 85 °C | cal¹ | extracted |
 | low-range quiescent current over the high range's (%) | ≤ 50 | 47.4 | 46.6 | 46.8 | 47.4 | cal¹ | extracted |
@@ -146,10 +148,10 @@ output moves by less than 0.005 dB/ns.
 | model output power against the chain, eight settled drive levels up to 1 dB compression, high/low range (dB) | ≤ 0.5 | 0.038/0.051 | | | | model | model and extracted |
 
 ¹ The DAC's base and reference were resized after that CI run (doc/notes/dac-range-rails.md).
-These figures come from `signoff sim` runs of the cal bench on the extracted core of the commit
-that resized them. The 30 mismatch samples at tt and the other benches' figures were not rerun
-before it. The calibrated current moved by at most 1.2 % of target at any corner (tt), under
-one code step.
+These figures come from the cal bench on the extracted core of commit d5dac02, which resized
+them, in `signoff sim` runs that its CI run repeated to every printed digit. The other benches'
+figures were not brought over from that CI run. The calibrated current moved by at most 1.2 % of
+target at any corner (tt), under one code step.
 
 Figures that this table leaves out (the cascode bias, the drive during the search, the logic
 and its flow) are in the CI run's report, build/signoff/kapa/report.json, and in the README's
@@ -170,8 +172,9 @@ flat_hi is open: S21's ripple from 22 to 30 GHz is 3.82 dB at fast_cold and 3.24
 slow_cold, against 3 dB. replica_ratio of signoff/pa_out.toml is open: one of 30 samples lies at
 −4.13 %, against ±4 %. Psat and PAE at slow_hot clear their limits by 0.33 dB and 0.48 point,
 and with the wiring models at half or one and a half times their value PAE there falls to
-19.6 % and 19.8 % (doc/crossings.md). Mismatch sample 10 of the cal bench stopped at 0.86 µs
-on a time step too small, so cal_hi_mc and cal_lo_mc are open. signoff/pending lists these
+19.6 % and 19.8 % (doc/crossings.md). In the CI run of d5dac02, mismatch samples 26 and 27 of
+the cal bench stopped at 1.01 µs and 0.91 µs, during the vcc ramp, on a time step too small at a
+replica CB device, so cal_hi_mc and cal_lo_mc are open. signoff/pending lists these
 with the conductors inside pa_out that have no inductance model.
 
 ## What was not run

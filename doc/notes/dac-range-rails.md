@@ -52,5 +52,6 @@ samples (seeds of the default draw) and the nominal run, codes high / low.
 
 The former design was not run at the fast, hot end with mismatch. Without mismatch the trimmed
 codes of the design now are 24 / 26 at tt, 43 / 42 at slow_hot and 10 / 12 at fast_cold, and the
-calibrated current lies within +2.1 % of target at every corner. bias_dac's own configuration
-passes DRC and LVS with the new map, and its DNL row read 0.147 LSB with the base of 30 units.
+calibrated current lies between −0.5 and +2.1 % of target at the four corners. bias_dac's own
+configuration passes DRC, LVS and its DNL row (0.147 LSB over 30 samples) with the new map, in
+the CI run of the commit that resized the DAC.
