@@ -27,7 +27,7 @@ RNORTON = 1e3
 # power28, read over the last DRIFT_NS of the step; a sweep that moves more is withheld. Up to
 # -27 dBm the stages' bias and temperature do not move with the drive, so 2.5 ns are enough;
 # above it the devices' self-heating needs 4 to 5 ns at tt. Every step above -27 dBm is held
-# 5 ns, because the low range's driver output at -21.5 dBm wanders by about 0.005 dB with no
+# 5 ns, because the low range's driver output at -21.5 dBm wanders within about 0.012 dB with no
 # trend, and a 4 ns hold read it as a drift of 0.0063 dB/ns (doc/notes/model-step-wander.md).
 SETTLED_DB_NS = 0.005
 DRIFT_NS = 1.0
