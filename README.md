@@ -136,7 +136,10 @@ sized for the stage's large-signal load. mu, from 5 to 60 GHz, is at least 1.012
 The CI run took far longer than the specification's 30 minutes and the 150 CPU-minutes aimed at:
 power28's runs took 20 to 47 minutes each on a machine shared with other simulations for its
 first half, against about 11 minutes before the wiring models (doc/notes/ci-run-time.md). The
-runs at 1.575 V that vcb_peak adds end after the −6 dBm drive step.
+runs at 1.575 V that vcb_peak adds end after the −6 dBm drive step. The CI run of c3528cf
+(`.ci/run` in a clean clone on 8 cores, with nothing else running) took about 69 minutes of wall
+time; its CPU time was not measured. It has not been run on 2 cores, where it would not fit
+CI's 120 minutes.
 
 The baseband model (model/) is fitted on the driver and the output stage driven apart
 (benches/model/stages.sp). Its network is the cascade in scikit-rf of the driver's, the
