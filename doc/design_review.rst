@@ -682,3 +682,9 @@ The last column names the run that covers the repair.
      - serious
      - Open (signoff/pending). Not traced yet.
      - cal_hi_mc and cal_lo_mc.
+   * - 18
+     - The documents gave slow_hot's Psat and PAE margins without their 1 ps gear step; finer
+       steps give less on the kit's npn13G2 model.
+     - minor
+     - Fixed. The README and datasheet state the step.
+     - doc/datasheet.md, Results.

@@ -12,6 +12,11 @@ sets a 6-bit current DAC until a 1/4 replica of the output stage draws as much c
 reference current, weighed by a StrongARM comparator, behind a preamplifier, on a matched
 resistor pair. The replica is switched off once the search is done.
 
+Note that the code found at start-up is held until rst_n is asserted again. The DAC's reference
+is not compensated, so the quiescent current then follows the die temperature and vdig, and a
+change across the temperature range can take it outside ±6 % of its target. Assert rst_n to trim
+again after either has moved.
+
 The stage runs as a harmonically tuned, saturated class-AB stage rather than in class-E. The
 CB collectors and the drawn stage's wiring hold about 195 fF, six times the shunt capacitance
 that class-E allows at its 35 ohm load, and a class-E peak of 3.56 times vcc would take the
@@ -65,6 +70,13 @@ tt (1.5/2.5/1.2 V at 27 °C), slow_hot (ss, wcs, −5 %, 85 °C), slow_cold (ss,
 read in steady state, where the output moves by less than 0.005 dB/ns. doc/datasheet.md gives
 every figure with its corner and source.
 
+Every 28 GHz transient figure is read with gear integration, with the time step limited to 1 ps in
+power28 and the model's decks and left to the truncation-error control in top. While a
+base-collector junction is forward-biased, as the output stage's CEs are at their bias point, the
+kit's npn13G2 model in ngspice gives lower output power and PAE at finer steps and does not
+converge, so these figures hold at those steps. At finer steps slow_hot falls below the psat_hi
+and pae_hi limits.
+
 | row | bench.figure | limit | tt | worst (corner) | state |
 |---|---|---|---|---|---|
 | main_tt | top.pout_dbm at −3 dBm of drive | ≥ 8 dBm | 9.97 | | met |
@@ -101,9 +113,9 @@ mismatch samples at slow_cold and at fast_cold with 85 °C, which its CI run rep
 printed digit, and for cal_hi_mc and cal_lo_mc from that CI run.
 
 flat_hi, replica_ratio and cal_hi_mc and cal_lo_mc (two samples that stopped) stand open in
-signoff/pending, with the settled margins at slow_hot
-(0.33 dB of Psat and 0.48 point of PAE, against the 0.5 dB and 2 points aimed at) and the
-conductors inside pa_out that have no inductance model. The driver damping that keeps the gain
+signoff/pending, with the settled margins at slow_hot (0.33 dB of Psat and 0.48 point of PAE at
+a 1 ps step, against the 0.5 dB and 2 points aimed at) and the conductors inside pa_out that have
+no inductance model. The driver damping that keeps the gain
 within 3 dB at every corner (79 Ω) took the gain that the stage needs to reach its peak PAE at
 slow_hot, so the chain keeps 160 Ω, and the ripple is 3.82 dB at fast_cold and 3.24 dB at
 slow_cold (doc/notes/out-stage-short-wiring.md). With every wiring model at half or one and a

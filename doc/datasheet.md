@@ -7,7 +7,7 @@ quiescent current is set at start-up by a successive-approximation search over a
 DAC, which trims the current of a 1/4 replica of the output stage against your reference
 current. The replica is switched off once the search is done. Two ranges are offered: the high
 range for full output power, and a low range at 47.1 % of the high range's quiescent current
-for about 5.7 dB less gain.
+for about 5.3 dB less gain at 28 GHz (see Ranges).
 
 ## Function
 
@@ -83,16 +83,21 @@ the trimmed code lies 8 codes or more from either rail at every corner, and 7 co
 cal_err (cal_margin_cold, cal_margin_hot, cal_err_cold, cal_err_hot).
 With a 10 MHz clock, cal_done rises about 8.4 µs after rst_n is released (cal bench, tt).
 
+Note that the code found at start-up is held until rst_n is asserted again. The DAC's reference
+is not compensated, so the quiescent current then follows the die temperature and vdig, and a
+change across the temperature range can take it outside ±6 % of its target. Assert rst_n to trim
+again after either has moved.
+
 ## Ranges
 
 | range | range_hi | quiescent current of the output stage | gain at 28 GHz |
 |---|---|---|---|
-| high | 1 | 12.0 mA at iref = 100 µA: the 1/4 replica is trimmed to 3.0 mA, the reference side's 302.7 mV over the 100 Ω tap, and then switched off | 25.7 dB |
-| low | 0 | 47.1 % of the high range's (the whole 212.5 Ω string) | 20.0 dB |
+| high | 1 | 12.0 mA at iref = 100 µA: the 1/4 replica is trimmed to 3.0 mA, the reference side's 302.7 mV over the 100 Ω tap, and then switched off | 23.0 dB |
+| low | 0 | 47.1 % of the high range's (the whole 212.5 Ω string) | 17.7 dB |
 
 The calibration's target is set by iref through the sense pair's resistor ratio. No bench runs
 iref other than 100 µA, so the figures hold at 100 µA only. The gains are S21 at 28 GHz at tt
-from the model bench's small-signal run of the extracted core.
+from sparams on the extracted core, in the CI run of c3528cf.
 
 ## Results
 
@@ -104,6 +109,13 @@ unit transistors merged and their shorted dummies left out. A figure marked mode
 the baseband model, whose parameters the model bench simulated in the same run on the
 extracted core. Every large-signal figure of power28, top and the model bench is read where the
 output moves by less than 0.005 dB/ns.
+
+Every 28 GHz transient figure is read with gear integration, with the time step limited to 1 ps in
+power28 and the model's decks and left to the truncation-error control in top. While a
+base-collector junction is forward-biased, as the output stage's CEs are at their bias point, the
+kit's npn13G2 model in ngspice gives lower output power and PAE at finer steps and does not
+converge, so these figures hold at those steps. At finer steps slow_hot falls below the psat_hi
+and pae_hi limits.
 
 | figure | limit | tt | slow_hot | slow_cold | fast_cold | bench | source |
 |---|---|---|---|---|---|---|---|
@@ -170,9 +182,9 @@ available power and include the input's mismatch loss.
 
 flat_hi is open: S21's ripple from 22 to 30 GHz is 3.82 dB at fast_cold and 3.24 dB at
 slow_cold, against 3 dB. replica_ratio of signoff/pa_out.toml is open: one of 30 samples lies at
-−4.13 %, against ±4 %. Psat and PAE at slow_hot clear their limits by 0.33 dB and 0.48 point,
-and with the wiring models at half or one and a half times their value PAE there falls to
-19.6 % and 19.8 % (doc/crossings.md). In the CI run of d5dac02, mismatch samples 26 and 27 of
+−4.13 %, against ±4 %. Psat and PAE at slow_hot clear their limits by 0.33 dB and 0.48 point
+at a 1 ps step, and with the wiring models at half or one and a half times their value PAE there
+falls to 19.6 % and 19.8 % (doc/crossings.md). In the CI run of d5dac02, mismatch samples 26 and 27 of
 the cal bench stopped at 1.01 µs and 0.91 µs, during the vcc ramp, on a time step too small at a
 replica CB device, so cal_hi_mc and cal_lo_mc are open. signoff/pending lists these
 with the conductors inside pa_out that have no inductance model.
