@@ -688,3 +688,9 @@ The last column names the run that covers the repair.
      - minor
      - Fixed. The README and datasheet state the step.
      - doc/datasheet.md, Results.
+   * - 19
+     - Slow transistors with fast passives, 85 °C and low supplies: peak PAE 19.5 %, as the
+       MIMs' low corner moved the interstage and low-pass up.
+     - minor
+     - Fixed: interstage cmim 240 fF, shunt cmim 118 fF; 20.7 %.
+     - pae_hi_fast_passives (signoff/kapa_crossing.toml).

@@ -28,12 +28,15 @@ xqwt na vcc gnd tline z0=60 deg=90
 xcvcc vcc gnd cap_cmim w=75u l=75u
 
 * low-pass: TL1, shunt cmim, TL2
-* TL1 (36 pH) with the 100 fF shunt cmim is series resonant at 84 GHz (w3^2*L1*C = 1), which
-* shorts node A at 3f0. At f0 the section with TL2 and Cout matches 50 ohm to a lower resistance
-* at node A than a quarter wave at 3f0 (30 deg) gave, so that TL0 brings the collector to
-* 18 + j23 ohm; it is underdamped and peaks the gain at 28 to 30 GHz.
+* TL1 (36 pH) with the shunt cmim is series resonant near 3f0 (w3^2*L1*C = 1), which lowers
+* node A's impedance there. At f0 the section with TL2 and Cout matches 50 ohm to a lower
+* resistance at node A than a quarter wave at 3f0 (30 deg) gave; it is underdamped and peaks the
+* gain. The shunt cmim is 118 fF (resonance at 77 GHz) and brings the collector to 15.7 + j22.2
+* ohm at tt: with 102 fF (83 GHz) the MIM capacitors' 10 % low corner took peak PAE at slow
+* transistors, 85 C and low supplies to 19.5 %, and 118 fF with the 240 fF interstage cmim gives
+* 20.7 % there and 21.0 % at slow_hot (doc/notes/pae-fast-passives.md).
 xtl1 na nb gnd tline z0=70 deg=5
-xcsh nb gnd cap_cmim w=8.2u l=8.2u
+xcsh nb gnd cap_cmim w=8.8u l=8.8u
 xtl2 nb nc gnd tline z0=100 deg=15
 xcout nc out cap_cmim w=8.6u l=8.6u
 
@@ -100,8 +103,9 @@ cwdrv ndrv gnd 5f
 * at tt. Less than 60 pH lifts the high range's gain more than the low range's, and gain_lo
 * then has under 0.3 dB left at slow_hot. A resistor in series here flattened the gain too, but
 * it took most of the drive, because the output stage's input is only about 1.4 ohm in series
-* with -j9.4 ohm.
-xcis ndrv nis cap_cmim w=12u l=12u
+* with -j9.4 ohm. The series cmim is 240 fF rather than 218 fF, so that the MIM capacitors' 10 %
+* low corner moves the high-pass less far above 22 GHz (doc/notes/pae-fast-passives.md).
+xcis ndrv nis cap_cmim w=12.6u l=12.6u
 xlsh nis nrsh coil l=60p
 
 * shunt coil damping, about 1 ohm in series
