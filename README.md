@@ -54,21 +54,20 @@ rf_in -C-L-R-[pa_driver]- C, L -[pa_out: 32 CE under CB]--TL0--+--TL1--C--TL2--C
 
 ## Results
 
-The figures below come from the CI run of commit 23be879 (`.ci/run` in a clean clone on 8 cores,
-96 minutes and about 603 CPU-minutes, on a machine that other simulations shared for its first
-hour). The four drawn blocks' configurations ended in SIGNOFF PASS, except pa_out's, SIGNOFF
-OPEN on its replica ratio. The macro's ended in SIGNOFF FAIL on two faults that later commits
-only list or cure, with the whole run not repeated: casbias gave no figure, because signoff read
-its probe inside the output-stage section as a flat name (the section is renamed since, and
-casbias run alone at tt reads 0.415 to 0.495 V), and mismatch sample 10 of the cal bench stopped
-at 0.86 µs on a time step too small, which signoff/pending now lists. Its three planted faults
-were caught, and every other row was met or is open in signoff/pending. Every block of the macro's benches is
-simulated from its extracted layout except cas_bias, cal_comp and rep_switch, which are not
-drawn, with the core's wiring models of top/kapa_wiring.sp in every RF bench. The corners are
-tt (1.5/2.5/1.2 V at 27 °C), slow_hot (ss, wcs, −5 %, 85 °C), slow_cold (ss, wcs, −5 %,
-−20 °C) and fast_cold (ff, bcs, +5 %, −20 °C). Every large-signal figure of power28 and top is
-read in steady state, where the output moves by less than 0.005 dB/ns. doc/datasheet.md gives
-every figure with its corner and source.
+The figures below come from `signoff sim` runs of each bench on commit ae7a75d: top, sparams,
+power28, cal and cal_drive at the four corners, power28 at the crossing of
+signoff/kapa_crossing.toml, and the model bench at tt. The mismatch rows and casbias come from
+runs that were not repeated on ae7a75d, whose change to the chain (two cmims in the RF path)
+carries no DC, as the table says. The last whole CI run, of commit c3528cf before that change
+(`.ci/run` in a clean clone on 8 cores), ended with the four drawn blocks' configurations in
+SIGNOFF PASS, except pa_out's, SIGNOFF OPEN on its replica ratio, and the macro's in SIGNOFF
+OPEN with every row met or open in signoff/pending and its three planted faults caught. Every
+block of the macro's benches is simulated from its extracted layout except cas_bias, cal_comp
+and rep_switch, which are not drawn, with the core's wiring models of top/kapa_wiring.sp in
+every RF bench. The corners are tt (1.5/2.5/1.2 V at 27 °C), slow_hot (ss, wcs, −5 %, 85 °C),
+slow_cold (ss, wcs, −5 %, −20 °C) and fast_cold (ff, bcs, +5 %, −20 °C). Every large-signal
+figure of power28 and top is read in steady state, where the output moves by less than 0.005
+dB/ns. doc/datasheet.md gives every figure with its corner and source.
 
 Every 28 GHz transient figure is read with gear integration, with the time step limited to 1 ps in
 power28 and the model's decks and left to the truncation-error control in top. While a
@@ -79,70 +78,79 @@ and pae_hi limits.
 
 | row | bench.figure | limit | tt | worst (corner) | state |
 |---|---|---|---|---|---|
-| main_tt | top.pout_dbm at −3 dBm of drive | ≥ 8 dBm | 9.97 | | met |
-| main | top.pout_dbm at −3 dBm of drive | ≥ 8 dBm | 9.97 | 8.32 (slow_hot), drift +0.0002 dB/ns | met |
-| main_cal_tt, main_cal | top.iq_err_pct | ±6 % | +1.43 | +1.66 (slow_hot) | met |
-| psat_hi | power28.psat_dbm | ≥ 8 dBm | 9.97 | 8.33 (slow_hot) | met |
-| pae_hi | power28.pae_max_pct, every vcc current | ≥ 20 % | 25.7 | 20.48 (slow_hot) | met |
-| psat_vbias_hi | power28.psat_dbm, vbias 2.625 V | ≥ 8 dBm | | 8.46 (slow_hot) | met |
-| gain_hi | sparams.gain_min_hi_db | ≥ 8 dB | 20.8 | 16.5 (slow_hot) | met |
-| gain_lo | sparams.gain28_lo_rel_db | ±6 dB | −5.47 | −5.50 (fast_cold) | met |
-| flat_hi | sparams.ripple_hi_db, 22 to 30 GHz | ≤ 3 dB | 2.80 | 3.82 (fast_cold), 3.24 (slow_cold) | open |
-| rl_in_hi | sparams.rl_in_min_hi_db, input return loss 26 to 30 GHz | ≥ 10 dB | 11.5 | 10.7 (fast_cold) | met |
-| k_hi, k_lo | sparams.k_min_* | > 1 | 10.1, 16.8 | 6.7, 11.0 (fast_cold) | met |
+| main_tt | top.pout_dbm at −3 dBm of drive | ≥ 8 dBm | 9.91 | | met |
+| main | top.pout_dbm at −3 dBm of drive | ≥ 8 dBm | 9.91 | 8.34 (slow_hot), drift −0.0003 dB/ns | met |
+| main_cal_tt, main_cal | top.iq_err_pct | ±6 % | +0.21 | +2.08 (slow_hot) | met |
+| psat_hi | power28.psat_dbm | ≥ 8 dBm | 9.91 | 8.34 (slow_hot) | met |
+| pae_hi | power28.pae_max_pct, every vcc current | ≥ 20 % | 26.2 | 20.95 (slow_hot) | met |
+| pae_hi_fast_passives | power28.pae_max_pct at slow transistors with fast passives (bcs resistors and capacitors), −5 %, 85 °C | ≥ 20 % | | 20.68 (slow_hot_fast_passives) | met |
+| psat_vbias_hi | power28.psat_dbm, vbias 2.625 V | ≥ 8 dBm | | 8.43 (slow_hot) | met |
+| gain_hi | sparams.gain_min_hi_db | ≥ 8 dB | 21.4 | 16.8 (slow_hot) | met |
+| gain_lo | sparams.gain28_lo_rel_db | ±6 dB | −5.30 | −5.43 (fast_cold) | met |
+| flat_hi | sparams.ripple_hi_db, 22 to 30 GHz | ≤ 3 dB | 2.59 | 3.58 (fast_cold), 3.46 (slow_cold), 3.06 (slow_hot) | open |
+| rl_in_hi | sparams.rl_in_min_hi_db, input return loss 26 to 30 GHz | ≥ 10 dB | 11.8 | 11.1 (fast_cold) | met |
+| k_hi, k_lo | sparams.k_min_* | > 1 | 8.7, 14.8 | 5.7, 9.6 (fast_cold) | met |
 | iq_ratio_lo | cal.iq_ratio_lo_pct | ≤ 50 % | 47.4 | 47.4 (tt) | met |
 | cal_hi, cal_lo | cal.iq_err_*_pct | ±6 % | +0.21, +1.03 | +2.08 (slow_hot), +1.10 (slow_hot) | met |
 | cal_hi_mc, cal_lo_mc | cal.iq_err_*_pct, 30 samples | ±6 % | −1.34 to +3.43, −3.14 to +5.18 (28 of 30 samples, CI run of d5dac02) | | open: samples 26 and 27 stopped |
 | cal_margin_cold, cal_margin_hot | cal.code_margin, trimmed code's least distance from code 0 or 63, 20 samples | ≥ 4 codes | | 7 (slow_cold), 7 (fast_cold at 85 °C) | met |
 | cal_err_cold, cal_err_hot | cal.cal_err, the same samples | 0 | | 0 in all 40 samples | met |
-| cal_drive | cal_drive.irep_change_pct, −3 dBm during the search | ±1 % | −0.015 | −0.032 (slow_hot) | met |
+| cal_drive | cal_drive.irep_change_pct, −3 dBm during the search | ±1 % | −0.018 | −0.031 (slow_hot) | met |
 | pdc_hi | cal.pdc_hi_mw | ≤ 40 mW | 31.13 | | met |
-| comp_offset | comp.offset_pct, replica current at the trip, 30 samples | ±3 % | −1.25 to +0.44 | | met |
-| model_err | model.pout_err_db, settled | ≤ 0.5 dB | 0.038 | | met |
-| model_err_lo | model.pout_err_lo_db, settled | ≤ 0.5 dB | 0.051 | | met |
-| vcb_peak | power28.vcb_max_v at P1dB, vcc 1.575 V | < 3.8 V | 0.94 | 1.03 (slow_hot) | met |
-| ampm (stretch) | power28.ampm_max_deg | ≤ 5° | 0.34 | 0.52 (fast_cold) | met |
-| casbias_vce_cross | casbias.vce_ce, CE collector level | 0.405 to 0.505 V | | 0.415 to 0.495 (tt, after the fix) | not measured in this run |
+| comp_offset | comp.offset_pct, replica current at the trip, 30 samples | ±3 % | −1.25 to +0.44 (CI run of c3528cf) | | met |
+| model_err | model.pout_err_db, settled | ≤ 0.5 dB | 0.053 | | met |
+| model_err_lo | model.pout_err_lo_db, settled | ≤ 0.5 dB | 0.054 | | met |
+| vcb_peak | power28.vcb_max_v at P1dB, vcc 1.575 V | < 3.8 V | 0.98 | 1.05 (slow_hot) | met |
+| ampm (stretch) | power28.ampm_max_deg | ≤ 5° | 0.36 | 0.61 (slow_cold, vcc 1.575 V) | met |
+| casbias_vce_cross | casbias.vce_ce, CE collector level | 0.405 to 0.505 V | | 0.413 to 0.497 (CI run of c3528cf) | met |
 | replica_ratio (pa_out) | pa_out.replica_err_pct, 30 samples | ±4 % | −4.13 to +2.38 | | open |
 | logic, reset and flow rows | sar_tb, sar_reset, sar_flow | as locked | | | met |
 
-The DAC's base and reference were resized after that run (doc/notes/dac-range-rails.md). The
-cal bench's rows, the code-margin rows and the trimmed codes below come from the extracted core
-of commit d5dac02, which resized them: from `signoff sim` runs at the four corners and over 20
-mismatch samples at slow_cold and at fast_cold with 85 °C, which its CI run repeated to every
-printed digit, and for cal_hi_mc and cal_lo_mc from that CI run.
+The cal bench's mismatch rows come from commit d5dac02, which resized the DAC's base and
+reference (doc/notes/dac-range-rails.md): the code-margin and cal_err rows from `signoff sim`
+runs over 20 mismatch samples at slow_cold and at fast_cold with 85 °C, which its CI run repeated
+to every printed digit, and cal_hi_mc and cal_lo_mc from that CI run. The cal bench's corner
+figures on ae7a75d equal d5dac02's to every printed digit.
 
 flat_hi, replica_ratio and cal_hi_mc and cal_lo_mc (two samples that stopped) stand open in
-signoff/pending, with the settled margins at slow_hot (0.33 dB of Psat and 0.48 point of PAE at
+signoff/pending, with the settled margins at slow_hot (0.34 dB of Psat and 0.95 point of PAE at
 a 1 ps step, against the 0.5 dB and 2 points aimed at) and the conductors inside pa_out that have
-no inductance model. The driver damping that keeps the gain
-within 3 dB at every corner (79 Ω) took the gain that the stage needs to reach its peak PAE at
-slow_hot, so the chain keeps 160 Ω, and the ripple is 3.82 dB at fast_cold and 3.24 dB at
-slow_cold (doc/notes/out-stage-short-wiring.md). With every wiring model at half or one and a
-half times its value, peak PAE at slow_hot is 19.6 % and 19.8 % (doc/crossings.md), so pae_hi
-holds only near the modelled wiring.
+no inductance model. The driver damping that keeps the gain within 3 dB at every corner (79 Ω)
+took the gain that the stage needs to reach its peak PAE at slow_hot, so the chain keeps 160 Ω,
+and the ripple is 3.58 dB at fast_cold, 3.46 dB at slow_cold and 3.06 dB at slow_hot
+(doc/notes/out-stage-short-wiring.md). With every wiring model at half or one and a half times
+its value, peak PAE at slow_hot was 19.6 % and 19.8 % (doc/crossings.md) before the interstage
+and shunt cmims were enlarged, so pae_hi may hold only near the modelled wiring; that was not
+run since.
+
+The MIM capacitors' corner moves the chain's response by their ±10 %. With slow transistors and
+fast passives (bcs resistors and capacitors), every supply 5 % low and 85 °C, a corner that no
+locked row reaches, the former cmims gave a peak PAE of 19.5 %. The interstage's series cmim
+(240 fF) and the low-pass's shunt cmim (118 fF) are sized for that crossing, where power28 now
+reads 20.68 % and 8.55 dBm; signoff/kapa_crossing.toml judges it as pae_hi_fast_passives
+(doc/notes/pae-fast-passives.md).
 
 Each output unit carries its ballast in the emitter (220 Ω, bypassed by 0.5 pF at 28 GHz) with a
 1k base feed, so its average current rises with the drive and its bias settles within about a
 nanosecond (doc/notes/output-dc-feed.md compares four feeds). A 35 Ω rppd in series at the
 driver's base steadies the chain from its input, where it burns only the drive. The replica is
 switched off once cal_done is asserted, so PAE counts every current that the macro draws from
-vcc; the all-supply efficiency beside it is 21.6 % at tt and 17.3 % at slow_hot. power28 holds
+vcc; the all-supply efficiency beside it is 21.7 % at tt and 17.5 % at slow_hot. power28 holds
 each of its eleven drive steps 3 to 8 ns and prints each step's drift: the largest was
-−0.0021 dB/ns (slow_hot). The top bench switches its drive on 825 ns after cal_done and reads
-the output after 15 ns, where it has settled with a time constant of 1.8 to 2.0 ns.
+−0.0025 dB/ns (slow_cold). The top bench switches its drive on 825 ns after cal_done and reads
+the output after 15 ns, where it has settled with a time constant of 1.9 to 2.1 ns.
 
 From reset until cal_done, and for each new search, rep_switch holds the driver's base at
 ground, so a drive at rf_in cannot pull the output units' shared base feed, and with it the
 replica, while the search weighs the replica (cal_drive; doc/notes/drive-during-search.md).
 
-At saturated power the stage runs as a saturated class-AB stage (power28 in the same run): the
-collector peaks at 1.60 to 1.81 times vcc, the CE turns on with the collector at 1.85 to
-1.96 V, and the network shows 16.3 to 16.7 + j19.5 to j22.0 Ω at the collector node. The trimmed
+At saturated power the stage runs as a saturated class-AB stage (power28 in the same runs): the
+collector peaks at 1.66 to 1.87 times vcc, the CE turns on with the collector at 1.93 to
+2.04 V, and the network shows 15.0 to 15.1 + j20.9 to j23.3 Ω at the collector node. The trimmed
 codes (high/low) are 24/26 at tt, 43/42 at slow_hot, 50/50 at slow_cold and 10/12 at fast_cold.
-S21 peaks at 25 to 26.5 GHz. The input return loss is at least 10.7 dB from 26 to 30 GHz in the
-high range at every corner (11.5 dB at tt, 13.6 dB at 28 GHz). The output is not matched for
-small signals: its return loss (S22) is 1.4 to 2.1 dB from 26 to 30 GHz, because the network is
+S21 peaks at 24.5 to 26.5 GHz. The input return loss is at least 11.1 dB from 26 to 30 GHz in the
+high range at every corner (11.8 dB at tt, 13.9 dB at 28 GHz). The output is not matched for
+small signals: its return loss (S22) is 1.4 to 2.3 dB from 26 to 30 GHz, because the network is
 sized for the stage's large-signal load. mu, from 5 to 60 GHz, is at least 1.012 (fast_cold).
 
 The CI run took far longer than the specification's 30 minutes and the 150 CPU-minutes aimed at:
@@ -160,7 +168,7 @@ against the whole chain in both ranges at eight settled drive levels up to 1 dB 
 The chain and the model's decks instance the same sections of pa_chain and the same wiring.
 The planted faults are caught: the search reading the comparator the wrong way round fails
 logic_bench, the reference side's half-LSB offset drawn as one unit fails comp_offset_corners,
-the driver and interstage coils swapped in the chain fail gain_hi (4.3 dB at slow_hot, sparams
+the driver and interstage coils swapped in the chain fail gain_hi (5.3 dB at slow_hot, sparams
 before CI), and a missing emitter via in the driver's layout fails LVS. Each block's shortest
 bench was run once at five crossing corners outside CI (doc/crossings.md) on commit 66ac087's
 design, before the output stage was redrawn; they were not rerun.
@@ -184,7 +192,8 @@ make test
 
 While designing, run one bench at one corner, for example `make sim BENCH=cal CORNER=slow_cold`.
 The benches are sparams, power28, casbias, comp, cal, cal_drive, top, model, sar_tb and sar_reset. The corners are
-tt, slow_hot, slow_cold and fast_cold. `make layout` builds the GDS of the drawn blocks from
+tt, slow_hot, slow_cold and fast_cold; signoff/kapa_crossing.toml runs power28 at its corner
+slow_hot_fast_passives (`signoff sim signoff/kapa_crossing.toml power28`). `make layout` builds the GDS of the drawn blocks from
 their Magic scripts into build/gds, `make plots-layout` draws their pictures into doc/, and
 `make crossings` runs each block's shortest bench at the crossing corners of crossings/ and
 records what signoff printed in doc/crossings.md. After `make test`, `make records` writes the
@@ -229,7 +238,7 @@ times the run time in the RF transients; their own configurations simulate every
 | benches/ | ngspice decks, their Python measurements and the logic testbenches |
 | layout/ | one Magic Tcl script for each drawn block |
 | scripts/ | SAR build, logic-bench, layout, extraction and crossing scripts |
-| signoff/ | the sign-off configurations (the macro and each drawn block), the locked limits and the open items |
+| signoff/ | the sign-off configurations (the macro, the macro at one crossing of the ranges, and each drawn block), the part that the macro's two share, the locked limits and the open items |
 | crossings/ | the crossing corners and the configurations that run them |
 | model/ | the scikit-rf baseband model, its command bench and its record writer |
 | tests/ | pytest tests, test cases and planted faults |

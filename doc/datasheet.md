@@ -13,9 +13,9 @@ for about 5.3 dB less gain at 28 GHz (see Ranges).
 
 The input feeds the driver's base through a series MIM capacitor, a 300 pH coil and a 35 Ω
 rppd pad, which steadies the chain from its input. The coil resonates the base's capacitance
-near 28 GHz, so the input is matched to 50 Ω: the input return loss is at least 11.5 dB from 26
-to 30 GHz in the high range at every corner (sparams, extracted core, CI run of 7a0970f). The
-driver's collector carries a 130 pH coil to vcc with 130 Ω of damping across it, and a high-pass interstage
+near 28 GHz, so the input is matched to 50 Ω: the input return loss is at least 11.1 dB from 26
+to 30 GHz in the high range at every corner (sparams, extracted core, commit ae7a75d). The
+driver's collector carries a 130 pH coil to vcc with 160 Ω of damping across it, and a high-pass interstage
 (a series MIM capacitor and a 60 pH shunt coil) feeds the output stage's input. The output
 network has a series line (TL0) that resonates out the collector capacitance, a quarter-wave
 line from the TL0 node to the vcc bypass that shorts the second and fourth harmonics, and a
@@ -29,7 +29,7 @@ The output stage runs as a harmonically tuned, saturated class-AB stage, not in 
 collectors of the CB devices and the drawn stage's wiring hold about 195 fF, six times the
 shunt capacitance that class-E allows at its 35 Ω load, and the class-E peak of 3.56 times vcc
 would take the CB device's collector-base junction above its breakdown. TL0 resonates that
-capacitance out, and the collector node sees 16.3 to 16.7 + j19.5 to j22.0 Ω at 28 GHz.
+capacitance out, and the collector node sees 15.0 to 15.1 + j20.9 to j23.3 Ω at 28 GHz.
 
 Each output unit has a 220 Ω emitter ballast, bypassed at 28 GHz by 0.5 pF, and a 1k base
 feed, so the emitter stays near its DC level under drive and the unit's average current rises
@@ -64,10 +64,10 @@ the search logic.
 Bring vbias and vdig up first and vcc after them, and hold rst_n low until every supply is
 within its range. From reset until cal_done, and again for each new search, the driver's base
 is held at ground, so a drive at rf_in does not reach the output stage's bias while the search
-weighs the replica: a drive of −3 dBm moves the replica current by −0.005 to −0.033 % (cal_drive, at the
+weighs the replica: a drive of −3 dBm moves the replica current by −0.010 to −0.031 % (cal_drive, at the
 four corners), where without the hold it fell by 27 % at tt and drove the search to the rail
 (doc/notes/drive-during-search.md). During the search rf_out carries the drive's leak through
-the off driver: −6.3 to −3.3 dBm at −3 dBm of drive. The benches ramp vbias and vdig from 0 to 1 µs
+the off driver: −5.7 to −2.4 dBm at −3 dBm of drive. The benches ramp vbias and vdig from 0 to 1 µs
 and vcc from 0.5 to 1.5 µs, and release rst_n at 2 µs. Note that another order (vdig from 0.3 to 1.3 µs, vcc from 1 to
 2 µs) made the whole-macro simulation at slow_hot about 30 times slower over its first 4 µs,
 and the cause of that was not found (doc/notes/top-ramp-order.md).
@@ -92,23 +92,27 @@ again after either has moved.
 
 | range | range_hi | quiescent current of the output stage | gain at 28 GHz |
 |---|---|---|---|
-| high | 1 | 12.0 mA at iref = 100 µA: the 1/4 replica is trimmed to 3.0 mA, the reference side's 302.7 mV over the 100 Ω tap, and then switched off | 23.0 dB |
-| low | 0 | 47.1 % of the high range's (the whole 212.5 Ω string) | 17.7 dB |
+| high | 1 | 12.0 mA at iref = 100 µA: the 1/4 replica is trimmed to 3.0 mA, the reference side's 302.7 mV over the 100 Ω tap, and then switched off | 23.4 dB |
+| low | 0 | 47.1 % of the high range's (the whole 212.5 Ω string) | 18.1 dB |
 
 The calibration's target is set by iref through the sense pair's resistor ratio. No bench runs
 iref other than 100 µA, so the figures hold at 100 µA only. The gains are S21 at 28 GHz at tt
-from sparams on the extracted core, in the CI run of c3528cf.
+from sparams on the extracted core of commit ae7a75d.
 
 ## Results
 
-Every figure below comes from the CI run of commit 23be879. A figure marked extracted was
-simulated with the four drawn blocks (pa_driver, pa_out, bias_mirror, bias_dac) from their
-extracted layouts, the core's wiring models of top/kapa_wiring.sp, and cas_bias, cal_comp and
-rep_switch from their schematics. The DAC and mirror are simulated there with their parallel
-unit transistors merged and their shorted dummies left out. A figure marked model comes from
-the baseband model, whose parameters the model bench simulated in the same run on the
-extracted core. Every large-signal figure of power28, top and the model bench is read where the
-output moves by less than 0.005 dB/ns.
+The figures below come from `signoff sim` runs of each bench on commit ae7a75d: top, sparams,
+power28, cal and cal_drive at the four corners, power28 at the crossing of
+signoff/kapa_crossing.toml, and the model bench at tt. The rows marked ¹ come from runs that
+were not repeated on ae7a75d, whose change to the chain (two cmims in the RF path) carries no
+DC: the cal bench's mismatch samples from commit d5dac02 and the comparator's from the CI run of
+c3528cf. A figure marked extracted was simulated with the four drawn blocks (pa_driver, pa_out,
+bias_mirror, bias_dac) from their extracted layouts, the core's wiring models of
+top/kapa_wiring.sp, and cas_bias, cal_comp and rep_switch from their schematics. The DAC and
+mirror are simulated there with their parallel unit transistors merged and their shorted dummies
+left out. A figure marked model comes from the baseband model, whose parameters the model bench
+simulated in the same run on the extracted core. Every large-signal figure of power28, top and
+the model bench is read where the output moves by less than 0.005 dB/ns.
 
 Every 28 GHz transient figure is read with gear integration, with the time step limited to 1 ps in
 power28 and the model's decks and left to the truncation-error control in top. While a
@@ -119,51 +123,53 @@ and pae_hi limits.
 
 | figure | limit | tt | slow_hot | slow_cold | fast_cold | bench | source |
 |---|---|---|---|---|---|---|---|
-| output power after calibration, −3 dBm of drive (dBm) | ≥ 8 | 9.97 | 8.32 | 9.07 | 11.27 | top | extracted |
-| drift of that output at the reading (dB/ns) | ≤ 0.005 to count | −0.0001 | +0.0002 | +0.0006 | +0.0002 | top | extracted |
-| quiescent-current error after calibration, whole macro (%) | ±6 | +1.43 | +1.66 | +1.48 | −0.23 | top | extracted |
-| small-signal gain, least from 22 to 30 GHz, high range (dB) | ≥ 8 | 20.8 | 16.5 | 20.7 | 23.6 | sparams | extracted |
-| gain at 28 GHz, high range (dB) |  | 23.1 | 18.4 | 22.6 | 27.2 | sparams | extracted |
-| low-range gain at 28 GHz less the high range's (dB) | ±6 | −5.47 | −5.29 | −4.88 | −5.50 | sparams | extracted |
-| frequency of the gain peak (GHz) |  | 26 | 25.5 | 25 | 26.5 | sparams | extracted |
-| ripple from 22 to 30 GHz, high range (dB) | ≤ 3 | 2.80 | 2.75 | 3.24 | 3.82 | sparams | extracted |
-| Rollett K, least from 1 to 60 GHz, high/low range | > 1 | 10.07/16.84 | 14.39/25.25 | 8.82/14.69 | 6.71/11.00 | sparams | extracted |
+| output power after calibration, −3 dBm of drive (dBm) | ≥ 8 | 9.91 | 8.34 | 8.99 | 11.19 | top | extracted |
+| drift of that output at the reading (dB/ns) | ≤ 0.005 to count | −0.0004 | −0.0003 | +0.0001 | −0.0001 | top | extracted |
+| quiescent-current error after calibration, whole macro (%) | ±6 | +0.21 | +2.08 | +1.40 | −0.45 | top | extracted |
+| small-signal gain, least from 22 to 30 GHz, high range (dB) | ≥ 8 | 21.4 | 16.8 | 21.0 | 24.4 | sparams | extracted |
+| gain at 28 GHz, high range (dB) |  | 23.4 | 18.8 | 23.1 | 27.6 | sparams | extracted |
+| low-range gain at 28 GHz less the high range's (dB) | ±6 | −5.30 | −5.30 | −4.89 | −5.43 | sparams | extracted |
+| frequency of the gain peak (GHz) |  | 26 | 25.5 | 24.5 | 26.5 | sparams | extracted |
+| ripple from 22 to 30 GHz, high range (dB) | ≤ 3 | 2.59 | 3.06 | 3.46 | 3.58 | sparams | extracted |
+| Rollett K, least from 1 to 60 GHz, high/low range | > 1 | 8.69/14.76 | 12.31/22.36 | 7.47/12.98 | 5.72/9.64 | sparams | extracted |
 | mu, least from 5 to 60 GHz, high/low range | > 1 | 1.016/1.016 | 1.020/1.020 | 1.020/1.020 | 1.012/1.012 | sparams | extracted |
-| \|Δ\|, largest from 5 to 60 GHz, high/low range | < 1 | 0.562/0.562 | 0.570/0.570 | 0.572/0.572 | 0.557/0.557 | sparams | extracted |
-| input return loss, least from 26 to 30 GHz, high/low range (dB) | ≥ 10 (high) | 11.5/11.8 | 11.7/12.1 | 11.2/11.5 | 10.7/11.0 | sparams | extracted |
-| input return loss at 28 GHz, high/low range (dB) |  | 13.6/14.3 | 13.8/14.6 | 12.9/13.5 | 11.8/12.3 | sparams | extracted |
-| output return loss (S22), least from 26 to 30 GHz / at 28 GHz, high range (dB) |  | 1.7/2.8 | 2.1/3.3 | 2.1/3.3 | 1.4/2.4 | sparams | extracted |
-| trimmed code, high/low range |  | 24/26 | 43/42 | 50/50 | 10/12 | cal¹ | extracted |
-| saturated output power (dBm) | ≥ 8 | 9.97 | 8.33 | 9.07 | 11.27 | power28 | extracted |
-| peak PAE, every vcc current (%) | ≥ 20 | 25.73 | 20.48 | 24.44 | 27.53 | power28 | extracted |
-| drive at peak PAE (dBm) |  | −6.0 | −4.5 | −6.0 | −9.5 | power28 | extracted |
-| efficiency of all supplies at its peak (%) |  | 21.6 | 17.3 | 20.6 | 23.0 | power28 | extracted |
-| largest drift of any drive step (dB/ns) | ≤ 0.005 to count | −0.0012 | −0.0021 | −0.0019 | −0.0013 | power28 | extracted |
-| small-signal gain at −30 dBm of drive (dB) |  | 22.73 | 18.01 | 22.19 | 26.76 | power28 | extracted |
-| output power at 1 dB compression (dBm) |  | 4.30 | 3.71 | 4.06 | 4.68 | power28 | extracted |
-| collector peak over vcc at saturated power |  | 1.71 | 1.60 | 1.67 | 1.81 | power28 | extracted |
-| collector voltage where the CE turns on (V) |  | 1.88 | 1.96 | 1.88 | 1.85 | power28 | extracted |
-| load at the collector node, 28 GHz (Ω) |  | 16.6+j20.9 | 16.7+j22.0 | 16.7+j21.9 | 16.3+j19.5 | power28 | extracted |
-| network efficiency at saturated power (%) |  | 75.3 | 75.4 | 75.5 | 74.9 | power28 | extracted |
-| AM-PM up to 1 dB compression (deg) | ≤ 5 (stretch) | 0.34 | 0.43 | 0.39 | 0.52 | power28 | extracted |
-| peak collector-base voltage at 1 dB compression, vcc 1.575 V (V) | < 3.8 | 0.94 | 1.03 | 0.87 | 0.88 | power28 | extracted |
-| saturated output power with vbias at 2.625 V (dBm) | ≥ 8 | | 8.46 | | | power28 | extracted |
-| quiescent-current error after calibration, high/low range (%) | ±6 | +0.21/+1.03 | +2.08/+1.10 | +1.40/+0.82 | −0.45/+0.23 | cal¹ | extracted |
-| the same over 30 mismatch samples at tt, high/low range (%) | ±6 | −1.34 to +3.43 / −3.14 to +5.18, 28 of 30 samples (samples 26 and 27 stopped; CI run of d5dac02) | | | | cal | extracted |
-| quiescent-current error before calibration, at the reset code 32, high/low range (%) |  | +12.3/+10.2 | −12.3/−11.9 | −18.8/−19.8 | +44.2/+40.4 | cal¹ | extracted |
+| \|Δ\|, largest from 5 to 60 GHz, high/low range | < 1 | 0.562/0.562 | 0.570/0.570 | 0.571/0.571 | 0.557/0.557 | sparams | extracted |
+| input return loss, least from 26 to 30 GHz, high/low range (dB) | ≥ 10 (high) | 11.8/12.1 | 12.0/12.3 | 11.5/11.8 | 11.1/11.4 | sparams | extracted |
+| input return loss at 28 GHz, high/low range (dB) |  | 13.9/14.5 | 13.8/14.5 | 13.0/13.6 | 12.5/13.0 | sparams | extracted |
+| output return loss (S22), least from 26 to 30 GHz / at 28 GHz, high range (dB) |  | 1.8/3.1 | 2.2/3.7 | 2.3/3.8 | 1.4/2.6 | sparams | extracted |
+| trimmed code, high/low range |  | 24/26 | 43/42 | 50/50 | 10/12 | cal | extracted |
+| saturated output power (dBm) | ≥ 8 | 9.91 | 8.34 | 9.00 | 11.19 | power28 | extracted |
+| peak PAE, every vcc current (%) | ≥ 20 | 26.21 | 20.95 | 24.63 | 28.29 | power28 | extracted |
+| the same with fast passives (bcs resistors and capacitors) (%) | ≥ 20 | | 20.68 | | | power28 | extracted |
+| drive at peak PAE (dBm) |  | −7.5 | −4.5 | −7.5 | −9.5 | power28 | extracted |
+| efficiency of all supplies at its peak (%) |  | 21.7 | 17.5 | 20.5 | 23.4 | power28 | extracted |
+| largest drift of any drive step (dB/ns) | ≤ 0.005 to count | −0.0014 | −0.0020 | −0.0025 | −0.0012 | power28 | extracted |
+| small-signal gain at −30 dBm of drive (dB) |  | 23.10 | 18.48 | 22.66 | 27.17 | power28 | extracted |
+| output power at 1 dB compression (dBm) |  | 4.58 | 4.09 | 4.43 | 5.03 | power28 | extracted |
+| collector peak over vcc at saturated power |  | 1.76 | 1.66 | 1.72 | 1.87 | power28 | extracted |
+| collector voltage where the CE turns on (V) |  | 1.94 | 2.04 | 1.95 | 1.93 | power28 | extracted |
+| load at the collector node, 28 GHz (Ω) |  | 15.1+j22.2 | 15.1+j23.3 | 15.1+j23.2 | 15.0+j20.9 | power28 | extracted |
+| network efficiency at saturated power (%) |  | 73.5 | 73.5 | 73.6 | 73.3 | power28 | extracted |
+| AM-PM up to 1 dB compression (deg) | ≤ 5 (stretch) | 0.36 | 0.42 | 0.51 | 0.33 | power28 | extracted |
+| peak collector-base voltage at 1 dB compression, vcc 1.575 V (V) | < 3.8 | 0.98 | 1.05 | 0.95 | 0.91 | power28 | extracted |
+| saturated output power with vbias at 2.625 V (dBm) | ≥ 8 | | 8.43 | | | power28 | extracted |
+| quiescent-current error after calibration, high/low range (%) | ±6 | +0.21/+1.03 | +2.08/+1.10 | +1.40/+0.82 | −0.45/+0.23 | cal | extracted |
+| the same over 30 mismatch samples at tt, high/low range (%) | ±6 | −1.34 to +3.43 / −3.14 to +5.18, 28 of 30 samples (samples 26 and 27 stopped) | | | | cal¹ | extracted |
+| quiescent-current error before calibration, at the reset code 32, high/low range (%) |  | +12.3/+10.2 | −12.3/−11.9 | −18.8/−19.8 | +44.2/+40.4 | cal | extracted |
 | the same over 20 mismatch samples, high/low range (%) |  | | | −21.3 to −16.3 / −23.7 to −17.4 | +46.7 to +55.5 / +41.0 to +51.2 at 85 °C | cal¹ | extracted |
 | trimmed code's least distance from code 0 or 63, both ranges, 20 mismatch samples | ≥ 4 | | | 7 | 7 at 85 °C | cal¹ | extracted |
 | cal_err in the same samples | 0 | | | 0 | 0 at 85 °C | cal¹ | extracted |
-| low-range quiescent current over the high range's (%) | ≤ 50 | 47.4 | 46.6 | 46.8 | 47.4 | cal¹ | extracted |
-| quiescent DC power, all supplies, high range, replica off (mW) | ≤ 40 | 31.13 | 29.41 | 29.23 | 33.46 | cal¹ | extracted |
-| comparator offset: replica current at the trip against the sense pair's ratio, 30 mismatch samples at tt (%) | ±3 | −1.25 to +0.44 | | | | comp | schematic |
-| model output power against the chain, eight settled drive levels up to 1 dB compression, high/low range (dB) | ≤ 0.5 | 0.038/0.051 | | | | model | model and extracted |
+| low-range quiescent current over the high range's (%) | ≤ 50 | 47.4 | 46.6 | 46.8 | 47.4 | cal | extracted |
+| quiescent DC power, all supplies, high range, replica off (mW) | ≤ 40 | 31.13 | 29.41 | 29.23 | 33.46 | cal | extracted |
+| comparator offset: replica current at the trip against the sense pair's ratio, 30 mismatch samples at tt (%) | ±3 | −1.25 to +0.44 | | | | comp¹ | schematic |
+| model output power against the chain, eight settled drive levels up to 1 dB compression, high/low range (dB) | ≤ 0.5 | 0.053/0.054 | | | | model | model and extracted |
 
-¹ The DAC's base and reference were resized after that CI run (doc/notes/dac-range-rails.md).
-These figures come from the cal bench on the extracted core of commit d5dac02, which resized
-them, in `signoff sim` runs that its CI run repeated to every printed digit. The other benches'
-figures were not brought over from that CI run. The calibrated current moved by at most 1.2 % of
-target at any corner (tt), under one code step.
+¹ The cal bench's mismatch samples come from commit d5dac02, which resized the DAC's base and
+reference (doc/notes/dac-range-rails.md): the 30 samples at tt from its CI run, the 20 samples
+at slow_cold and at fast_cold with 85 °C from `signoff sim` runs that its CI run repeated to
+every printed digit. The cal bench's corner figures of ae7a75d equal those of d5dac02 to every
+printed digit. The comparator's samples come from the CI run of c3528cf; cal_comp has not
+changed since.
 
 Figures that this table leaves out (the cascode bias, the drive during the search, the logic
 and its flow) are in the CI run's report, build/signoff/kapa/report.json, and in the README's
@@ -180,14 +186,17 @@ available power and include the input's mismatch loss.
 
 ## Open rows
 
-flat_hi is open: S21's ripple from 22 to 30 GHz is 3.82 dB at fast_cold and 3.24 dB at
-slow_cold, against 3 dB. replica_ratio of signoff/pa_out.toml is open: one of 30 samples lies at
-−4.13 %, against ±4 %. Psat and PAE at slow_hot clear their limits by 0.33 dB and 0.48 point
-at a 1 ps step, and with the wiring models at half or one and a half times their value PAE there
-falls to 19.6 % and 19.8 % (doc/crossings.md). In the CI run of d5dac02, mismatch samples 26 and 27 of
-the cal bench stopped at 1.01 µs and 0.91 µs, during the vcc ramp, on a time step too small at a
-replica CB device, so cal_hi_mc and cal_lo_mc are open. signoff/pending lists these
-with the conductors inside pa_out that have no inductance model.
+flat_hi is open: S21's ripple from 22 to 30 GHz is 3.58 dB at fast_cold, 3.46 dB at slow_cold
+and 3.06 dB at slow_hot, against 3 dB. replica_ratio of signoff/pa_out.toml is open: one of 30
+samples lies at −4.13 %, against ±4 %. Psat and PAE at slow_hot clear their limits by 0.34 dB
+and 0.95 point at a 1 ps step, and peak PAE at slow transistors with fast passives by 0.68 point
+(pae_hi_fast_passives in signoff/kapa_crossing.toml; doc/notes/pae-fast-passives.md). With the
+wiring models at half or one and a half times their value, PAE at slow_hot fell to 19.6 % and
+19.8 % before the interstage and shunt cmims were enlarged (doc/crossings.md); that was not run
+since. In the CI run of d5dac02, mismatch samples 26 and 27 of the cal bench stopped at 1.01 µs
+and 0.91 µs, during the vcc ramp, on a time step too small at a replica CB device, so cal_hi_mc
+and cal_lo_mc are open. signoff/pending lists these with the conductors inside pa_out that have
+no inductance model.
 
 ## What was not run
 
@@ -201,7 +210,9 @@ with the conductors inside pa_out that have no inductance model.
 - Large-signal stability under mismatched loads, and noise.
 - Layout of cas_bias and cal_comp, which are simulated from their schematics.
 - The whole macro at the crossing corners. Each block's shortest bench was run there once
-  (doc/crossings.md), on the design before the output stage was redrawn, and not since.
+  (doc/crossings.md), on the design before the output stage was redrawn, and not since; of
+  the crossings, only power28 at slow transistors with fast passives, 85 °C and low supplies
+  is run again, in signoff/kapa_crossing.toml.
 - The via arrays' resistance: the extraction gives capacitance only.
 - A supply ramp other than vbias and vdig first and vcc last (see Supplies and start-up).
 - The second output network for 7 to 15 GHz.
@@ -226,6 +237,7 @@ with the conductors inside pa_out that have no inductance model.
 
 ![bias_dac layout](layout_bias_dac.png)
 
-The plots are drawn by scripts/datasheet_plots.py (`make plots`) from the records of the CI run
-named in the results (23be879), and by scripts/layout_png.py (`make plots-layout`) from the GDS that
-`make layout` builds. Both scripts' PNG files are committed as generated files.
+The plots are drawn by scripts/datasheet_plots.py (`make plots`) from the model bench's and
+power28's `signoff sim` runs at tt on commit ae7a75d, named in the results, and by
+scripts/layout_png.py (`make plots-layout`) from the GDS that `make layout` builds. Both
+scripts' PNG files are committed as generated files.
