@@ -680,7 +680,8 @@ The last column names the run that covers the repair.
      - In the same run, mismatch sample 10 of the cal bench stopped at 0.86 µs, during the vcc
        ramp, with a time step too small on a replica CB device of the drawn output stage.
      - serious
-     - Open (signoff/pending). Not traced yet.
+     - Not traced. In the CI run of cc77d0d every sample ran; signoff/pending keeps the stop
+       as cal_mc_timestep.
      - cal_hi_mc and cal_lo_mc.
    * - 18
      - The documents gave slow_hot's Psat and PAE margins without their 1 ps gear step; finer

@@ -56,18 +56,18 @@ rf_in -C-L-R-[pa_driver]- C, L -[pa_out: 32 CE under CB]--TL0--+--TL1--C--TL2--C
 
 The figures below come from `signoff sim` runs of each bench on commit ae7a75d: top, sparams,
 power28, cal and cal_drive at the four corners, power28 at the crossing of
-signoff/kapa_crossing.toml, and the model bench at tt. The mismatch rows and casbias come from
-runs that were not repeated on ae7a75d, whose change to the chain (two cmims in the RF path)
-carries no DC, as the table says. The last whole CI run, of commit c3528cf before that change
-(`.ci/run` in a clean clone on 8 cores), ended with the four drawn blocks' configurations in
-SIGNOFF PASS, except pa_out's, SIGNOFF OPEN on its replica ratio, and the macro's in SIGNOFF
-OPEN with every row met or open in signoff/pending and its three planted faults caught. Every
-block of the macro's benches is simulated from its extracted layout except cas_bias, cal_comp
-and rep_switch, which are not drawn, with the core's wiring models of top/kapa_wiring.sp in
-every RF bench. The corners are tt (1.5/2.5/1.2 V at 27 °C), slow_hot (ss, wcs, −5 %, 85 °C),
-slow_cold (ss, wcs, −5 %, −20 °C) and fast_cold (ff, bcs, +5 %, −20 °C). Every large-signal
-figure of power28 and top is read in steady state, where the output moves by less than 0.005
-dB/ns. doc/datasheet.md gives every figure with its corner and source.
+signoff/kapa_crossing.toml, and the model bench at tt. The CI run of commit cc77d0d, which
+carries ae7a75d's circuit (`.ci/run` in a clean clone on 8 cores, 61 minutes), printed the same
+figures to every digit given here, and the mismatch rows and casbias as the table says. It ended
+with the four drawn blocks' configurations in SIGNOFF PASS, except pa_out's, SIGNOFF OPEN on its
+replica ratio, the crossing's in SIGNOFF PASS, and the macro's in SIGNOFF FAIL only because
+cal_hi_mc and cal_lo_mc, listed as open, were met: all 30 samples ran. Its three planted faults
+were caught. Every block of the macro's benches is simulated from its extracted layout except
+cas_bias, cal_comp and rep_switch, which are not drawn, with the core's wiring models of
+top/kapa_wiring.sp in every RF bench. The corners are tt (1.5/2.5/1.2 V at 27 °C), slow_hot (ss,
+wcs, −5 %, 85 °C), slow_cold (ss, wcs, −5 %, −20 °C) and fast_cold (ff, bcs, +5 %, −20 °C).
+Every large-signal figure of power28 and top is read in steady state, where the output moves by
+less than 0.005 dB/ns. doc/datasheet.md gives every figure with its corner and source.
 
 Every 28 GHz transient figure is read with gear integration, with the time step limited to 1 ps in
 power28 and the model's decks and left to the truncation-error control in top. While a
@@ -92,7 +92,7 @@ and pae_hi limits.
 | k_hi, k_lo | sparams.k_min_* | > 1 | 8.7, 14.8 | 5.7, 9.6 (fast_cold) | met |
 | iq_ratio_lo | cal.iq_ratio_lo_pct | ≤ 50 % | 47.4 | 47.4 (tt) | met |
 | cal_hi, cal_lo | cal.iq_err_*_pct | ±6 % | +0.21, +1.03 | +2.08 (slow_hot), +1.10 (slow_hot) | met |
-| cal_hi_mc, cal_lo_mc | cal.iq_err_*_pct, 30 samples | ±6 % | −1.34 to +3.43, −3.14 to +5.18 (28 of 30 samples, CI run of d5dac02) | | open: samples 26 and 27 stopped |
+| cal_hi_mc, cal_lo_mc | cal.iq_err_*_pct, 30 samples | ±6 % | −1.34 to +3.43, −3.14 to +5.18 (CI run of cc77d0d) | | met |
 | cal_margin_cold, cal_margin_hot | cal.code_margin, trimmed code's least distance from code 0 or 63, 20 samples | ≥ 4 codes | | 7 (slow_cold), 7 (fast_cold at 85 °C) | met |
 | cal_err_cold, cal_err_hot | cal.cal_err, the same samples | 0 | | 0 in all 40 samples | met |
 | cal_drive | cal_drive.irep_change_pct, −3 dBm during the search | ±1 % | −0.018 | −0.031 (slow_hot) | met |
@@ -101,19 +101,20 @@ and pae_hi limits.
 | model_err | model.pout_err_db, settled | ≤ 0.5 dB | 0.053 | | met |
 | model_err_lo | model.pout_err_lo_db, settled | ≤ 0.5 dB | 0.054 | | met |
 | vcb_peak | power28.vcb_max_v at P1dB, vcc 1.575 V | < 3.8 V | 0.98 | 1.05 (slow_hot) | met |
-| ampm (stretch) | power28.ampm_max_deg | ≤ 5° | 0.36 | 0.61 (slow_cold, vcc 1.575 V) | met |
+| ampm (stretch) | power28.ampm_max_deg | ≤ 5° | 0.36 | 0.51 (slow_cold) | met |
 | casbias_vce_cross | casbias.vce_ce, CE collector level | 0.405 to 0.505 V | | 0.413 to 0.497 (CI run of c3528cf) | met |
 | replica_ratio (pa_out) | pa_out.replica_err_pct, 30 samples | ±4 % | −4.13 to +2.38 | | open |
 | logic, reset and flow rows | sar_tb, sar_reset, sar_flow | as locked | | | met |
 
-The cal bench's mismatch rows come from commit d5dac02, which resized the DAC's base and
-reference (doc/notes/dac-range-rails.md): the code-margin and cal_err rows from `signoff sim`
-runs over 20 mismatch samples at slow_cold and at fast_cold with 85 °C, which its CI run repeated
-to every printed digit, and cal_hi_mc and cal_lo_mc from that CI run. The cal bench's corner
-figures on ae7a75d equal d5dac02's to every printed digit.
+The code-margin and cal_err rows come from commit d5dac02, which resized the DAC's base and
+reference (doc/notes/dac-range-rails.md): from `signoff sim` runs over 20 mismatch samples at
+slow_cold and at fast_cold with 85 °C, which its CI run repeated to every printed digit.
+cal_hi_mc and cal_lo_mc come from the CI run of cc77d0d, where all 30 samples ran; in the CI run
+of d5dac02 samples 26 and 27 had stopped during the vcc ramp on a time step too small, whose
+cause is not traced (cal_mc_timestep in signoff/pending). The cal bench's corner figures on
+ae7a75d equal d5dac02's to every printed digit.
 
-flat_hi, replica_ratio and cal_hi_mc and cal_lo_mc (two samples that stopped) stand open in
-signoff/pending, with the settled margins at slow_hot (0.34 dB of Psat and 0.95 point of PAE at
+flat_hi and replica_ratio stand open in signoff/pending, with the settled margins at slow_hot (0.34 dB of Psat and 0.95 point of PAE at
 a 1 ps step, against the 0.5 dB and 2 points aimed at) and the conductors inside pa_out that have
 no inductance model. The driver damping that keeps the gain within 3 dB at every corner (79 Ω)
 took the gain that the stage needs to reach its peak PAE at slow_hot, so the chain keeps 160 Ω,

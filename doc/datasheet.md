@@ -103,16 +103,18 @@ from sparams on the extracted core of commit ae7a75d.
 
 The figures below come from `signoff sim` runs of each bench on commit ae7a75d: top, sparams,
 power28, cal and cal_drive at the four corners, power28 at the crossing of
-signoff/kapa_crossing.toml, and the model bench at tt. The rows marked ¹ come from runs that
-were not repeated on ae7a75d, whose change to the chain (two cmims in the RF path) carries no
-DC: the cal bench's mismatch samples from commit d5dac02 and the comparator's from the CI run of
-c3528cf. A figure marked extracted was simulated with the four drawn blocks (pa_driver, pa_out,
-bias_mirror, bias_dac) from their extracted layouts, the core's wiring models of
-top/kapa_wiring.sp, and cas_bias, cal_comp and rep_switch from their schematics. The DAC and
-mirror are simulated there with their parallel unit transistors merged and their shorted dummies
-left out. A figure marked model comes from the baseband model, whose parameters the model bench
-simulated in the same run on the extracted core. Every large-signal figure of power28, top and
-the model bench is read where the output moves by less than 0.005 dB/ns.
+signoff/kapa_crossing.toml, and the model bench at tt. The CI run of commit cc77d0d, which
+carries ae7a75d's circuit, printed the same figures to every digit given here. The rows marked ¹
+come from runs that were not repeated on ae7a75d, whose change to the chain (two cmims in the RF
+path) carries no DC: the cal bench's 20-sample mismatch rows from commit d5dac02 and the
+comparator's samples from the CI run of c3528cf. A figure marked extracted was simulated with
+the four drawn blocks (pa_driver, pa_out, bias_mirror, bias_dac) from their extracted layouts,
+the core's wiring models of top/kapa_wiring.sp, and cas_bias, cal_comp and rep_switch from their
+schematics. The DAC and mirror are simulated there with their parallel unit transistors merged
+and their shorted dummies left out. A figure marked model comes from the baseband model, whose
+parameters the model bench simulated in the same run on the extracted core. Every large-signal
+figure of power28, top and the model bench is read where the output moves by less than 0.005
+dB/ns.
 
 Every 28 GHz transient figure is read with gear integration, with the time step limited to 1 ps in
 power28 and the model's decks and left to the truncation-error control in top. While a
@@ -154,7 +156,7 @@ and pae_hi limits.
 | peak collector-base voltage at 1 dB compression, vcc 1.575 V (V) | < 3.8 | 0.98 | 1.05 | 0.95 | 0.91 | power28 | extracted |
 | saturated output power with vbias at 2.625 V (dBm) | ≥ 8 | | 8.43 | | | power28 | extracted |
 | quiescent-current error after calibration, high/low range (%) | ±6 | +0.21/+1.03 | +2.08/+1.10 | +1.40/+0.82 | −0.45/+0.23 | cal | extracted |
-| the same over 30 mismatch samples at tt, high/low range (%) | ±6 | −1.34 to +3.43 / −3.14 to +5.18, 28 of 30 samples (samples 26 and 27 stopped) | | | | cal¹ | extracted |
+| the same over 30 mismatch samples at tt, high/low range (%) | ±6 | −1.34 to +3.43 / −3.14 to +5.18 (CI run of cc77d0d) | | | | cal | extracted |
 | quiescent-current error before calibration, at the reset code 32, high/low range (%) |  | +12.3/+10.2 | −12.3/−11.9 | −18.8/−19.8 | +44.2/+40.4 | cal | extracted |
 | the same over 20 mismatch samples, high/low range (%) |  | | | −21.3 to −16.3 / −23.7 to −17.4 | +46.7 to +55.5 / +41.0 to +51.2 at 85 °C | cal¹ | extracted |
 | trimmed code's least distance from code 0 or 63, both ranges, 20 mismatch samples | ≥ 4 | | | 7 | 7 at 85 °C | cal¹ | extracted |
@@ -164,10 +166,9 @@ and pae_hi limits.
 | comparator offset: replica current at the trip against the sense pair's ratio, 30 mismatch samples at tt (%) | ±3 | −1.25 to +0.44 | | | | comp¹ | schematic |
 | model output power against the chain, eight settled drive levels up to 1 dB compression, high/low range (dB) | ≤ 0.5 | 0.053/0.054 | | | | model | model and extracted |
 
-¹ The cal bench's mismatch samples come from commit d5dac02, which resized the DAC's base and
-reference (doc/notes/dac-range-rails.md): the 30 samples at tt from its CI run, the 20 samples
-at slow_cold and at fast_cold with 85 °C from `signoff sim` runs that its CI run repeated to
-every printed digit. The cal bench's corner figures of ae7a75d equal those of d5dac02 to every
+¹ The cal bench's 20 mismatch samples at slow_cold and at fast_cold with 85 °C come from
+`signoff sim` runs on commit d5dac02, which resized the DAC's base and reference
+(doc/notes/dac-range-rails.md), and which its CI run repeated to every printed digit. The cal bench's corner figures of ae7a75d equal those of d5dac02 to every
 printed digit. The comparator's samples come from the CI run of c3528cf; cal_comp has not
 changed since.
 
@@ -194,9 +195,9 @@ and 0.95 point at a 1 ps step, and peak PAE at slow transistors with fast passiv
 wiring models at half or one and a half times their value, PAE at slow_hot fell to 19.6 % and
 19.8 % before the interstage and shunt cmims were enlarged (doc/crossings.md); that was not run
 since. In the CI run of d5dac02, mismatch samples 26 and 27 of the cal bench stopped at 1.01 µs
-and 0.91 µs, during the vcc ramp, on a time step too small at a replica CB device, so cal_hi_mc
-and cal_lo_mc are open. signoff/pending lists these with the conductors inside pa_out that have
-no inductance model.
+and 0.91 µs, during the vcc ramp, on a time step too small at a replica CB device; in the CI run
+of cc77d0d all 30 ran, and the cause is not traced. signoff/pending lists these with the
+conductors inside pa_out that have no inductance model.
 
 ## What was not run
 
