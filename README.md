@@ -103,7 +103,7 @@ and pae_hi limits.
 | vcb_peak | power28.vcb_max_v at P1dB, vcc 1.575 V | < 3.8 V | 0.98 | 1.05 (slow_hot) | met |
 | ampm (stretch) | power28.ampm_max_deg | ≤ 5° | 0.36 | 0.51 (slow_cold) | met |
 | casbias_vce_cross | casbias.vce_ce, CE collector level | 0.405 to 0.505 V | | 0.413 to 0.497 (CI run of c3528cf) | met |
-| replica_ratio (pa_out) | pa_out.replica_err_pct, 30 samples | ±4 % | −4.13 to +2.38 | | open |
+| replica_ratio (pa_out) | pa_out.replica_err_pct, 30 samples | ±4 % | −4.10 to +2.35 (CI run of 29f3972) | | open |
 | logic, reset and flow rows | sar_tb, sar_reset, sar_flow | as locked | | | met |
 
 The code-margin and cal_err rows come from commit d5dac02, which resized the DAC's base and

@@ -189,7 +189,7 @@ available power and include the input's mismatch loss.
 
 flat_hi is open: S21's ripple from 22 to 30 GHz is 3.58 dB at fast_cold, 3.46 dB at slow_cold
 and 3.06 dB at slow_hot, against 3 dB. replica_ratio of signoff/pa_out.toml is open: one of 30
-samples lies at −4.13 %, against ±4 %. Psat and PAE at slow_hot clear their limits by 0.34 dB
+samples lies at −4.10 %, against ±4 % (CI run of 29f3972). Psat and PAE at slow_hot clear their limits by 0.34 dB
 and 0.95 point at a 1 ps step, and peak PAE at slow transistors with fast passives by 0.68 point
 (pae_hi_fast_passives in signoff/kapa_crossing.toml; doc/notes/pae-fast-passives.md). With the
 wiring models at half or one and a half times their value, PAE at slow_hot fell to 19.6 % and
