@@ -2,9 +2,11 @@
 
 PYTHON ?= python3
 CONFIG := signoff/kapa.toml
-CONFIGS := $(filter-out %.limits.toml %.shared.toml,$(wildcard signoff/*.toml))
+# the part of the macro's configuration that signoff/kapa_crossing.toml includes too
+SHARED := signoff/kapa.shared.toml
+CONFIGS := $(filter-out %.limits.toml $(SHARED),$(wildcard signoff/*.toml))
 SIGNOFF_RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
-BENCHES := $(shell awk '/^\[\[/ {section = $$0} section == "[[bench]]" && $$1 == "name" {gsub(/"/, "", $$3); print $$3}' $(CONFIG))
+BENCHES := $(shell awk '/^\[\[/ {section = $$0} section == "[[bench]]" && $$1 == "name" {gsub(/"/, "", $$3); print $$3}' $(CONFIG) $(SHARED))
 CORNERS := tt slow_hot slow_cold fast_cold
 BENCH ?= top
 CORNER ?= tt
