@@ -157,9 +157,9 @@ sized for the stage's large-signal load. mu, from 5 to 60 GHz, is at least 1.012
 The CI run took far longer than the specification's 30 minutes and the 150 CPU-minutes aimed at:
 power28's runs took 20 to 47 minutes each on a machine shared with other simulations for its
 first half, against about 11 minutes before the wiring models (doc/notes/ci-run-time.md). The
-runs at 1.575 V that vcb_peak adds end after the −6 dBm drive step. The CI run of c3528cf
-(`.ci/run` in a clean clone on 8 cores, with nothing else running) took about 69 minutes of wall
-time; its CPU time was not measured. It has not been run on 2 cores, where the 603 CPU-minutes
+runs at 1.575 V that vcb_peak adds end after the −6 dBm drive step. The CI run of 29f3972
+(`.ci/run` in a clean clone on 8 cores, with nothing else running, the crossing's configuration
+included) took 58 minutes of wall time; its CPU time was not measured. It has not been run on 2 cores, where the 603 CPU-minutes
 of the run of 23be879 would take far longer than CI's 120 minutes.
 
 The baseband model (model/) is fitted on the driver and the output stage driven apart
